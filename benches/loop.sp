@@ -1,0 +1,107 @@
+Follower loop gain of the ramp OTA at trim codes 0 and 63
+vdd vdd 0 {vdd}
+
+* Reference current with the source's own impedance
+iiref 0 iref {iref}
+rirefs iref 0 10meg
+cirefs iref 0 1p
+
+* Trim bits through kit buffers
+vb5 in5 0 dc 0
+vb4 in4 0 dc 0
+vb3 in3 0 dc 0
+vb2 in2 0 dc 0
+vb1 in1 0 dc 0
+vb0 in0 0 dc 0
+xbuf5 in5 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_1
+xbuf4 in4 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_1
+xbuf3 in3 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_1
+xbuf2 in2 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_1
+xbuf1 in1 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_1
+xbuf0 in0 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_1
+
+* Mirror, OTA and ramp capacitor
+xmirror vdd 0 iref t5 t4 t3 t2 t1 t0 tail biasp biasc trim_mirror
+xota 0 inp inn out tail ramp_ota
+xcap out 0 ramp_cap
+vvref vrefsrc 0 {vref}
+rvref vrefsrc inp 10k
+
+* Wire loads between blocks
+cout out 0 50f
+ctail tail 0 20f
+cbiasp biasp 0 50f
+cbiasc biasc 0 50f
+
+* Tian probe between OUT and INN
+* The 0 V source keeps the loop closed for the operating point.
+vprobe out inn dc 0 ac 0
+iprobe 0 out dc 0 ac 0
+
+.control
+* Keep the loop counters in a plot of their own
+op
+set first = $curplot
+setplot new
+set store = $curplot
+let vhigh = {$first}.v(vdd)
+let pass = 0
+while pass < 2
+
+  * Set code 0, then code 63
+  if pass = 1
+    alter vb5 dc = $&vhigh
+    alter vb4 dc = $&vhigh
+    alter vb3 dc = $&vhigh
+    alter vb2 dc = $&vhigh
+    alter vb1 dc = $&vhigh
+    alter vb0 dc = $&vhigh
+  end
+
+  * Inject voltage, then current
+  alter vprobe ac = 1
+  alter iprobe ac = 0
+  ac dec 20 1k 10g
+  set voltage_run = $curplot
+  alter vprobe ac = 0
+  alter iprobe ac = 1
+  ac dec 20 1k 10g
+
+  * Combine the two runs into the loop gain
+  let iv1 = {$voltage_run}.i(vprobe)
+  let iv2 = i(vprobe)
+  let vx2 = v(out)
+  let gain = (iv2 + iv1*vx2 - iv2*iv2)/(iv2*iv2 - iv1*vx2)
+  let gain_db = db(gain)
+  let phase = cph(gain)*180/pi
+  let freq = real(frequency)
+  let points = length(freq)
+
+  * Find the first fall through unity
+  * A loop that never crosses unity in the window prints unity_mhz = 0 and the phase margin at the window's end.
+  let unity_mhz = 0
+  let phase_margin_deg = 180 + phase[points - 1]
+  let found = 0
+  let k = 1
+  while k < points
+    if found = 0
+      if gain_db[k - 1] >= 0
+        if gain_db[k] < 0
+          let share = gain_db[k - 1]/(gain_db[k - 1] - gain_db[k])
+          let unity_mhz = freq[k - 1]*(freq[k]/freq[k - 1])^share/1e6
+          let phase_margin_deg = 180 + phase[k - 1] + share*(phase[k] - phase[k - 1])
+          let found = 1
+        end
+      end
+    end
+    let k = k + 1
+  end
+  let dc_gain_db = gain_db[0]
+  print dc_gain_db
+  print phase_margin_deg
+  print unity_mhz
+  setplot $store
+  let pass = pass + 1
+end
+.endc
+.end

@@ -1,0 +1,18 @@
+Capacitor reset after a stuck pulse
+.include ../circuits/timer_core.sp
+.include timer_fixture.sp
+.param vsup={vdd} code=63 gate_delay=50n gate_width=1u
+.save v(gate) v(ramp)
+.tran 1n 1.2u
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let gate = v(gate)
+let ramp = v(ramp)
+wrdata recovery.txt gate ramp
+meas tran ramp_settled_mv find v(ramp) at=1.04u
+let ramp_settled_mv = ramp_settled_mv * 1e3
+print ramp_settled_mv
+.endc
+.end

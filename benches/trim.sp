@@ -1,0 +1,83 @@
+Tail current over the 64 trim codes
+vdd vdd 0 {vdd}
+
+* Reference current with the source's own impedance
+iiref 0 iref {iref}
+rirefs iref 0 10meg
+cirefs iref 0 1p
+
+* Trim bits through kit buffers
+vb5 in5 0 dc 0
+vb4 in4 0 dc 0
+vb3 in3 0 dc 0
+vb2 in2 0 dc 0
+vb1 in1 0 dc 0
+vb0 in0 0 dc 0
+xbuf5 in5 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_1
+xbuf4 in4 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_1
+xbuf3 in3 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_1
+xbuf2 in2 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_1
+xbuf1 in1 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_1
+xbuf0 in0 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_1
+
+* Mirror into the OTA, output held at mid-ramp
+xmirror vdd 0 iref t5 t4 t3 t2 t1 t0 tail biasp biasc trim_mirror
+xota 0 inp out out tail ramp_ota
+vvref vrefsrc 0 {vref}
+rvref vrefsrc inp 10k
+vout out 0 dc 0.2
+
+* Wire loads between blocks
+ctail tail 0 20f
+cbiasp biasp 0 50f
+cbiasc biasc 0 50f
+
+.control
+* Keep the 64 currents in a plot of their own
+op
+set first = $curplot
+setplot new
+set store = $curplot
+let vhigh = {$first}.v(vdd)
+let current = vector(64)*0
+let code = 0
+while code < 64
+  let rest = code
+  let weight = 32
+  let bit = 5
+  while bit >= 0
+    let level = 0
+    if rest >= weight
+      let level = vhigh
+      let rest = rest - weight
+    end
+    alter vb$&bit dc = $&level
+    let weight = weight/2
+    let bit = bit - 1
+  end
+  op
+  set last = $curplot
+  setplot $store
+  let current[code] = {$last}.i(vout)
+  let code = code + 1
+end
+
+* Smallest step, negative where the current falls
+let min_step = current[1] - current[0]
+let code = 2
+while code < 64
+  let step = current[code] - current[code - 1]
+  if step < min_step
+    let min_step = step
+  end
+  let code = code + 1
+end
+
+let min_ua = current[0]*1e6
+let max_ua = current[63]*1e6
+let min_step_na = min_step*1e9
+print min_ua
+print max_ua
+print min_step_na
+.endc
+.end

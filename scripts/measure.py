@@ -1,0 +1,227 @@
+#!/usr/bin/env python3
+"""Bench figures from ngspice waveforms"""
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+FLAG_WINDOW_NS = 400.0
+RESET_WINDOW_NS = 100.0
+LOCK_LIMIT_CYCLES = 200.0
+SHORT_TAIL_NS = 100.0
+SLOPE_LOW_V = 0.08
+SLOPE_HIGH_V = 0.32
+SLOPE_STEP_V = 0.01
+RESET_FRACTION = 0.05
+
+
+class BadInput(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadInput(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BadInput(f"{path}: fewer than two rows of data")
+    names = [name.lower() for name in lines[0]]
+    columns = {name: [] for name in names}
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(names):
+            raise BadInput(f"{path}:{number}: {len(row)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in row]
+        except ValueError:
+            raise BadInput(f"{path}:{number}: not a number in {' '.join(row)}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BadInput(f"{path}:{number}: a value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns[names[0]]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise BadInput(f"{path}: the first column does not rise")
+    return columns
+
+
+def column(table, name):
+    if name.lower() not in table:
+        raise BadInput(f"no column {name}; the table has {', '.join(table)}")
+    return table[name.lower()]
+
+
+def crossing(time, values, level, start, end, rising=True):
+    """First time in [start, end] where the signal crosses level in the given sense, or None."""
+    for index in range(1, len(time)):
+        if time[index] < start:
+            continue
+        if time[index - 1] > end:
+            break
+        before, after = values[index - 1] - level, values[index] - level
+        crossed = before < 0 <= after if rising else before > 0 >= after
+        if crossed:
+            moment = time[index - 1] + (time[index] - time[index - 1]) * before / (before - after)
+            if start <= moment <= end:
+                return moment
+    return None
+
+
+def peak(time, values, start, end):
+    inside = [value for moment, value in zip(time, values) if start <= moment <= end]
+    if not inside:
+        raise BadInput(f"no sample between {start:g} and {end:g} s")
+    return max(inside)
+
+
+def edges(time, values, level, rising=True):
+    """Every crossing of level in the given sense."""
+    found, start = [], time[0]
+    while (moment := crossing(time, values, level, start, time[-1], rising)) is not None:
+        found.append(moment)
+        start = moment + 1e-15
+    return found
+
+
+def slope_error_pct(time, values, low=SLOPE_LOW_V, high=SLOPE_HIGH_V, step=SLOPE_STEP_V, start=0.0):
+    """Worst deviation of local slopes from the mean slope between low and high, in percent (100 if a level is never reached)."""
+    count = round((high - low) / step)
+    moments = [crossing(time, values, low + step * index, start, time[-1]) for index in range(count + 1)]
+    if None in moments or moments[-1] <= moments[0]:
+        return 100.0
+    mean = (high - low) / (moments[-1] - moments[0])
+    local = [step / (later - earlier) if later > earlier else math.inf for earlier, later in zip(moments, moments[1:])]
+    return max(abs(slope / mean - 1.0) * 100.0 for slope in local)
+
+
+def spread_pct(values, reference):
+    """(largest - smallest) as a percentage of reference."""
+    if not values or reference <= 0:
+        raise BadInput("a spread needs values and a positive reference")
+    return (max(values) - min(values)) / reference * 100.0
+
+
+def delay_ns(time, cause, cause_level, effect, effect_level, start, window_ns, cause_rising=True, effect_rising=True):
+    """Time from the cause's edge to the effect's edge, or the window's end if the effect never comes."""
+    origin = crossing(time, cause, cause_level, start, time[-1], cause_rising)
+    if origin is None:
+        raise BadInput(f"the cause never crosses {cause_level:g} V after {start:g} s")
+    moment = crossing(time, effect, effect_level, origin, origin + window_ns * 1e-9, effect_rising)
+    return window_ns if moment is None else (moment - origin) * 1e9
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise BadInput(f"{name} is not set")
+    try:
+        return float(value)
+    except ValueError:
+        raise BadInput(f"{name}={value!r} is not a number") from None
+
+
+def printed(log, name):
+    """Every value printed as 'name = number' in a log."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", Path(log).read_text())
+    if not found:
+        raise BadInput(f"{log}: no line '{name} = number'")
+    try:
+        return [float(value) for value in found]
+    except ValueError:
+        raise BadInput(f"{log}: '{name}' is not a number") from None
+
+
+# Bench reductions
+
+def watchdog(folder, vdd, fclk):
+    table = read_table(Path(folder) / "watchdog.txt")
+    time, gate, flag, ramp = (column(table, name) for name in ("time", "gate", "flag", "ramp"))
+    half = vdd / 2
+    figures = {}
+
+    release = crossing(time, column(table, "rst_n"), half, time[0], time[-1])
+    if release is None:
+        raise BadInput("RST_N is never released")
+    locked = crossing(time, column(table, "cal_done"), half, release, time[-1])
+    figures["lock_cycles"] = LOCK_LIMIT_CYCLES if locked is None else min((locked - release) * fclk, LOCK_LIMIT_CYCLES)
+    figures["trim_code"] = sum(1 << bit for bit in range(6) if column(table, f"trim{bit}")[-1] > half)
+
+    rises, falls = edges(time, gate, half), edges(time, gate, half, rising=False)
+    if len(rises) != 3 or len(falls) < 2:
+        raise BadInput(f"GATE has {len(rises)} rising and {len(falls)} falling edges; the bench gives three pulses")
+    short_end = falls[0] + SHORT_TAIL_NS * 1e-9
+    figures["short_flags"] = 1 if peak(time, flag, rises[0], short_end) > half else 0
+    figures["short_peak_mv"] = peak(time, ramp, rises[0], falls[0]) * 1e3
+
+    stuck = [delay_ns(time, gate, half, flag, half, rise - 1e-12, FLAG_WINDOW_NS) for rise in rises[1:]]
+    figures["flag_first_ns"], figures["flag_second_ns"] = stuck
+    figures["flag_ns"] = max(stuck, key=lambda value: abs(value - 200.0))
+    return figures
+
+
+def ramp(folder):
+    figures = []
+    for code in (0, 63):
+        table = read_table(Path(folder) / f"ramp{code}.txt")
+        time, gate, node = column(table, "time"), column(table, "gate"), column(table, "ramp")
+        opened = crossing(time, gate, max(gate) / 2, time[0], time[-1])
+        if opened is None:
+            raise BadInput(f"ramp{code}.txt: GATE never rises")
+        figures.append(("slope_error_pct", slope_error_pct(time, node, start=opened)))
+    return figures
+
+
+def recovery(folder, vth):
+    table = read_table(Path(folder) / "recovery.txt")
+    time, gate, node = column(table, "time"), column(table, "gate"), column(table, "ramp")
+    falls = edges(time, gate, max(gate) / 2, rising=False)
+    if not falls:
+        raise BadInput("GATE never falls")
+    reset = delay_ns(time, gate, max(gate) / 2, node, RESET_FRACTION * vth, falls[-1] - 1e-12, RESET_WINDOW_NS,
+                     cause_rising=False, effect_rising=False)
+    return {"reset_ns": reset}
+
+
+def untrimmed(folder):
+    table = read_table(Path(folder) / "untrimmed.txt")
+    time, gate, comp = column(table, "time"), column(table, "gate"), column(table, "comp")
+    half = max(gate) / 2
+    return {"timeout_ns": delay_ns(time, gate, half, comp, half, time[0], FLAG_WINDOW_NS)}
+
+
+def spread(folder, names, reference):
+    log = Path(folder) / "run.log"
+    values = [printed(log, name)[-1] for name in names]
+    return {"change_pct": spread_pct(values, printed(log, reference)[-1])}
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise BadInput("usage: measure.py watchdog|ramp|recovery|untrimmed|supply|drift FOLDER")
+    bench, folder = argv
+    if bench == "watchdog":
+        figures = list(watchdog(folder, environment("SIGNOFF_VDD"), environment("SIGNOFF_FCLK")).items())
+    elif bench == "ramp":
+        figures = ramp(folder)
+    elif bench == "recovery":
+        figures = list(recovery(folder, environment("SIGNOFF_VTH")).items())
+    elif bench == "untrimmed":
+        figures = list(untrimmed(folder).items())
+    elif bench == "supply":
+        figures = list(spread(folder, ("timeout_1v62_ns", "timeout_1v8_ns", "timeout_1v98_ns"), "timeout_1v8_ns").items())
+    elif bench == "drift":
+        figures = list(spread(folder, ("timeout_cold_ns", "timeout_27c_ns", "timeout_hot_ns"), "timeout_27c_ns").items())
+    else:
+        raise BadInput(f"unknown bench {bench}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except BadInput as error:
+        print(f"measure.py: error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,223 @@
+# Tests of the bench figures
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import measure  # noqa: E402
+
+NS = 1e-9
+VDD = 1.8
+
+
+def write_table(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{value:.12g}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def sample(points, times):
+    """A piecewise-linear signal through (time, value) points, at the given times."""
+    values = []
+    for moment in times:
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= moment <= t1:
+                values.append(v0 if t1 == t0 else v0 + (v1 - v0) * (moment - t0) / (t1 - t0))
+                break
+        else:
+            values.append(points[-1][1])
+    return values
+
+
+def step(at, high=VDD, rise=1 * NS, start=0.0, end=10e-6):
+    return [(start, 0.0), (at, 0.0), (at + rise, high), (end, high)]
+
+
+def pulses(edges, high=VDD, rise=1 * NS, end=10e-6):
+    points, level = [(0.0, 0.0)], 0.0
+    for moment in edges:
+        points += [(moment, level), (moment + rise, high - level)]
+        level = high - level
+    return points + [(end, level)]
+
+
+# Crossings
+
+def test_crossing_interpolates_a_known_level():
+    times = [index * NS for index in range(1001)]
+    ramp = [moment / (1000 * NS) for moment in times]
+    assert measure.crossing(times, ramp, 0.4, 0, times[-1]) == pytest.approx(400 * NS, rel=1e-9)
+    assert measure.crossing(times, ramp, 0.8, 0, times[-1]) == pytest.approx(800 * NS, rel=1e-9)
+
+
+def test_crossing_tells_rising_from_falling():
+    times = [index * NS for index in range(201)]
+    tent = sample([(0, 0), (100 * NS, 1), (200 * NS, 0)], times)
+    assert measure.crossing(times, tent, 0.5, 0, times[-1]) == pytest.approx(50 * NS)
+    assert measure.crossing(times, tent, 0.5, 0, times[-1], rising=False) == pytest.approx(150 * NS)
+
+
+def test_crossing_outside_window_is_none():
+    times = [index * NS for index in range(201)]
+    ramp = [moment / (200 * NS) for moment in times]
+    assert measure.crossing(times, ramp, 0.9, 0, 100 * NS) is None
+    assert measure.crossing(times, ramp, 0.2, 100 * NS, 200 * NS) is None
+
+
+def test_delay_prints_window_end_when_effect_never_comes():
+    times = [index * NS for index in range(1001)]
+    cause = sample(step(100 * NS), times)
+    never = [0.0] * len(times)
+    assert measure.delay_ns(times, cause, 0.9, never, 0.9, 0, 400) == 400
+    effect = sample(step(297 * NS), times)
+    assert measure.delay_ns(times, cause, 0.9, effect, 0.9, 0, 400) == pytest.approx(197, abs=1e-6)
+
+
+# Slope and spread
+
+def test_slope_error_of_a_straight_ramp_is_zero():
+    times = [index * NS for index in range(401)]
+    ramp = [0.002 * index for index in range(401)]
+    assert measure.slope_error_pct(times, ramp) == pytest.approx(0, abs=1e-6)
+
+
+def test_slope_error_of_a_bent_ramp():
+    # 2 mV/ns up to 200 mV, then 2.2 mV/ns: mean over 80..320 mV is 240 mV / (60 + 54.545 ns)
+    times = [index * 0.1 * NS for index in range(4001)]
+    bent = sample([(0, 0), (100 * NS, 0.2), (200 * NS, 0.42)], times)
+    mean = 0.24 / (60 * NS + 0.12 / 0.0022 * NS)
+    expected = (0.0022 / NS / mean - 1) * 100
+    assert measure.slope_error_pct(times, bent) == pytest.approx(expected, rel=1e-3)
+    slow_end = sample([(0, 0), (100 * NS, 0.2), (200 * NS, 0.38)], times)
+    assert measure.slope_error_pct(times, slow_end) > 5
+
+
+def test_slope_error_of_a_ramp_that_stops_short():
+    times = [index * NS for index in range(201)]
+    short = sample([(0, 0), (100 * NS, 0.25), (200 * NS, 0.25)], times)
+    assert measure.slope_error_pct(times, short) == 100
+
+
+@pytest.mark.parametrize("values", [[198.0, 200.0, 202.0], [202.0, 200.0, 198.0], [200.0, 202.0, 198.0]])
+def test_spread_in_any_order(values):
+    assert measure.spread_pct(values, 200.0) == pytest.approx(2.0)
+
+
+# Watchdog bench
+
+def watchdog_table(path, first_flag_ns, second_flag_ns, short_flag=False, locked=True):
+    times = [index * 0.5 * NS for index in range(int(6e-6 / (0.5 * NS)) + 1)]
+    short, first, second = 2.4e-6, 2.8e-6, 3.82e-6
+    gate = sample(pulses([short, short + 150 * NS, first, first + 1e-6, second, second + 400 * NS]), times)
+    flag_edges = []
+    if short_flag:
+        flag_edges += [short + 100 * NS, short + 160 * NS]
+    for rise, delay, fall in ((first, first_flag_ns, first + 1e-6), (second, second_flag_ns, second + 400 * NS)):
+        if delay is not None:
+            flag_edges += [rise + delay * NS, fall + 3 * NS]
+    flag = sample(pulses(flag_edges), times)
+    ramp = sample([(0, 0), (short, 0), (short + 150 * NS, 0.3), (short + 160 * NS, 0), (10e-6, 0)], times)
+    reset = sample(step(100 * NS), times)
+    done = sample(step(2.1e-6), times) if locked else [0.0] * len(times)
+    code = 34
+    bits = [[VDD if code >> bit & 1 else 0.0] * len(times) for bit in range(6)]
+    names = ["time", "gate", "flag", "ramp", "rst_n", "cal_done"] + [f"trim{bit}" for bit in range(6)]
+    return write_table(path, names, zip(times, gate, flag, ramp, reset, done, *bits))
+
+
+@pytest.mark.parametrize("first, second, expected", [(196, 205, 205), (205, 196, 205), (190, 203, 190), (203, 190, 190)])
+def test_watchdog_takes_the_timeout_farther_from_200(tmp_path, first, second, expected):
+    watchdog_table(tmp_path / "watchdog.txt", first, second)
+    figures = measure.watchdog(tmp_path, VDD, 25e6)
+    assert figures["flag_ns"] == pytest.approx(expected, abs=0.05)
+    assert figures["trim_code"] == 34
+    assert figures["lock_cycles"] == pytest.approx(50.0, abs=0.1)
+    assert figures["short_flags"] == 0
+    assert figures["short_peak_mv"] == pytest.approx(300, abs=1)
+
+
+def test_watchdog_missing_flag_prints_window_end(tmp_path):
+    watchdog_table(tmp_path / "watchdog.txt", 198, None)
+    assert measure.watchdog(tmp_path, VDD, 25e6)["flag_ns"] == 400
+
+
+def test_watchdog_counts_a_short_flag_and_a_missing_lock(tmp_path):
+    watchdog_table(tmp_path / "watchdog.txt", 198, 199, short_flag=True, locked=False)
+    figures = measure.watchdog(tmp_path, VDD, 25e6)
+    assert figures["short_flags"] == 1
+    assert figures["lock_cycles"] == 200
+
+
+# Recovery and spread benches
+
+def test_recovery_from_gate_fall(tmp_path):
+    times = [index * 0.1 * NS for index in range(3001)]
+    gate = sample([(0, VDD), (100 * NS, VDD), (101 * NS, 0), (300 * NS, 0)], times)
+    ramp = sample([(0, 0.7), (100.5 * NS, 0.7), (112.5 * NS, 0.01), (300 * NS, 0.005)], times)
+    write_table(tmp_path / "recovery.txt", ["time", "gate", "ramp"], zip(times, gate, ramp))
+    # GATE crosses half way at 100.5 ns; RAMP reaches 20 mV at 100.5 + 12 * 0.68 / 0.69 ns
+    expected = 12 * 0.68 / 0.69
+    assert measure.recovery(tmp_path, 0.4)["reset_ns"] == pytest.approx(expected, abs=0.01)
+
+
+def test_recovery_that_never_comes(tmp_path):
+    times = [index * NS for index in range(301)]
+    gate = sample([(0, VDD), (100 * NS, VDD), (101 * NS, 0), (300 * NS, 0)], times)
+    ramp = sample([(0, 0.7), (100 * NS, 0.7), (150 * NS, 0.05), (300 * NS, 0.04)], times)
+    write_table(tmp_path / "recovery.txt", ["time", "gate", "ramp"], zip(times, gate, ramp))
+    assert measure.recovery(tmp_path, 0.4)["reset_ns"] == 100
+
+
+def test_untrimmed_timeout_and_its_window(tmp_path):
+    times = [index * 0.5 * NS for index in range(1201)]
+    gate = sample(step(50 * NS), times)
+    comp = sample(step(263 * NS), times)
+    write_table(tmp_path / "untrimmed.txt", ["time", "gate", "comp"], zip(times, gate, comp))
+    assert measure.untrimmed(tmp_path)["timeout_ns"] == pytest.approx(213, abs=0.01)
+    write_table(tmp_path / "untrimmed.txt", ["time", "gate", "comp"], zip(times, gate, [0.0] * len(times)))
+    assert measure.untrimmed(tmp_path)["timeout_ns"] == 400
+
+
+def test_supply_spread_from_log(tmp_path):
+    (tmp_path / "run.log").write_text("timeout_1v8_ns = 200\ntimeout_1v62_ns = 203\ntimeout_1v98_ns = 199\n")
+    assert measure.spread(tmp_path, ("timeout_1v62_ns", "timeout_1v8_ns", "timeout_1v98_ns"),
+                          "timeout_1v8_ns")["change_pct"] == pytest.approx(2.0)
+
+
+# Bad input must fail
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.BadInput):
+        measure.read_table(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("text", ["time gate\n0 0\n1e-9 x\n2e-9 1\n", "time gate\n0 0\n1e-9\n2e-9 1\n",
+                                  "time gate\n0 0\n2e-9 1\n1e-9 1\n", "time gate\n0 0\n1e-9 nan\n2e-9 1\n", "time gate\n"])
+def test_garbled_table_fails(tmp_path, text):
+    (tmp_path / "bad.txt").write_text(text)
+    with pytest.raises(measure.BadInput):
+        measure.read_table(tmp_path / "bad.txt")
+
+
+def test_missing_column_fails(tmp_path):
+    write_table(tmp_path / "recovery.txt", ["time", "gate"], [(0, 0), (1e-9, 1), (2e-9, 1)])
+    with pytest.raises(measure.BadInput):
+        measure.recovery(tmp_path, 0.4)
+
+
+def test_missing_printed_value_fails(tmp_path):
+    (tmp_path / "run.log").write_text("timeout_1v8_ns = 200\n")
+    with pytest.raises(measure.BadInput):
+        measure.spread(tmp_path, ("timeout_1v62_ns", "timeout_1v8_ns"), "timeout_1v8_ns")
+
+
+def test_command_exits_nonzero_on_garbled_input(tmp_path):
+    (tmp_path / "watchdog.txt").write_text("time gate\n0 zero\n")
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), "watchdog", str(tmp_path)],
+                            env={"SIGNOFF_VDD": "1.8", "SIGNOFF_FCLK": "25e6", "PATH": "/usr/bin:/bin"},
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "error" in result.stderr
