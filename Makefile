@@ -6,6 +6,7 @@ LOGIC := build/logic
 CONFIG := signoff/watchdog.toml
 PORTS := .SUBCKT calibration busy clk comp done rst_n start trim_0 trim_1 trim_2 trim_3 trim_4 trim_5 VDD VSS
 CORNER ?= tt
+JOBS ?= $(shell nproc)
 
 .PHONY: all logic watchdog bench test signoff clean
 
@@ -29,6 +30,14 @@ $(LOGIC)/calibration.sp: $(LOGIC)/calibration.v scripts/netlist.tcl
 
 watchdog: logic
 	signoff sim $(CONFIG) watchdog --corner $(CORNER)
+
+# Own tests, then the whole sign-off, which must not end in FAIL or ERROR
+test: logic
+	@echo "running the project's tests"
+	python3 -m pytest -q tests
+	@echo "running signoff on $(CONFIG)"
+	set -o pipefail; signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed"; exit 1; }
 
 bench: logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

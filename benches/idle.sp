@@ -1,12 +1,12 @@
 Supply current once locked
 .include ../circuits/ontime_watchdog.sp
 .include watchdog_fixture.sp
-.param reset_at=100n
+.param reset_at=90n
 vgate gate_source 0 0
 
 .options klu
 .save i(vsupply) v(cal_done)
-.tran 10n 3.5u
+.tran 4n 3.5u
 .control
 run
 meas tran done_level find v(cal_done) at=2.5u

@@ -1,7 +1,7 @@
 Watchdog after calibration: short pulse and two stuck pulses
 .include ../circuits/ontime_watchdog.sp
 .include watchdog_fixture.sp
-.param reset_at=100n
+.param reset_at=90n
 
 * a 150 ns pulse, then 1 us stuck, 20 ns low and stuck again
 vgate gate_source 0 pwl(0 0 2.4u 0 2.401u {vdd} 2.55u {vdd} 2.551u 0
@@ -9,7 +9,7 @@ vgate gate_source 0 pwl(0 0 2.4u 0 2.401u {vdd} 2.55u {vdd} 2.551u 0
 
 .options klu
 .save v(gate) v(flag) v(xdut.ramp) v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-.tran 10n 4.3u
+.tran 4n 4.3u
 .control
 set wr_singlescale
 set wr_vecnames

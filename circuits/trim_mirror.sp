@@ -2,60 +2,65 @@
 .subckt trim_mirror VDD VSS IREF T5 T4 T3 T2 T1 T0 TAIL BIASP BIASC
 
 * IREF input, self-cascoded NMOS diode
-* Each 0.5 uA unit stacks W/L = 1 under W/L = 8, so the lower device sits near 90 mV and IREF near 0.62 V at tt.
-XNR0 NREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
-XNR1 IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 mult=10
+* Each 0.5 uA unit stacks W/L = 0.5 under W/L = 12, so the lower device sits near 0.12 V and IREF near 0.63 V at tt.
+* Every multiplied device also sets mult, because the kit scales its mismatch draw by mult and not by m.
+XNR0 NREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
+XNR1 IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=10 mult=10
 
 * NMOS copy into the PMOS reference, 5 uA
-XNP0 NPSINK IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
-XNP1 BIASP IREF NPSINK VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=10 mult=10
+* BIASP moves with VDD, so the upper devices are L = 2 for a high output resistance.
+XNP0 NPSINK IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
+XNP1 BIASP IREF NPSINK VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=10 mult=10
 
 * NMOS copy into the cascode bias, 0.5 uA
-XNC0 NCSINK IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNC1 BIASC IREF NCSINK VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNC0 NCSINK IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNC1 BIASC IREF NCSINK VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * PMOS reference diode, 50 units of 98 nA
+* The unit is W = 1, L = 4 at Vsg near 1.04 V, which the comparator's L = 4 tails copy at about 98 nA per um.
+* Fifty units rather than 51 make up the 60 nA that the bench's 10 MOhm takes from IREF.
 XPR0 XREF BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=50 mult=50
-XPR1 BIASP BIASC XREF VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=50 mult=50
+XPR1 BIASP BIASC XREF VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=50 mult=50
 
 * Cascode bias
 * The upper device is driven hard and sits in triode, and its drop sets the source units' drain voltage.
 XPC0 YCAS BIASC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
-XPC1 BIASC BIASC YCAS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5 mult=5
+XPC1 BIASC BIASC YCAS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5 mult=5
 
 * Fixed branch, 74 units
+* Cascodes are L = 0.5 to limit drain-induced shift over the supply range, and W = 0.5 keeps TAIL near 50 fF.
 XPF0 XF BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=74 mult=74
-XPF1 TAIL BIASC XF VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=74 mult=74
+XPF1 TAIL BIASC XF VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=74 mult=74
 
 * Bit 5, 32 units
 XP50 X5 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
-XP5T TAIL GT5 X5 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32
-XP5V VSS GV5 X5 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32
+XP5T TAIL GT5 X5 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32
+XP5V VSS GV5 X5 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32
 
 * Bit 4, 16 units
 XP40 X4 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
-XP4T TAIL GT4 X4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
-XP4V VSS GV4 X4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
+XP4T TAIL GT4 X4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
+XP4V VSS GV4 X4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
 
 * Bit 3, 8 units
 XP30 X3 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
-XP3T TAIL GT3 X3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
-XP3V VSS GV3 X3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
+XP3T TAIL GT3 X3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
+XP3V VSS GV3 X3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
 
 * Bit 2, 4 units
 XP20 X2 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
-XP2T TAIL GT2 X2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
-XP2V VSS GV2 X2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
+XP2T TAIL GT2 X2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
+XP2V VSS GV2 X2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
 
 * Bit 1, 2 units
 XP10 X1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
-XP1T TAIL GT1 X1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
-XP1V VSS GV1 X1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
+XP1T TAIL GT1 X1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
+XP1V VSS GV1 X1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
 
 * Bit 0, 1 unit
 XP00 X0 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP0T TAIL GT0 X0 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XP0V VSS GV0 X0 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP0T TAIL GT0 X0 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP0V VSS GV0 X0 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Steering gate drivers
 * These inverters run between VDD and BIASC, so an on cascode gate sits exactly at BIASC.
