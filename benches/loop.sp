@@ -45,11 +45,15 @@ set first = $curplot
 setplot new
 set store = $curplot
 let vhigh = {$first}.v(vdd)
+set wr_singlescale
+set wr_vecnames
 let pass = 0
+set loop_file = loop0.txt
 while pass < 2
 
   * Set code 0, then code 63
   if pass = 1
+    set loop_file = loop1.txt
     alter vb5 dc = $&vhigh
     alter vb4 dc = $&vhigh
     alter vb3 dc = $&vhigh
@@ -74,32 +78,9 @@ while pass < 2
   let gain = (iv2 + iv1*vx2 - iv2*iv2)/(iv2*iv2 - iv1*vx2)
   let gain_db = db(gain)
   let phase = cph(gain)*180/pi
-  let freq = real(frequency)
-  let points = length(freq)
-
-  * Find the first fall through unity
-  * A loop that never crosses unity in the window prints unity_mhz = 0 and the phase margin at the window's end.
-  let unity_mhz = 0
-  let phase_margin_deg = 180 + phase[points - 1]
-  let found = 0
-  let k = 1
-  while k < points
-    if found = 0
-      if gain_db[k - 1] >= 0
-        if gain_db[k] < 0
-          let share = gain_db[k - 1]/(gain_db[k - 1] - gain_db[k])
-          let unity_mhz = freq[k - 1]*(freq[k]/freq[k - 1])^share/1e6
-          let phase_margin_deg = 180 + phase[k - 1] + share*(phase[k] - phase[k - 1])
-          let found = 1
-        end
-      end
-    end
-    let k = k + 1
-  end
   let dc_gain_db = gain_db[0]
   print dc_gain_db
-  print phase_margin_deg
-  print unity_mhz
+  wrdata $loop_file gain_db phase
   setplot $store
   let pass = pass + 1
 end

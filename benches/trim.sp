@@ -62,22 +62,12 @@ while code < 64
   let code = code + 1
 end
 
-* Smallest step, negative where the current falls
-let min_step = current[1] - current[0]
-let code = 2
+* List the currents in code order
+let code = 0
 while code < 64
-  let step = current[code] - current[code - 1]
-  if step < min_step
-    let min_step = step
-  end
+  let current_ua = current[code]*1e6
+  print current_ua
   let code = code + 1
 end
-
-let min_ua = current[0]*1e6
-let max_ua = current[63]*1e6
-let min_step_na = min_step*1e9
-print min_ua
-print max_ua
-print min_step_na
 .endc
 .end

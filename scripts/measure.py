@@ -191,6 +191,36 @@ def untrimmed(folder):
     return {"timeout_ns": delay_ns(time, gate, half, comp, half, time[0], FLAG_WINDOW_NS)}
 
 
+def trim(folder):
+    """Current at the lowest and highest code, and the smallest step between successive codes."""
+    currents = printed(Path(folder) / "run.log", "current_ua")
+    if len(currents) != 64:
+        raise BadInput(f"{len(currents)} trim currents printed, expected 64")
+    steps = [later - earlier for earlier, later in zip(currents, currents[1:])]
+    return {"min_ua": currents[0], "max_ua": currents[-1], "min_step_na": min(steps) * 1e3}
+
+
+def unity_crossing(frequency, gain_db, phase):
+    """Unity-gain frequency and phase margin of a loop gain, or (0, 0) if it never falls through 0 dB."""
+    for index in range(1, len(frequency)):
+        before, after = gain_db[index - 1], gain_db[index]
+        if before >= 0 > after:
+            share = before / (before - after)
+            unity = frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** share
+            margin = 180.0 + phase[index - 1] + share * (phase[index] - phase[index - 1])
+            return unity, margin
+    return 0.0, 0.0
+
+
+def loop(folder):
+    figures = []
+    for run in (0, 1):
+        table = read_table(Path(folder) / f"loop{run}.txt")
+        unity, margin = unity_crossing(column(table, "frequency"), column(table, "gain_db"), column(table, "phase"))
+        figures += [("phase_margin_deg", margin), ("unity_mhz", unity / 1e6)]
+    return figures
+
+
 def spread(folder, names, reference):
     log = Path(folder) / "run.log"
     values = [printed(log, name)[-1] for name in names]
@@ -199,7 +229,7 @@ def spread(folder, names, reference):
 
 def main(argv):
     if len(argv) != 2:
-        raise BadInput("usage: measure.py watchdog|ramp|recovery|untrimmed|supply|drift FOLDER")
+        raise BadInput("usage: measure.py watchdog|ramp|recovery|trim|loop|untrimmed|supply|drift FOLDER")
     bench, folder = argv
     if bench == "watchdog":
         figures = list(watchdog(folder, environment("SIGNOFF_VDD"), environment("SIGNOFF_FCLK")).items())
@@ -207,6 +237,10 @@ def main(argv):
         figures = ramp(folder)
     elif bench == "recovery":
         figures = list(recovery(folder, environment("SIGNOFF_VTH")).items())
+    elif bench == "trim":
+        figures = list(trim(folder).items())
+    elif bench == "loop":
+        figures = loop(folder)
     elif bench == "untrimmed":
         figures = list(untrimmed(folder).items())
     elif bench == "supply":

@@ -1,4 +1,5 @@
 # Tests of the bench figures
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -185,6 +186,59 @@ def test_supply_spread_from_log(tmp_path):
     (tmp_path / "run.log").write_text("timeout_1v8_ns = 200\ntimeout_1v62_ns = 203\ntimeout_1v98_ns = 199\n")
     assert measure.spread(tmp_path, ("timeout_1v62_ns", "timeout_1v8_ns", "timeout_1v98_ns"),
                           "timeout_1v8_ns")["change_pct"] == pytest.approx(2.0)
+
+
+# Trim and loop benches
+
+def trim_log(path, currents):
+    path.write_text("".join(f"current_ua = {value:.6e}\n" for value in currents))
+
+
+def test_trim_range_and_smallest_step(tmp_path):
+    currents = [7.4 + 0.098 * code for code in range(64)]
+    currents[32] = currents[31] + 0.010
+    trim_log(tmp_path / "run.log", currents)
+    figures = measure.trim(tmp_path)
+    assert figures["min_ua"] == pytest.approx(7.4)
+    assert figures["max_ua"] == pytest.approx(7.4 + 0.098 * 63)
+    assert figures["min_step_na"] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("dip", [5, 60])
+def test_trim_step_goes_negative_wherever_the_current_falls(tmp_path, dip):
+    currents = [7.4 + 0.098 * code for code in range(64)]
+    currents[dip] = currents[dip - 1] - 0.050
+    trim_log(tmp_path / "run.log", currents)
+    assert measure.trim(tmp_path)["min_step_na"] == pytest.approx(-50.0)
+
+
+def test_trim_needs_all_64_codes(tmp_path):
+    trim_log(tmp_path / "run.log", [7.4] * 63)
+    with pytest.raises(measure.BadInput):
+        measure.trim(tmp_path)
+
+
+def loop_table(path, dc_db, phase_deg):
+    # one pole below the window: -20 dB a decade from 1 kHz
+    frequencies = [1e3 * 10 ** (index / 20) for index in range(141)]
+    gain = [dc_db - 20 * math.log10(frequency / 1e3) for frequency in frequencies]
+    write_table(path, ["frequency", "gain_db", "phase"], zip(frequencies, gain, [phase_deg] * len(gain)))
+
+
+def test_loop_unity_and_margin(tmp_path):
+    loop_table(tmp_path / "loop0.txt", 40, -90)
+    loop_table(tmp_path / "loop1.txt", 20, -120)
+    figures = measure.loop(tmp_path)
+    assert figures[0] == ("phase_margin_deg", pytest.approx(90))
+    assert figures[1] == ("unity_mhz", pytest.approx(0.1, rel=1e-6))
+    assert figures[2] == ("phase_margin_deg", pytest.approx(60))
+    assert figures[3] == ("unity_mhz", pytest.approx(0.01, rel=1e-6))
+
+
+def test_loop_that_never_reaches_unity_fails(tmp_path):
+    loop_table(tmp_path / "loop0.txt", -10, -90)
+    loop_table(tmp_path / "loop1.txt", 400, -90)
+    assert measure.loop(tmp_path) == [("phase_margin_deg", 0.0), ("unity_mhz", 0.0)] * 2
 
 
 # Bad input must fail
