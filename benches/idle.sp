@@ -4,7 +4,7 @@ Supply current once locked
 .param reset_at=90n
 vgate gate_source 0 0
 
-.options klu
+.options klu trtol=1
 .save i(vsupply) v(cal_done)
 .tran 4n 3.5u
 .control

@@ -13,7 +13,7 @@ foreach code 0 63
   run
   let gate = v(gate)
   let ramp = v(ramp)
-  wrdata ramp$code.txt gate ramp
+  wrdata ramp{$code}.txt gate ramp
 end
 .endc
 .end

@@ -11,8 +11,6 @@ run
 let gate = v(gate)
 let ramp = v(ramp)
 wrdata recovery.txt gate ramp
-meas tran ramp_settled_mv find v(ramp) at=1.04u
-let ramp_settled_mv = ramp_settled_mv * 1e3
-print ramp_settled_mv
+meas tran ramp_settled find v(ramp) at=1.04u
 .endc
 .end

@@ -7,7 +7,6 @@ Timeout over supply at the trim found at 1.8 V
 .control
 let code = 0
 let weight = 32
-let timeout = 0
 
 * search as the calibration logic does
 while weight >= 1
@@ -18,7 +17,10 @@ while weight >= 1
   let timeout = 500n
   let half = v(vdd)[0] / 2
   meas tran timeout trig v(gate) val=$&half rise=1 targ v(comp) val=$&half rise=1
-  if timeout >= 200n
+  set tran_plot = $curplot
+  setplot const
+  let trial_timeout = {$tran_plot}.timeout
+  if trial_timeout >= 200n
     let code = trial
   end
   let weight = floor(weight / 2)
@@ -28,8 +30,6 @@ let code_1v8 = code
 print code_1v8
 
 * time out at the three supplies
-let timeouts = vector(3)
-let index = 0
 foreach supply 1.8 1.62 1.98
   alterparam vsup = $supply
   reset
@@ -37,12 +37,8 @@ foreach supply 1.8 1.62 1.98
   let timeout = 500n
   let half = v(vdd)[0] / 2
   meas tran timeout trig v(gate) val=$&half rise=1 targ v(comp) val=$&half rise=1
-  let timeouts[index] = timeout * 1e9
-  let index = index + 1
+  let timeout_ns = timeout * 1e9
+  print timeout_ns
 end
-let timeout_1v8_ns = timeouts[0]
-let timeout_1v62_ns = timeouts[1]
-let timeout_1v98_ns = timeouts[2]
-print timeout_1v8_ns timeout_1v62_ns timeout_1v98_ns
 .endc
 .end

@@ -221,10 +221,12 @@ def loop(folder):
     return figures
 
 
-def spread(folder, names, reference):
-    log = Path(folder) / "run.log"
-    values = [printed(log, name)[-1] for name in names]
-    return {"change_pct": spread_pct(values, printed(log, reference)[-1])}
+def spread(folder):
+    """Spread of the three timeouts that a search bench prints, against the first (the calibration condition)."""
+    values = printed(Path(folder) / "run.log", "timeout_ns")
+    if len(values) != 3:
+        raise BadInput(f"{len(values)} timeouts printed, expected 3")
+    return {"change_pct": spread_pct(values, values[0])}
 
 
 def main(argv):
@@ -243,10 +245,8 @@ def main(argv):
         figures = loop(folder)
     elif bench == "untrimmed":
         figures = list(untrimmed(folder).items())
-    elif bench == "supply":
-        figures = list(spread(folder, ("timeout_1v62_ns", "timeout_1v8_ns", "timeout_1v98_ns"), "timeout_1v8_ns").items())
-    elif bench == "drift":
-        figures = list(spread(folder, ("timeout_cold_ns", "timeout_27c_ns", "timeout_hot_ns"), "timeout_27c_ns").items())
+    elif bench in ("supply", "drift"):
+        figures = list(spread(folder).items())
     else:
         raise BadInput(f"unknown bench {bench}")
     for name, value in figures:

@@ -182,10 +182,11 @@ def test_untrimmed_timeout_and_its_window(tmp_path):
     assert measure.untrimmed(tmp_path)["timeout_ns"] == 400
 
 
-def test_supply_spread_from_log(tmp_path):
-    (tmp_path / "run.log").write_text("timeout_1v8_ns = 200\ntimeout_1v62_ns = 203\ntimeout_1v98_ns = 199\n")
-    assert measure.spread(tmp_path, ("timeout_1v62_ns", "timeout_1v8_ns", "timeout_1v98_ns"),
-                          "timeout_1v8_ns")["change_pct"] == pytest.approx(2.0)
+@pytest.mark.parametrize("first, others", [(200, (203, 199)), (200, (199, 203)), (250, (245, 255))])
+def test_spread_from_log_against_the_first_timeout(tmp_path, first, others):
+    (tmp_path / "run.log").write_text("".join(f"timeout_ns = {value}\n" for value in (first, *others)))
+    expected = (max(first, *others) - min(first, *others)) / first * 100
+    assert measure.spread(tmp_path)["change_pct"] == pytest.approx(expected)
 
 
 # Trim and loop benches
@@ -262,10 +263,11 @@ def test_missing_column_fails(tmp_path):
         measure.recovery(tmp_path, 0.4)
 
 
-def test_missing_printed_value_fails(tmp_path):
-    (tmp_path / "run.log").write_text("timeout_1v8_ns = 200\n")
+@pytest.mark.parametrize("text", ["timeout_ns = 200\n", "timeout_ns = 200\ntimeout_ns = 201\ntimeout_ns = x\n", ""])
+def test_missing_or_garbled_printed_value_fails(tmp_path, text):
+    (tmp_path / "run.log").write_text(text)
     with pytest.raises(measure.BadInput):
-        measure.spread(tmp_path, ("timeout_1v62_ns", "timeout_1v8_ns"), "timeout_1v8_ns")
+        measure.spread(tmp_path)
 
 
 def test_command_exits_nonzero_on_garbled_input(tmp_path):
