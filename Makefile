@@ -7,8 +7,9 @@ CONFIG := signoff/watchdog.toml
 PORTS := .SUBCKT calibration busy clk comp done rst_n start trim_0 trim_1 trim_2 trim_3 trim_4 trim_5 VDD VSS
 CORNER ?= tt
 JOBS ?= $(shell nproc)
+SAMPLES ?= 0
 
-.PHONY: all logic watchdog bench test signoff clean
+.PHONY: all logic watchdog bench test clean
 
 all: watchdog
 
@@ -29,7 +30,7 @@ $(LOGIC)/calibration.sp: $(LOGIC)/calibration.v scripts/netlist.tcl
 	mv $@.tmp $@
 
 watchdog: logic
-	signoff sim $(CONFIG) watchdog --corner $(CORNER)
+	signoff sim $(CONFIG) watchdog --corner $(CORNER) --samples $(SAMPLES)
 
 # Own tests, then the whole sign-off, which must not end in FAIL or ERROR
 test: logic
@@ -40,7 +41,7 @@ test: logic
 	@tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed"; exit 1; }
 
 bench: logic
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 clean:
 	rm -rf build

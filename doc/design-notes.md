@@ -1,0 +1,82 @@
+# Design notes
+
+Each entry is a failure met while building the watchdog, with its cause and the fix. Figures are from
+the block benches named in each entry, run with `signoff sim` on the schematic.
+
+## Reset switch too weak at 0.7 V
+
+At 4 um / 0.15 um the switch measured 520 Ohm at ss_cold with RAMP at 0.7 V, against the 400 Ohm
+budget, while it was 213 Ohm at 50 mV. With 0.7 V across it the device nears saturation. The switch
+is now 7 um wide, which gives 293 Ohm at 0.7 V and ss_cold. Its off leakage stays near 10 pA at ff_hot.
+
+## Comparator gain stage slow to fall
+
+A cascoded long trim unit as the gain stage's load put the comparator delay at 33 ns. With the output
+high that load sits in triode, and about 1 pF of channel charge hangs on the output node. The load is
+now a short pfet (L = 1 um) on its own small bias branch, and the delay is 7.3 to 8.4 ns over the
+corners.
+
+## Comparator first stage without gain at ff_hot
+
+With the pair's well on its common source and a regular nfet mirror, the pair kept only 0.10 V of
+drain-source voltage at ff_hot, and the first stage gain fell to 3 to 8. The well now goes to VDD, so
+the body effect lifts the common source, and the mirror uses nfet_01v8_lvt. The pair keeps at least
+0.24 V.
+
+## Comparator preamplifier output too heavily loaded
+
+L = 1 um mirror and driver devices put about 40 fF on the preamplifier output, which lagged the ramp by
+about 6 ns and set the delay near 12 ns. The devices are now L = 0.5 um and the tail was raised from
+4 to 6 uA.
+
+## Trim array non-monotonic under mismatch
+
+With `m = 32` alone, the kit scaled each branch's mismatch draw as for one unit, because its draw
+divides by sqrt(l w mult) and `m` leaves `mult` at 1. Six of 20 samples were non-monotonic, down to
+-232 nA. Every multiplied device in the project now sets `mult` equal to `m`, and the worst of 20
+samples at tt is +33 nA.
+
+## OTA pair at L = 0.35 um unstable at ff_hot
+
+The short lvt pair had only 0.18 V of source-gate voltage at ff_hot, and the INN device, whose
+drain-source voltage equals that, left saturation. The loop gain fell below 0 dB and the phase margin
+read 0.1 deg. The pair is now 40 um / 1 um, with a phase margin near 91 deg at every corner.
+
+## Tail current moved with supply
+
+The tail current moved 0.76 % from 1.62 to 1.98 V, against a 0.5 % budget. An L = 1 um upper NMOS
+device tracked BIASP, and L = 0.25 um cascodes showed drain-induced shift. The NMOS stack was
+lengthened (L = 2 um upper devices) and the cascodes are L = 0.5 um. The change is now 0.22 to 0.32 %.
+
+## TAIL over its capacitance budget
+
+W = 1 um steering cascodes put TAIL at 209 fF against 200 fF, and made a ramp after a stuck pulse run
+0.86 % fast. The cascodes are now 0.5 um wide and TAIL is 152 to 168 fF.
+
+## Lowest code too high at ff_hot
+
+With a 50-unit reference diode and a 75-unit fixed branch, code 0 gave 7.49 uA at ff_hot, against
+the 7.5 uA limit, because the bench's 10 MOhm takes about 60 nA from IREF. The fixed branch has 74
+units.
+
+## Kit flops simulated false with long time steps
+
+With a 10 ns step limit the synthesised logic lost counts in the watchdog bench. At ff_hot the first
+reset synchroniser flop never took its high input, and in several mismatch samples at tt a counter
+flop changed on the falling clock edge. The same decks gave other results at other step limits, and
+correct ones at 0.2 ns. The kit's cell netlists carry no wiring capacitance, so a latch decides within
+one time step, and ngspice's default truncation tolerance (trtol = 7) let a step span that decision.
+The watchdog and idle decks now set `trtol=1` with a 4 ns step limit, which gave correct sequences at
+ff_hot and in the failing samples. A watchdog run takes about 100 s on one thread.
+
+## Temperature lost in the drift search
+
+The drift bench set 27 C once and then ran its search with `reset` between trials, which restores
+the deck's temperature, so the search ran at the corner's temperature. The temperature is now set
+after each `reset`.
+
+## Search state lost between runs
+
+In the supply bench the loop counters were created after the first run, so they lived in that run's
+plot, and the next run could not see them. Loop state is now created before the first run, in the
+constant plot, and each trial's timeout is copied there by name.
