@@ -58,7 +58,10 @@ fixed-seed samples at tt.
 | Drift after a 27 C calibration (stretch) | 1 % max | 0.51 % | ss_cold | schematic |
 
 The calibrated codes are 35 at tt, 48 at ss_cold and 23 at ff_hot. The supply bench's own search at
-1.8 V finds the same codes. Every open item is listed in `signoff/pending`, which CI prints.
+1.8 V finds the same codes. The idle row is judged at tt only. Run by hand with `signoff sim` on the
+same day, the idle bench gave 27.3 uA at ss_cold and 28.4 uA at ff_hot. One watchdog run took 114 s
+on one thread at ss_cold. Every open item is listed in `signoff/pending`, which CI prints. The CI run in
+a fresh clone took 412 s on 8 cores.
 
 ## Getting started
 
