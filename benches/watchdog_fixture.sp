@@ -1,6 +1,8 @@
 * Watchdog fixture
 * supply and references
+* The bench's own drivers and loads run from a supply of their own, so vsupply carries the watchdog alone.
 vsupply vdd 0 {vdd}
+vbench bench 0 {vdd}
 vvref vref_source 0 {vref}
 rvref vref_source vref 10k
 vvth vth_source 0 {vth}
@@ -11,22 +13,22 @@ csource iref 0 1p
 
 * clock, reset and gate with 1 ns edges through kit buffers
 vclk clk_source 0 pulse(0 {vdd} 20n 1n 1n {0.5/fclk-1n} {1/fclk})
-xclk clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
+xclk clk_source 0 0 bench bench clk sky130_fd_sc_hd__clkbuf_2
 vreset reset_source 0 pwl(0 0 {reset_at} 0 {reset_at+1n} {vdd})
-xreset reset_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
-xgate gate_source 0 0 vdd vdd gate sky130_fd_sc_hd__buf_2
+xreset reset_source 0 0 bench bench rst_n sky130_fd_sc_hd__buf_2
+xgate gate_source 0 0 bench bench gate sky130_fd_sc_hd__buf_2
 
 xdut vdd 0 gate flag vref vth iref clk rst_n cal_done trim5 trim4 trim3 trim2 trim1 trim0 ontime_watchdog
 
 * output loads
-xflag_load flag 0 0 vdd vdd flag_load sky130_fd_sc_hd__inv_1
-xdone_load cal_done 0 0 vdd vdd done_load sky130_fd_sc_hd__inv_1
-xtrim5_load trim5 0 0 vdd vdd trim5_load sky130_fd_sc_hd__inv_1
-xtrim4_load trim4 0 0 vdd vdd trim4_load sky130_fd_sc_hd__inv_1
-xtrim3_load trim3 0 0 vdd vdd trim3_load sky130_fd_sc_hd__inv_1
-xtrim2_load trim2 0 0 vdd vdd trim2_load sky130_fd_sc_hd__inv_1
-xtrim1_load trim1 0 0 vdd vdd trim1_load sky130_fd_sc_hd__inv_1
-xtrim0_load trim0 0 0 vdd vdd trim0_load sky130_fd_sc_hd__inv_1
+xflag_load flag 0 0 bench bench flag_load sky130_fd_sc_hd__inv_1
+xdone_load cal_done 0 0 bench bench done_load sky130_fd_sc_hd__inv_1
+xtrim5_load trim5 0 0 bench bench trim5_load sky130_fd_sc_hd__inv_1
+xtrim4_load trim4 0 0 bench bench trim4_load sky130_fd_sc_hd__inv_1
+xtrim3_load trim3 0 0 bench bench trim3_load sky130_fd_sc_hd__inv_1
+xtrim2_load trim2 0 0 bench bench trim2_load sky130_fd_sc_hd__inv_1
+xtrim1_load trim1 0 0 bench bench trim1_load sky130_fd_sc_hd__inv_1
+xtrim0_load trim0 0 0 bench bench trim0_load sky130_fd_sc_hd__inv_1
 cflag flag 0 20f
 cdone cal_done 0 20f
 ctrim5 trim5 0 20f

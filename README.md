@@ -59,7 +59,7 @@ fixed-seed samples at tt.
 
 The calibrated codes are 35 at tt, 48 at ss_cold and 23 at ff_hot. The supply bench's own search at
 1.8 V finds the same codes. The idle row is judged at tt only. Run by hand with `signoff sim` on the
-same day, the idle bench gave 27.3 uA at ss_cold and 28.4 uA at ff_hot. One watchdog run took 114 s
+same day, the idle bench gave 27.0 uA at ss_cold and 27.6 uA at ff_hot. One watchdog run took 114 s
 on one thread at ss_cold. Every open item is listed in `signoff/pending`, which CI prints. The CI run in
 a fresh clone took 412 s on 8 cores.
 
