@@ -1,7 +1,7 @@
 # On-time watchdog
 
 A maximum on-time watchdog for the integrated buck regulator of a SKY130 wearable chip. It raises FLAG
-when the high-side gate command (GATE) has stayed high for 200 ns, draws 27.5 uA once calibrated, and
+when the high-side gate command (GATE) has stayed high for 200 ns, draws 27.1 uA once calibrated, and
 runs from 1.62 to 1.98 V over -20 to 85 C.
 
 The timer is a slew-limited follower ramp. While GATE is low an NMOS switch holds a 5 pF MIM capacitor
@@ -30,8 +30,8 @@ therefore calibrated out.
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/watchdog.toml -j 8` of 2026-12-23, on the schematic
-netlists with estimated wire loads (the core is not drawn yet) and the synthesised logic as kit-cell
+Figures from the sign-off run `signoff run signoff/watchdog.toml -j 8` that `.ci/run` made in a fresh
+clone on 2026-12-23, on the schematic netlists with estimated wire loads (the core is not drawn yet) and the synthesised logic as kit-cell
 transistors. The worst value over the three corners is shown, with its corner. Mismatch rows use 20
 fixed-seed samples at tt.
 
@@ -46,7 +46,7 @@ fixed-seed samples at tt.
 | Stuck pulse flagged by, mismatch | 210 ns max | 200.4 to 203.0 ns | tt, 20 samples | schematic |
 | Lock time | 70 cycles max | 50.3 cycles | ss_cold | schematic |
 | Capacitor reset to 5 % of VTH | 20 ns max | 3.5 ns | ss_cold | schematic |
-| Supply current, locked | 60 uA max | 27.5 uA | tt | schematic |
+| Supply current, locked | 60 uA max | 27.1 uA | tt | schematic |
 | Phase margin of the follower | 60 deg min | 90.6 deg | tt | schematic |
 | Tail current at code 0 | 7.5 uA max | 7.33 uA | ff_hot | schematic |
 | Tail current at code 63 | 12.5 uA min | 13.49 uA | ss_cold | schematic |
@@ -61,7 +61,7 @@ The calibrated codes are 35 at tt, 48 at ss_cold and 23 at ff_hot. The supply be
 1.8 V finds the same codes. The idle row is judged at tt only. Run by hand with `signoff sim` on the
 same day, the idle bench gave 27.0 uA at ss_cold and 27.6 uA at ff_hot. One watchdog run took 114 s
 on one thread at ss_cold. Every open item is listed in `signoff/pending`, which CI prints. The CI run in
-a fresh clone took 412 s on 8 cores.
+a fresh clone took 452 s on 8 cores.
 
 ## Getting started
 
