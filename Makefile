@@ -3,13 +3,15 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC := build/logic
+LAYOUT := build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/watchdog.toml
 PORTS := .SUBCKT calibration busy clk comp done rst_n start trim_0 trim_1 trim_2 trim_3 trim_4 trim_5 VDD VSS
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 SAMPLES ?= 0
 
-.PHONY: all logic watchdog bench test clean
+.PHONY: all logic layout watchdog bench test crossings mismatch picture clean
 
 all: watchdog
 
@@ -29,19 +31,39 @@ $(LOGIC)/calibration.sp: $(LOGIC)/calibration.v scripts/netlist.tcl
 	@tr '\n' ' ' < $@.tmp | sed 's/ + / /g' | grep -qF '$(PORTS) ' || { echo "unexpected ports in $@.tmp"; exit 1; }
 	mv $@.tmp $@
 
-watchdog: logic
+# Draw timer_core from the kit's device generators
+layout: $(LAYOUT)/timer_core.gds
+
+$(LAYOUT)/timer_core.gds: $(wildcard layout/*.tcl)
+	@mkdir -p $(LAYOUT)
+	@echo "drawing timer_core"
+	CELL=timer_core $(MAGIC) layout/leaf.tcl > $(LAYOUT)/magic.log 2>&1 || { tail -20 $(LAYOUT)/magic.log; exit 1; }
+	@test -s $@ && test -s $(LAYOUT)/timer_core.lef || { echo "no GDS or LEF written"; exit 1; }
+
+watchdog: logic layout
 	signoff sim $(CONFIG) watchdog --corner $(CORNER) --samples $(SAMPLES)
 
 # Own tests, then the whole sign-off, which must not end in FAIL or ERROR
-test: logic
+test: logic layout
 	@echo "running the project's tests"
 	python3 -m pytest -q tests
-	@echo "running signoff on $(CONFIG)"
-	set -o pipefail; signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed"; exit 1; }
+	set -o pipefail; for config in signoff/timer_core.toml $(CONFIG); do \
+	  name=$$(basename $$config .toml); \
+	  echo "running signoff on $$config"; \
+	  signoff run $$config -j $(JOBS) 2>&1 | tee build/signoff-$$name.log; \
+	  tail -n 1 build/signoff-$$name.log | grep -qE '^SIGNOFF (PASS|OPEN)' || { echo "sign-off of $$config failed"; exit 1; }; \
+	done
 
-bench: logic
+bench: logic layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
+
+# Block benches at the crossings, outside CI
+crossings: logic layout
+	python3 scripts/crossings.py $(JOBS)
+
+# Watchdog at ss_cold and ff_hot under mismatch, outside CI
+mismatch: logic layout
+	python3 scripts/mismatch.py
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 Follower loop gain of the ramp OTA at trim codes 0 and 63
+.include ../circuits/timer_core.sp
 vdd vdd 0 {vdd}
 
 * Reference current with the source's own impedance
@@ -20,20 +21,20 @@ xbuf2 in2 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_1
 xbuf1 in1 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_1
 xbuf0 in0 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_1
 
-* Mirror, OTA and ramp capacitor
-xmirror vdd 0 iref t5 t4 t3 t2 t1 t0 tail biasp biasc trim_mirror
-xota 0 inp inn out tail ramp_ota
-xcap out 0 ramp_cap
+* Core with the switch open
+vgate gate_source 0 {vdd}
+xgate gate_source 0 0 vdd vdd gate sky130_fd_sc_hd__buf_2
 vvref vrefsrc 0 {vref}
-rvref vrefsrc inp 10k
+rvref vrefsrc vref 10k
+vvth vthsrc 0 {vth}
+rvth vthsrc vth 10k
+xdut vdd 0 iref vref vth gate 0 0 t5 t4 t3 t2 t1 t0 out inn comp flag timer_core
 
-* Wire loads between blocks
-cout out 0 50f
-ctail tail 0 20f
-cbiasp biasp 0 50f
-cbiasc biasc 0 50f
+* Next stages
+xcomp_load 0 comp vdd 0 0 vdd vdd comp_sync sky130_fd_sc_hd__dfrtp_1
+xflag_load flag 0 0 vdd vdd flag_out sky130_fd_sc_hd__buf_2
 
-* Tian probe between OUT and INN
+* Tian probe between RAMP and FB
 * The 0 V source keeps the loop closed for the operating point.
 vprobe out inn dc 0 ac 0
 iprobe 0 out dc 0 ac 0

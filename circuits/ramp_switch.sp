@@ -33,13 +33,4 @@ XM16 DRIVE SEL VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.5
 * 7 um keeps V/I under 300 Ohm at 0.7 V at ss_cold, where 4 um gave 520 Ohm. Its off leakage stays near 10 pA at ff_hot.
 XM17 RAMP DRIVE VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
-* estimated wire loads
-C1 BUSYB VSS 5f
-C2 STARTN VSS 5f
-C3 GATEN VSS 5f
-C4 NSTART VSS 5f
-C5 NGATE VSS 5f
-C6 NMERGE VSS 5f
-C7 SEL VSS 5f
-C8 DRIVE VSS 5f
 .ends ramp_switch

@@ -5,22 +5,17 @@
 .include ramp_cap.sp
 .include comparator.sp
 
-.subckt timer_core VDD VSS IREF VREF VTH GATE START BUSY T5 T4 T3 T2 T1 T0 RAMP COMP FLAG
+.subckt timer_core VDD VSS IREF VREF VTH GATE START BUSY T5 T4 T3 T2 T1 T0 RAMP FB COMP FLAG
 
-* tail current and biases
-xmirror VDD VSS IREF T5 T4 T3 T2 T1 T0 TAIL BIASP BIASC trim_mirror
+* tail currents and biases
+xmirror VDD VSS IREF T5 T4 T3 T2 T1 T0 TAIL CTAIL CBIAS trim_mirror
 
 * follower slewing the capacitor
-xota VSS VREF RAMP RAMP TAIL ramp_ota
+* FB is the OTA's inverting input, joined to RAMP one level up, so that the loop can be broken outside the core.
+xota VSS VREF FB RAMP TAIL ramp_ota
 xcap RAMP VSS ramp_cap
 xswitch VDD VSS GATE START BUSY RAMP ramp_switch
 
 * threshold crossing
-xcomp VDD VSS RAMP VTH BUSY BIASP BIASC COMP FLAG comparator
-
-* estimated wire loads
-cwire_ramp RAMP VSS 50f
-cwire_tail TAIL VSS 20f
-cwire_biasp BIASP VSS 50f
-cwire_biasc BIASC VSS 50f
+xcomp VDD VSS RAMP VTH BUSY CTAIL CBIAS COMP FLAG comparator
 .ends timer_core

@@ -1,5 +1,5 @@
 * Trimmed tail mirror
-.subckt trim_mirror VDD VSS IREF T5 T4 T3 T2 T1 T0 TAIL BIASP BIASC
+.subckt trim_mirror VDD VSS IREF T5 T4 T3 T2 T1 T0 TAIL CTAIL CBIAS
 
 * IREF input, self-cascoded NMOS diode
 * Each 0.5 uA unit stacks W/L = 0.5 under W/L = 12, so the lower device sits near 0.12 V and IREF near 0.63 V at tt.
@@ -16,21 +16,34 @@ XNP1 BIASP IREF NPSINK VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=4
 XNC0 NCSINK IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNC1 BIASC IREF NCSINK VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* PMOS reference diode, 50 units of 98 nA
-* The unit is W = 1, L = 4 at Vsg near 1.04 V, which the comparator's L = 4 tails copy at about 98 nA per um.
-* Fifty units rather than 51 make up the 60 nA that the bench's 10 MOhm takes from IREF.
-XPR0 XREF BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=50 mult=50
-XPR1 BIASP BIASC XREF VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=50 mult=50
+* NMOS copy into the steering rail, 2 uA
+XND0 NDSINK IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+XND1 RAIL IREF NDSINK VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=4 mult=4
+
+* PMOS reference diode, 46 units of 107 nA
+* The unit is W = 1, L = 4 at Vsg near 1.04 V. 46 units set a 107 nA LSB, which with the 68-unit fixed branch
+* centres the calibrated codes of the corners in the range (the bench's 10 MOhm takes 60 nA of IREF).
+XPR0 XREF BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=46 mult=46
+XPR1 BIASP BIASC XREF VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=46 mult=46
 
 * Cascode bias
 * The upper device is driven hard and sits in triode, and its drop sets the source units' drain voltage.
 XPC0 YCAS BIASC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 XPC1 BIASC BIASC YCAS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5 mult=5
 
-* Fixed branch, 74 units
+* Steering rail for the gate drivers
+* Each code write dumps a cascode gate's charge into the drivers' low rail, so the rail carries 2 uA and a 1.7 pF
+* gate capacitor of its own, and BIASC, which holds the fixed branch and the reference, never sees it.
+* Five upper units rather than eight set the rail about 50 mV below BIASC, which leaves the steered source units
+* 0.22 V at ss_cold and keeps them saturated while a write lifts the rail.
+XPS0 YRAIL RAIL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 mult=5
+XPS1 RAIL RAIL YRAIL VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=20 mult=20
+XPSC VDD RAIL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
+
+* Fixed branch, 68 units
 * Cascodes are L = 0.5 to limit drain-induced shift over the supply range, and W = 0.5 keeps TAIL near 50 fF.
-XPF0 XF BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=74 mult=74
-XPF1 TAIL BIASC XF VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=74 mult=74
+XPF0 XF BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=68 mult=68
+XPF1 TAIL BIASC XF VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=68 mult=68
 
 * Bit 5, 32 units
 XP50 X5 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
@@ -62,56 +75,39 @@ XP00 X0 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 XP0T TAIL GT0 X0 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XP0V VSS GV0 X0 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Steering gate drivers
-* These inverters run between VDD and BIASC, so an on cascode gate sits exactly at BIASC.
-XIT5P GT5 T5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT5N GT5 T5 BIASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIV5P GV5 GT5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIV5N GV5 GT5 BIASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT4P GT4 T4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT4N GT4 T4 BIASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIV4P GV4 GT4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIV4N GV4 GT4 BIASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT3P GT3 T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT3N GT3 T3 BIASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIV3P GV3 GT3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIV3N GV3 GT3 BIASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT2P GT2 T2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT2N GT2 T2 BIASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIV2P GV2 GT2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIV2N GV2 GT2 BIASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT1P GT1 T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT1N GT1 T1 BIASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIV1P GV1 GT1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIV1N GV1 GT1 BIASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT0P GT0 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIT0N GT0 T0 BIASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIV0P GV0 GT0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIV0N GV0 GT0 BIASC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Comparator preamplifier tail, 60 units
+XPT0 XCT BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=60 mult=60
+XPT1 CTAIL BIASC XCT VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=60 mult=60
 
-* Estimated wire loads
-CW1 NREF VSS 5f
-CW2 NPSINK VSS 5f
-CW3 NCSINK VSS 5f
-CW4 XREF VSS 5f
-CW5 YCAS VSS 5f
-CW6 XF VSS 5f
-CW7 X5 VSS 5f
-CW8 X4 VSS 5f
-CW9 X3 VSS 5f
-CW10 X2 VSS 5f
-CW11 X1 VSS 5f
-CW12 X0 VSS 5f
-CW13 GT5 VSS 5f
-CW14 GT4 VSS 5f
-CW15 GT3 VSS 5f
-CW16 GT2 VSS 5f
-CW17 GT1 VSS 5f
-CW18 GT0 VSS 5f
-CW19 GV5 VSS 5f
-CW20 GV4 VSS 5f
-CW21 GV3 VSS 5f
-CW22 GV2 VSS 5f
-CW23 GV1 VSS 5f
-CW24 GV0 VSS 5f
+* Comparator load bias, 10 units
+XPB0 XCB BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+XPB1 CBIAS BIASC XCB VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=10 mult=10
+
+* Steering gate drivers
+* These inverters run between VDD and RAIL, so an on cascode gate sits at RAIL.
+XIT5P GT5 T5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIT5N GT5 T5 RAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIV5P GV5 GT5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIV5N GV5 GT5 RAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIT4P GT4 T4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIT4N GT4 T4 RAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIV4P GV4 GT4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIV4N GV4 GT4 RAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIT3P GT3 T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIT3N GT3 T3 RAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIV3P GV3 GT3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIV3N GV3 GT3 RAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIT2P GT2 T2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIT2N GT2 T2 RAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIV2P GV2 GT2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIV2N GV2 GT2 RAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIT1P GT1 T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIT1N GT1 T1 RAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIV1P GV1 GT1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIV1N GV1 GT1 RAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIT0P GT0 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIT0N GT0 T0 RAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIV0P GV0 GT0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIV0N GV0 GT0 RAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 .ends trim_mirror

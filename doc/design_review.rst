@@ -120,3 +120,62 @@ and the test or run that covers it. Status says whether that test or run exists 
        flag_ns is whichever of the two is farther from 200 ns.
      - rows timeout, stuck_pulse and their mismatch rows
      - run
+   * - 14
+     - Once the core is drawn, every bench simulates its extraction. A short-MSB patch to the circuit
+       alone leaves 32 MSB units in the extraction, so the fault goes uncaught, and the model's one
+       printed figure does not move with it.
+     - blocks faults
+     - A circuit fault patches the circuit and the layout script alike, and its build remakes the
+       layout (the weak-switch fault does so now). The model bench will print its fitted currents beside
+       its figure.
+     - faults weak_switch and short MSB; the model bench's printed currents
+     - weak_switch built; short MSB and the model not built
+   * - 15
+     - Per-bit currents taken from runs of ``trim_mirror`` can't load once ``timer_core`` is the listed,
+       drawn cell, and would come from another view than the one compared.
+     - blocks model
+     - The model bench will list only ``timer_core`` and take the fixed and per-bit currents from it,
+       with RAMP and FB held at 0.2 V and GATE high, as the trim bench now does.
+     - row model at every corner
+     - not built
+   * - 16
+     - The steering inverters swung the cascode gates between VDD and BIASC, so each code write lifted
+       BIASC from 0.42 V to 0.50 V at ss_cold for about 100 ns and left the MSB sources 0.12 V.
+     - costs margin, may risk timeout
+     - The drivers run from a rail of their own (RAIL, 2 uA and 1.7 pF, about 50 mV below BIASC), so
+       BIASC carries no switched load and the steered sources keep 0.22 V at ss_cold.
+     - watchdog.biasc_step_mv, printed beside trim_code at every corner; trim_code against
+       supply.code_1v8
+     - run
+   * - 17
+     - The calibrated code spread with a sigma of 3.5 to 3.9 codes, so the ss_cold mean plus four sigma
+       lay past code 63. On the changed circuit it was 5.95 codes at ss_cold, mostly the comparator's
+       offset.
+     - risks timeout at ss_cold under mismatch
+     - The comparator pair and mirror were lengthened, which halves the offset, and the range was
+       centred with a 46-unit reference and a 68-unit fixed branch.
+     - rows code_mean_ss_cold, code_sigma_ss_cold, code_mean_ff_hot and code_sigma_ff_hot
+     - run
+   * - 18
+     - At ss_cold under 20 samples the stuck pulse was flagged at up to 205.4 ns, 2.6 ns from 208 ns.
+     - risks timeout under mismatch at ss_cold
+     - Record the watchdog at ss_cold and ff_hot under 20 samples on the extracted core, and reduce the
+       skew between the calibration path and the GATE path where a sample comes within 2 ns of a limit.
+     - ``make mismatch`` and ``doc/mismatch.md``
+     - run
+   * - 19
+     - A loop bench that breaks the follower between two leaf instances can't work inside one
+       extracted netlist.
+     - blocks stability on the extracted core
+     - ``timer_core`` brings out FB, the OTA's inverting input, joined to RAMP in
+       ``ontime_watchdog``, and the loop bench puts its Tian probe between RAMP and FB.
+     - row stability on the extracted core
+     - run
+   * - 20
+     - The comparator's current sources were L = 4 trim units placed in the comparator, away from the
+       array whose reference they copy, and carried BIASP and BIASC across the core.
+     - costs matching and wiring
+     - The comparator's 70 units sit in the trim array's outer positions, and the array sends the
+       comparator two currents (CTAIL, CBIAS) in place of two bias voltages.
+     - LVS of ``timer_core``; the watchdog bench at every corner
+     - run

@@ -76,6 +76,15 @@ def peak(time, values, start, end):
     return max(inside)
 
 
+def excursion(time, values, start, end):
+    """Largest departure, either way, from the value at start, up to end."""
+    reference = values[next(index for index, moment in enumerate(time) if moment >= start)]
+    inside = [abs(value - reference) for moment, value in zip(time, values) if start <= moment <= end]
+    if len(inside) < 2:
+        raise BadInput(f"fewer than two samples between {start:g} and {end:g} s")
+    return max(inside)
+
+
 def edges(time, values, level, rising=True):
     """Every crossing of level in the given sense."""
     found, start = [], time[0]
@@ -147,6 +156,7 @@ def watchdog(folder, vdd, fclk):
     locked = crossing(time, column(table, "cal_done"), half, release, time[-1])
     figures["lock_cycles"] = LOCK_LIMIT_CYCLES if locked is None else min((locked - release) * fclk, LOCK_LIMIT_CYCLES)
     figures["trim_code"] = sum(1 << bit for bit in range(6) if column(table, f"trim{bit}")[-1] > half)
+    figures["biasc_step_mv"] = excursion(time, column(table, "biasc"), release, time[-1] if locked is None else locked) * 1e3
 
     rises, falls = edges(time, gate, half), edges(time, gate, half, rising=False)
     if len(rises) != 3 or len(falls) < 2:

@@ -109,7 +109,7 @@ def test_spread_in_any_order(values):
 
 # Watchdog bench
 
-def watchdog_table(path, first_flag_ns, second_flag_ns, short_flag=False, locked=True):
+def watchdog_table(path, first_flag_ns, second_flag_ns, short_flag=False, locked=True, biasc_steps=((0.6e-6, 0.03),)):
     times = [index * 0.5 * NS for index in range(int(6e-6 / (0.5 * NS)) + 1)]
     short, first, second = 2.4e-6, 2.8e-6, 3.82e-6
     gate = sample(pulses([short, short + 150 * NS, first, first + 1e-6, second, second + 400 * NS]), times)
@@ -125,8 +125,12 @@ def watchdog_table(path, first_flag_ns, second_flag_ns, short_flag=False, locked
     done = sample(step(2.1e-6), times) if locked else [0.0] * len(times)
     code = 34
     bits = [[VDD if code >> bit & 1 else 0.0] * len(times) for bit in range(6)]
-    names = ["time", "gate", "flag", "ramp", "rst_n", "cal_done"] + [f"trim{bit}" for bit in range(6)]
-    return write_table(path, names, zip(times, gate, flag, ramp, reset, done, *bits))
+    bias_points = [(0, 0.42)]
+    for moment, size in biasc_steps:
+        bias_points += [(moment, 0.42), (moment + 2 * NS, 0.42 + size), (moment + 50 * NS, 0.42)]
+    biasc = sample(bias_points + [(10e-6, 0.42)], times)
+    names = ["time", "gate", "flag", "ramp", "biasc", "rst_n", "cal_done"] + [f"trim{bit}" for bit in range(6)]
+    return write_table(path, names, zip(times, gate, flag, ramp, biasc, reset, done, *bits))
 
 
 @pytest.mark.parametrize("first, second, expected", [(196, 205, 205), (205, 196, 205), (190, 203, 190), (203, 190, 190)])
@@ -138,6 +142,18 @@ def test_watchdog_takes_the_timeout_farther_from_200(tmp_path, first, second, ex
     assert figures["lock_cycles"] == pytest.approx(50.0, abs=0.1)
     assert figures["short_flags"] == 0
     assert figures["short_peak_mv"] == pytest.approx(300, abs=1)
+
+
+@pytest.mark.parametrize("steps", [((0.6e-6, 0.08), (1.2e-6, -0.05)), ((0.6e-6, -0.05), (1.2e-6, 0.08)),
+                                   ((0.6e-6, -0.08), (1.2e-6, 0.05))])
+def test_watchdog_biasc_step_either_way(tmp_path, steps):
+    watchdog_table(tmp_path / "watchdog.txt", 198, 199, biasc_steps=steps)
+    assert measure.watchdog(tmp_path, VDD, 25e6)["biasc_step_mv"] == pytest.approx(80, abs=0.5)
+
+
+def test_watchdog_biasc_step_after_lock_is_left_out(tmp_path):
+    watchdog_table(tmp_path / "watchdog.txt", 198, 199, biasc_steps=((0.6e-6, 0.01), (2.3e-6, 0.2)))
+    assert measure.watchdog(tmp_path, VDD, 25e6)["biasc_step_mv"] == pytest.approx(10, abs=0.5)
 
 
 def test_watchdog_missing_flag_prints_window_end(tmp_path):

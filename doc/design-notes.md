@@ -80,3 +80,43 @@ after each `reset`.
 In the supply bench the loop counters were created after the first run, so they lived in that run's
 plot, and the next run could not see them. Loop state is now created before the first run, in the
 constant plot, and each trial's timeout is copied there by name.
+
+## Cascode bias disturbed at every code write
+
+The steering inverters first ran between VDD and BIASC, so each code write dumped the gate charge of
+a bit's cascodes into BIASC. At ss_cold BIASC rose from 0.42 V to 0.50 V at a write and took about
+100 ns to settle, which lifted the MSB sources' drain to 1.50 V and left them 0.12 V. The drivers now
+run from a rail of their own (RAIL), which carries 2 uA and a 1.7 pF gate capacitor. In the schematic
+watchdog at ss_cold BIASC now moves by at most 11 mV over the whole calibration
+(`signoff sim signoff/watchdog.toml watchdog --corner ss_cold`, biasc_step_mv).
+
+## Steering rail no lower than BIASC
+
+The first rail was a four-times copy of the BIASC generator, so it sat exactly at BIASC (0.421 V at
+ss_cold) and gave the steered sources the same 0.18 V as before. Five upper units instead of eight
+set the rail 47 mV lower, and the steered sources keep 0.22 V at ss_cold.
+
+## Calibrated code spread by the comparator's offset
+
+Over 20 samples at ss_cold the calibrated code spread with a sigma of 5.95 codes
+(`signoff sim signoff/watchdog.toml supply --corner ss_cold --samples 20`), so a slow part could pin
+at the top of the range. The tail current alone varied by 1.2 % (trim bench, same samples), about
+1.3 codes. The comparator's trip point varied by 14.3 mV, 3.6 % of VTH and about 4 codes: the
+W = 4, L = 0.35 lvt pair and its L = 0.5 mirror were the largest contributor. The pair is now
+W = 8, L = 1 and the mirror and gain driver L = 1, which gave 7.0 mV and a code sigma of 2.9 on the
+schematic. The longer devices slow the comparator, which moved the calibrated codes up by about three.
+
+## Calibrated codes off centre
+
+With a 50-unit reference diode and a 74-unit fixed branch the codes were 23 at ff_hot, 35 at tt and
+48 at ss_cold. The fixed branch can't grow, because code 0 must stay under 7.5 uA at ff_hot. A
+46-unit reference raises the LSB to 107 nA, and a 68-unit fixed branch keeps code 0 at 7.28 to
+7.43 uA, which brings the codes to 21 at ff_hot and 44 at ss_cold on the schematic.
+
+## MIM units extract with extra top-plate capacitance
+
+Magic's extraction of each MIM unit gives, beside the capacitor itself, about 55 fF from the top
+plate's metal4 to the bottom plate's metal3, which the capacitor's own plate shields in silicon. The
+four units add about 0.22 pF on RAMP in the extracted core, against 0.1 pF budgeted. The calibration
+absorbs it, and it moves the calibrated codes up by about 4 %. The figures of the extracted core keep
+it, so they err on the slow side.
