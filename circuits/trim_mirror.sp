@@ -20,11 +20,12 @@ XNC1 BIASC IREF NCSINK VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=4
 XND0 NDSINK IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 XND1 RAIL IREF NDSINK VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=4 mult=4
 
-* PMOS reference diode, 46 units of 107 nA
-* The unit is W = 1, L = 4 at Vsg near 1.04 V. 46 units set a 107 nA LSB, which with the 68-unit fixed branch
-* centres the calibrated codes of the corners in the range (the bench's 10 MOhm takes 60 nA of IREF).
-XPR0 XREF BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=46 mult=46
-XPR1 BIASP BIASC XREF VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=46 mult=46
+* PMOS reference diode, 39 units of 127 nA
+* The unit is W = 1, L = 4 at Vsg near 1.05 V. 39 units set a 127 nA LSB, which with the 58-unit fixed branch
+* centres the extracted core's calibrated codes in the range and keeps code 0 under 7.5 uA at ff_hot
+* (the bench's 10 MOhm takes 60 nA of IREF).
+XPR0 XREF BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=39 mult=39
+XPR1 BIASP BIASC XREF VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=39 mult=39
 
 * Cascode bias
 * The upper device is driven hard and sits in triode, and its drop sets the source units' drain voltage.
@@ -40,10 +41,10 @@ XPS0 YRAIL RAIL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XPS1 RAIL RAIL YRAIL VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=20 mult=20
 XPSC VDD RAIL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
 
-* Fixed branch, 68 units
+* Fixed branch, 58 units
 * Cascodes are L = 0.5 to limit drain-induced shift over the supply range, and W = 0.5 keeps TAIL near 50 fF.
-XPF0 XF BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=68 mult=68
-XPF1 TAIL BIASC XF VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=68 mult=68
+XPF0 XF BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=58 mult=58
+XPF1 TAIL BIASC XF VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=58 mult=58
 
 * Bit 5, 32 units
 XP50 X5 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
@@ -75,13 +76,13 @@ XP00 X0 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 XP0T TAIL GT0 X0 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XP0V VSS GV0 X0 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Comparator preamplifier tail, 60 units
-XPT0 XCT BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=60 mult=60
-XPT1 CTAIL BIASC XCT VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=60 mult=60
+* Comparator preamplifier tail, 51 units
+XPT0 XCT BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=51 mult=51
+XPT1 CTAIL BIASC XCT VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=51 mult=51
 
-* Comparator load bias, 10 units
-XPB0 XCB BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
-XPB1 CBIAS BIASC XCB VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=10 mult=10
+* Comparator load bias, 8 units
+XPB0 XCB BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+XPB1 CBIAS BIASC XCB VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
 
 * Steering gate drivers
 * These inverters run between VDD and RAIL, so an on cascode gate sits at RAIL.

@@ -13,16 +13,16 @@ namespace eval trim_mirror {
 
     # Source array branches, one line each: branch, drain net, units, matching class
     set branches {
-        {reference XREF 46 precise}
-        {fixed     XF   68 precise}
+        {reference XREF 39 precise}
+        {fixed     XF   58 precise}
         {bit5      X5   32 precise}
         {bit4      X4   16 precise}
         {bit3      X3    8 precise}
         {bit2      X2    4 precise}
         {bit1      X1    2 precise}
         {bit0      X0    1 precise}
-        {ctail     XCT  60 outer}
-        {cbias     XCB  10 outer}
+        {ctail     XCT  51 outer}
+        {cbias     XCB  8 outer}
     }
     set centre_net X0
     set array_columns 17
