@@ -10,6 +10,7 @@ PORTS := .SUBCKT calibration busy clk comp done rst_n start trim_0 trim_1 trim_2
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 SAMPLES ?= 0
+PYTHON_EXE ?= /opt/eda/bin/python
 
 .PHONY: all logic layout watchdog bench test crossings mismatch picture clean
 
@@ -64,6 +65,10 @@ crossings: logic layout
 # Watchdog at ss_cold and ff_hot under mismatch, outside CI
 mismatch: logic layout
 	python3 scripts/mismatch.py
+
+# Picture of the drawn core for the documents, with KLayout's Python module
+picture: layout
+	$(PYTHON_EXE) scripts/layout_picture.py $(LAYOUT)/timer_core.gds doc/plots/timer_core.png
 
 clean:
 	rm -rf build

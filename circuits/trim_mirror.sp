@@ -25,12 +25,12 @@ XND1 RAIL IREF NDSINK VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48
 * centres the extracted core's calibrated codes in the range and keeps code 0 under 7.5 uA at ff_hot
 * (the bench's 10 MOhm takes 60 nA of IREF).
 XPR0 XREF BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=39 mult=39
-XPR1 BIASP BIASC XREF VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=39 mult=39
+XPR1 BIASP BIASC XREF VDD sky130_fd_pr__pfet_01v8 w=19.5 l=0.5 nf=3 ad=3.77 as=3.77 pd=27.16 ps=27.16
 
 * Cascode bias
 * The upper device is driven hard and sits in triode, and its drop sets the source units' drain voltage.
 XPC0 YCAS BIASC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
-XPC1 BIASC BIASC YCAS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=5 mult=5
+XPC1 BIASC BIASC YCAS VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * Steering rail for the gate drivers
 * Each code write dumps a cascode gate's charge into the drivers' low rail, so the rail carries 2 uA and a 1.7 pF
@@ -38,38 +38,40 @@ XPC1 BIASC BIASC YCAS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 
 * Five upper units rather than eight set the rail about 50 mV below BIASC, which leaves the steered source units
 * 0.22 V at ss_cold and keeps them saturated while a write lifts the rail.
 XPS0 YRAIL RAIL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 mult=5
-XPS1 RAIL RAIL YRAIL VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=20 mult=20
+XPS1 RAIL RAIL YRAIL VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XPSC VDD RAIL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
 
 * Fixed branch, 58 units
-* Cascodes are L = 0.5 to limit drain-induced shift over the supply range, and W = 0.5 keeps TAIL near 50 fF.
+* Cascodes are L = 0.5 to limit drain-induced shift over the supply range. Each branch's cascode is one device
+* of 0.5 um per unit, drawn with few fingers, because its current is set by the units below it. A finger per
+* unit put about 300 more devices into the extracted core, which took the watchdog bench past 3.5 minutes.
 XPF0 XF BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=58 mult=58
-XPF1 TAIL BIASC XF VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=58 mult=58
+XPF1 TAIL BIASC XF VDD sky130_fd_pr__pfet_01v8 w=29 l=0.5 nf=4 ad=4.205 as=6.307 pd=30.16 ps=45.24
 
 * Bit 5, 32 units
 XP50 X5 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
-XP5T TAIL GT5 X5 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32
-XP5V VSS GV5 X5 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32
+XP5T TAIL GT5 X5 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XP5V VSS GV5 X5 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * Bit 4, 16 units
 XP40 X4 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
-XP4T TAIL GT4 X4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
-XP4V VSS GV4 X4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16
+XP4T TAIL GT4 X4 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP4V VSS GV4 X4 VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Bit 3, 8 units
 XP30 X3 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
-XP3T TAIL GT3 X3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
-XP3V VSS GV3 X3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
+XP3T TAIL GT3 X3 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP3V VSS GV3 X3 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Bit 2, 4 units
 XP20 X2 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
-XP2T TAIL GT2 X2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
-XP2V VSS GV2 X2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
+XP2T TAIL GT2 X2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2V VSS GV2 X2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Bit 1, 2 units
 XP10 X1 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
-XP1T TAIL GT1 X1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
-XP1V VSS GV1 X1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
+XP1T TAIL GT1 X1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1V VSS GV1 X1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Bit 0, 1 unit
 XP00 X0 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -78,11 +80,11 @@ XP0V VSS GV0 X0 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.5
 
 * Comparator preamplifier tail, 51 units
 XPT0 XCT BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=51 mult=51
-XPT1 CTAIL BIASC XCT VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=51 mult=51
+XPT1 CTAIL BIASC XCT VDD sky130_fd_pr__pfet_01v8 w=25.5 l=0.25 nf=4 ad=3.697 as=5.546 pd=26.66 ps=39.99
 
 * Comparator load bias, 8 units
 XPB0 XCB BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
-XPB1 CBIAS BIASC XCB VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
+XPB1 CBIAS BIASC XCB VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Steering gate drivers
 * These inverters run between VDD and RAIL, so an on cascode gate sits at RAIL.

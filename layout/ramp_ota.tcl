@@ -1,6 +1,9 @@
 # Ramp follower OTA layout
 
+source layout/shapes.tcl
+
 namespace eval ramp_ota {
+    namespace import ::shapes::*
     variable gate
     variable drain
 
@@ -49,42 +52,6 @@ namespace eval ramp_ota {
     variable right_edge 12.8
 }
 
-proc ramp_ota::rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-proc ramp_ota::segment {layer x1 y1 x2 y2 {width 0.32}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-proc ramp_ota::via1 {x y} {
-    segment m1 $x $y $x $y
-    segment m2 $x $y $x $y
-    segment via1 $x $y $x $y 0.26
-}
-
-proc ramp_ota::mcon {x y} {
-    rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-    segment mcon $x $y $x $y 0.17
-}
-
-proc ramp_ota::device {name type x y args} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::$type $name {*}$args
-    cellname rename [instance list celldef $name] ramp_ota_$name
-}
-
-proc ramp_ota::port_pad {name x1 y1 x2 y2 index} {
-    rect m2 $x1 $y1 $x2 $y2
-    label $name c metal2
-    port make $index
-}
-
-# Name each strip of a row from the fingers beside it
 proc ramp_ota::strip_nets {fingers} {
     variable drain
     set nets {}

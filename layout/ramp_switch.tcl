@@ -1,6 +1,9 @@
 # Ramp reset switch layout
 
+source layout/shapes.tcl
+
 namespace eval ramp_switch {
+    namespace import ::shapes::*
     # Reset switch width, one finger
     variable switch_width 7
 
@@ -38,41 +41,6 @@ namespace eval ramp_switch {
     variable first_track -1.15
     variable tracks {DRIVE SEL GATEN STARTN BUSYB GATE START BUSY}
     variable n_top [expr {$first_track - $track_pitch * [llength $tracks] - $gate_via_gap}]
-}
-
-proc ramp_switch::rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-proc ramp_switch::segment {layer x1 y1 x2 y2 {width 0.32}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-proc ramp_switch::via1 {x y} {
-    segment m1 $x $y $x $y
-    segment m2 $x $y $x $y
-    segment via1 $x $y $x $y 0.26
-}
-
-proc ramp_switch::mcon {x y} {
-    rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-    segment mcon $x $y $x $y 0.17
-}
-
-proc ramp_switch::device {name type x y args} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::$type $name {*}$args
-    cellname rename [instance list celldef $name] ramp_switch_$name
-}
-
-proc ramp_switch::port_pad {name x1 y1 x2 y2 index} {
-    rect m2 $x1 $y1 $x2 $y2
-    label $name c metal2
-    port make $index
 }
 
 proc ramp_switch::track_y {net} {

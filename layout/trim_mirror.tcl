@@ -4,7 +4,7 @@
 namespace eval trim_mirror {
     # Declare every namespace variable first, so that none falls through to a global of the same name
     variable name
-    foreach name {saved_units branches centre_net array_columns array_rows rail_source_units rail_cascode_units rail_cap_units unit_pitch unit_height track_pitch track_width trunk_pitch trunk_width device_gap row_gap pad_size geometry map unit half_x half_y array_entries most y entries nets x net interleaved pattern k lower_rows plans group kind left_nets right_nets trunks main_left main_width item plan cell_width connections strap group_gap band_slots previous wells band_base baseline width x0 top cell_height well bottom pads slot tail_x ys tx index x1 y1 x2 y2} {
+    foreach name {saved_units branches centre_net array_columns array_rows rail_source_units rail_cascode_units rail_cap_units bias_cascode_units cascode_unit_width finger_limit bit unit_pitch unit_height track_pitch track_width trunk_pitch trunk_width device_gap row_gap pad_size geometry map unit half_x half_y array_entries most y entries nets x net interleaved pattern k lower_rows plans group kind left_nets right_nets trunks main_left main_width item plan cell_width connections strap group_gap band_slots previous wells band_base baseline width x0 top cell_height well bottom pads slot tail_x ys tx index x1 y1 x2 y2} {
         variable $name
     }
 
@@ -32,6 +32,11 @@ namespace eval trim_mirror {
     set rail_source_units 5
     set rail_cascode_units 20
     set rail_cap_units 2
+    set bias_cascode_units 5
+
+    # Cascode width per source unit, and the widest finger (um)
+    set cascode_unit_width 0.5
+    set finger_limit 8.0
 
     # Drawing pitches (um)
     set unit_pitch 4.9
@@ -331,6 +336,18 @@ namespace eval trim_mirror {
         lrepeat $count [list [device $model $w $l 1] $gate [list $source $drain]]
     }
 
+    # Split a cascode of the given units into the fewest fingers under the limit
+    # Short gates get one device a finger, because the generator staggers their gate contacts
+    # top and bottom, and the bottom ones would meet the drain columns.
+    proc cascode {units l gate source drain} {
+        variable cascode_unit_width; variable finger_limit
+        set width [expr {$cascode_unit_width * $units}]
+        set nf [expr {int(ceil($width / $finger_limit - 1e-9))}]
+        set finger [format %g [expr {round($width / $nf * 200.0) / 200.0}]]
+        if {$l < 0.5} { return [singles $nf pfet_01v8 $finger $l $gate $source $drain] }
+        fingers pfet_01v8 $finger $l $nf $gate $source $drain
+    }
+
     # Array rows from the placement map, with a ring of dummies
     set map [placement_map]
     set unit [device pfet_01v8 1 4 1]
@@ -363,27 +380,21 @@ namespace eval trim_mirror {
     }
 
     # Rows under the array, bottom to top, by well
+    # The TAIL cascodes come first, next to the TAIL pad, to keep that node light. The bias
+    # generators and the rail capacitor share the row, which leaves the upper well to the array.
     set lower_rows [list \
         lower_well p [concat \
-            [fingers pfet_01v8 0.5 0.5 [branch_units XF] BIASC XF TAIL] \
-            [fingers pfet_01v8 0.5 0.5 [branch_units X3] GT3 X3 TAIL] \
-            [fingers pfet_01v8 0.5 0.5 [branch_units X2] GT2 X2 TAIL] \
-            [fingers pfet_01v8 0.5 0.5 [branch_units X1] GT1 X1 TAIL] \
-            [fingers pfet_01v8 0.5 0.5 [branch_units X0] GT0 X0 TAIL]] \
-        lower_well p [concat \
-            [fingers pfet_01v8 0.5 0.5 [branch_units X5] GT5 X5 TAIL] \
-            [fingers pfet_01v8 0.5 0.5 [branch_units X4] GT4 X4 TAIL] \
-            [fingers pfet_01v8 0.5 0.5 [branch_units X5] GV5 X5 VSS] \
-            [fingers pfet_01v8 0.5 0.5 [branch_units X4] GV4 X4 VSS]] \
-        lower_well p [concat \
-            [fingers pfet_01v8 0.5 0.5 [branch_units XREF] BIASC XREF BIASP] \
-            [fingers pfet_01v8 0.5 0.5 [branch_units X3] GV3 X3 VSS] \
-            [fingers pfet_01v8 0.5 0.5 [branch_units X2] GV2 X2 VSS] \
-            [fingers pfet_01v8 0.5 0.5 [branch_units X1] GV1 X1 VSS] \
-            [fingers pfet_01v8 0.5 0.5 [branch_units X0] GV0 X0 VSS]] \
-        lower_well p [concat \
-            [singles [branch_units XCT] pfet_01v8 0.5 0.25 BIASC XCT CTAIL] \
-            [singles [branch_units XCB] pfet_01v8 0.5 0.25 BIASC XCB CBIAS]] \
+            [cascode [branch_units XF] 0.5 BIASC XF TAIL] \
+            {*}[lmap bit {5 4 3 2 1 0} {cascode [branch_units X$bit] 0.5 GT$bit X$bit TAIL}] \
+            {*}[lmap bit {5 4 3 2 1 0} {cascode [branch_units X$bit] 0.5 GV$bit X$bit VSS}] \
+            [cascode [branch_units XREF] 0.5 BIASC XREF BIASP] \
+            [cascode [branch_units XCT] 0.25 BIASC XCT CTAIL] \
+            [cascode [branch_units XCB] 0.25 BIASC XCB CBIAS] \
+            [fingers pfet_01v8 1 4 2 BIASC VDD YCAS] \
+            [cascode $bias_cascode_units 0.5 BIASC YCAS BIASC] \
+            [fingers pfet_01v8 1 4 $rail_source_units RAIL VDD YRAIL] \
+            [cascode $rail_cascode_units 0.5 RAIL YRAIL RAIL] \
+            [fingers pfet_01v8 10 10 $rail_cap_units RAIL VDD VDD]] \
         port_band - {} \
         substrate n [concat {*}[lmap bit {5 4 3 2 1 0} {concat \
             [singles 1 nfet_01v8 0.42 0.15 T$bit RAIL GT$bit] \
@@ -399,13 +410,7 @@ namespace eval trim_mirror {
             [fingers nfet_01v8 24 2 4 IREF NDSINK RAIL]] \
         upper_well p [concat {*}[lmap bit {5 4 3 2 1 0} {concat \
             [singles 1 pfet_01v8 0.42 0.15 T$bit VDD GT$bit] \
-            [singles 1 pfet_01v8 0.42 0.15 GT$bit VDD GV$bit]}]] \
-        upper_well p [concat \
-            [fingers pfet_01v8 1 4 2 BIASC VDD YCAS] \
-            [fingers pfet_01v8 0.5 0.5 5 BIASC YCAS BIASC] \
-            [fingers pfet_01v8 1 4 $rail_source_units RAIL VDD YRAIL] \
-            [fingers pfet_01v8 0.5 0.5 $rail_cascode_units RAIL YRAIL RAIL] \
-            [fingers pfet_01v8 10 10 $rail_cap_units RAIL VDD VDD]]]
+            [singles 1 pfet_01v8 0.42 0.15 GT$bit VDD GV$bit]}]]]
 
     load trim_mirror
 
@@ -455,6 +460,9 @@ namespace eval trim_mirror {
         set baseline [expr {$y + [dict get $plan below]}]
         set width [dict get $plan width]
         set x0 [expr {$main_left + ($main_width - $width) / 2.0}]
+
+        # Start the cascode row at the left trunks, beside TAIL
+        if {$group eq "lower_well"} { set x0 $main_left }
         row_draw $plan $x0 $baseline
         set top [expr {$baseline + [dict get $plan above]}]
         if {[dict get $plan kind] eq "p"} {

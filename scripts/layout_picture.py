@@ -19,7 +19,7 @@ LAYERS = [
 ]
 
 
-def main(gds, png, width=800):
+def main(gds, png, width=420):
     print(f"drawing {gds} into {png}")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -34,8 +34,8 @@ def main(gds, png, width=800):
         properties.frame_color = colour
         properties.dither_pattern = 5
         view.insert_layer(view.end_layers(), properties)
-    view.zoom_fit()
-    box = view.box()
+    box = view.cellview(index).layout().top_cell().dbbox()
+    view.zoom_box(box)
     height = round(width * box.height() / box.width())
     view.save_image(png, width, height)
 
