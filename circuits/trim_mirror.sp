@@ -29,15 +29,17 @@ XPR1 BIASP BIASC XREF VDD sky130_fd_pr__pfet_01v8 w=19.5 l=0.5 nf=3 ad=3.77 as=3
 
 * Cascode bias
 * The upper device is driven hard and sits in triode, and its drop sets the source units' drain voltage.
-XPC0 YCAS BIASC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+* One unit drops 0.16 to 0.21 V over the corners and temperatures. Two units left the sources 0.10 V at
+* -20 C once the cascodes were drawn wide, and the timeout then drifted 1.4 % over temperature.
+XPC0 YCAS BIASC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPC1 BIASC BIASC YCAS VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * Steering rail for the gate drivers
 * Each code write dumps a cascode gate's charge into the drivers' low rail, so the rail carries 2 uA and a 1.7 pF
 * gate capacitor of its own, and BIASC, which holds the fixed branch and the reference, never sees it.
-* Five upper units rather than eight set the rail about 50 mV below BIASC, which leaves the steered source units
-* 0.22 V at ss_cold and keeps them saturated while a write lifts the rail.
-XPS0 YRAIL RAIL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 mult=5
+* Three upper units at four times the current of XPC0 set the rail about 40 mV below BIASC, which leaves the
+* steered source units 0.19 V or more and keeps them saturated while a write lifts the rail.
+XPS0 YRAIL RAIL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3
 XPS1 RAIL RAIL YRAIL VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XPSC VDD RAIL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
 

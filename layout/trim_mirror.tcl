@@ -4,7 +4,7 @@
 namespace eval trim_mirror {
     # Declare every namespace variable first, so that none falls through to a global of the same name
     variable name
-    foreach name {saved_units branches centre_net array_columns array_rows rail_source_units rail_cascode_units rail_cap_units bias_cascode_units cascode_unit_width finger_limit bit unit_pitch unit_height track_pitch track_width trunk_pitch trunk_width device_gap row_gap pad_size geometry map unit half_x half_y array_entries most y entries nets x net interleaved pattern k lower_rows plans group kind left_nets right_nets trunks main_left main_width item plan cell_width connections strap group_gap band_slots previous wells band_base baseline width x0 top cell_height well bottom pads slot tail_x ys tx index x1 y1 x2 y2} {
+    foreach name {saved_units branches centre_net array_columns array_rows bias_source_units rail_source_units rail_cascode_units rail_cap_units bias_cascode_units cascode_unit_width finger_limit bit unit_pitch unit_height track_pitch track_width trunk_pitch trunk_width device_gap row_gap pad_size geometry map unit half_x half_y array_entries most y entries nets x net interleaved pattern k lower_rows plans group kind left_nets right_nets trunks main_left main_width item plan cell_width connections strap group_gap band_slots previous wells band_base baseline width x0 top cell_height well bottom pads slot tail_x ys tx index x1 y1 x2 y2} {
         variable $name
     }
 
@@ -29,7 +29,8 @@ namespace eval trim_mirror {
     set array_rows 15
 
     # Bias devices that may still be retuned
-    set rail_source_units 5
+    set bias_source_units 1
+    set rail_source_units 3
     set rail_cascode_units 20
     set rail_cap_units 2
     set bias_cascode_units 5
@@ -390,7 +391,7 @@ namespace eval trim_mirror {
             [cascode [branch_units XREF] 0.5 BIASC XREF BIASP] \
             [cascode [branch_units XCT] 0.25 BIASC XCT CTAIL] \
             [cascode [branch_units XCB] 0.25 BIASC XCB CBIAS] \
-            [fingers pfet_01v8 1 4 2 BIASC VDD YCAS] \
+            [fingers pfet_01v8 1 4 $bias_source_units BIASC VDD YCAS] \
             [cascode $bias_cascode_units 0.5 BIASC YCAS BIASC] \
             [fingers pfet_01v8 1 4 $rail_source_units RAIL VDD YRAIL] \
             [cascode $rail_cascode_units 0.5 RAIL YRAIL RAIL] \

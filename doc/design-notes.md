@@ -93,8 +93,8 @@ watchdog at ss_cold BIASC now moves by at most 11 mV over the whole calibration
 ## Steering rail no lower than BIASC
 
 The first rail was a four-times copy of the BIASC generator, so it sat exactly at BIASC (0.421 V at
-ss_cold) and gave the steered sources the same 0.18 V as before. Five upper units instead of eight
-set the rail 47 mV lower, and the steered sources keep 0.22 V at ss_cold.
+ss_cold) and gave the steered sources the same 0.18 V as before. Fewer upper units in the rail's
+generator set it about 40 mV lower, so the steered sources keep more room than the fixed branch.
 
 ## Calibrated code spread by the comparator's offset
 
@@ -120,3 +120,20 @@ plate's metal4 to the bottom plate's metal3, which the capacitor's own plate shi
 four units add about 0.22 pF on RAMP in the extracted core, against 0.1 pF budgeted. The calibration
 absorbs it, and it moves the calibrated codes up by about 4 %. The figures of the extracted core keep
 it, so they err on the slow side.
+
+## Extracted watchdog bench too slow
+
+With one drawn finger for each cascode unit, the extracted core held 808 devices, and one watchdog
+run took 3 min 31 s on one thread at ss_cold, against 3 minutes. Each branch's cascode is now one
+device of 0.5 um per unit with at most 8 um a finger, since the units below set its current. The
+core has 502 devices, and the same run took 2 min 27 s (both timed with
+`signoff sim signoff/watchdog.toml watchdog --corner ss_cold --samples 0`).
+
+## Source units out of saturation after the cascodes were widened
+
+The wide cascodes no longer matched the BIASC generator's narrow diode, and the source units were
+left 0.10 V at -20 C (0.14 V at 85 C). Their current then moved with temperature, and the stretch
+row drift rose from 0.37 % to 1.37 % at ss_cold in the sign-off run. One triode unit in place of two
+above the BIASC diode, and three in place of five above the rail's, give the units 0.16 to 0.21 V
+over the corners and temperatures, and the drift is 0.11 % to 0.33 % on the extracted core
+(`signoff sim signoff/watchdog.toml drift` at each corner).
