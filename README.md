@@ -1,85 +1,104 @@
 # On-time watchdog
 
 A maximum on-time watchdog for the integrated buck regulator of a SKY130 wearable chip. It raises FLAG
-when the high-side gate command (GATE) has stayed high for 200 ns, draws 27.1 uA once calibrated, and
+when the high-side gate command (GATE) has stayed high for 200 ns, draws 31.6 uA once calibrated, and
 runs from 1.62 to 1.98 V over -20 to 85 C.
 
 The timer is a slew-limited follower ramp. While GATE is low an NMOS switch holds a 5 pF MIM capacitor
 at ground. When GATE rises the switch opens, and an OTA wired as a follower to VREF (0.7 V) slews the
 capacitor upward at its whole tail current, so the ramp is linear. A PMOS-input continuous-time
-comparator fires as the ramp crosses VTH (0.4 V). A 6-bit mirror sets the tail current from IREF
-(5 uA), and a calibration block searches the trim code after reset, using the same ramp, switch and
-comparator that GATE uses later. The comparator's delay and offset and the capacitor's spread are
-therefore calibrated out.
+comparator fires as the ramp crosses VTH (0.4 V). A 6-bit binary-weighted mirror sets the tail current
+from IREF (5 uA), and a calibration block searches the trim code after reset, using the same ramp,
+switch and comparator that GATE uses later. The comparator's delay and offset and the capacitor's
+spread are therefore calibrated out.
 
 ```
-                 VREF            VTH
-                  |               |
- IREF -> trim_mirror -TAIL-> ramp_ota -+-> RAMP -+-> comparator -> COMP -+-> FLAG (masked by BUSY)
-             ^    |  BIASP, BIASC      |         |        ^              |
-             |    +--------------------+---------+--------+              |
-             |                         |         |                       |
-             |             ramp_cap (5 pF)   ramp_switch <- GATE         |
-             |                                   ^   ^                   |
-             |                                START BUSY                 |
-             |                                   |   |                   |
-        TRIM[5:0] <------------------------ calibration <- CLK, RST_N <--+ COMP
-                                                 |
-                                                 +-> CAL_DONE
+                           VREF  FB (joined to RAMP outside)        VTH
+                             |    |                                  |
+ IREF -> trim_mirror --TAIL--> ramp_ota ---> RAMP --+--> comparator --> COMP ---+--> FLAG (masked by BUSY)
+          ^    |                               |    |        ^  ^               |
+          |    +---- CTAIL, CBIAS -------------|----|--------+  BUSY            |
+          |    +---- RAIL (steering drivers)   |    |                           |
+          |                             ramp_cap    ramp_switch <- GATE, START, BUSY
+          |                              (5 pF)                                 |
+     TRIM[5:0] <------------------------ calibration <- CLK, RST_N <------------+ COMP
+                                              +-> START, BUSY, CAL_DONE
 ```
+
+The first five blocks form timer_core, which is drawn in Magic from the kit's device generators and
+simulated as extracted from its layout. FB, the OTA's inverting input, leaves the core and is joined
+to RAMP one level up, so that the loop bench can break the follower loop at the core's boundary. The
+array also supplies the comparator's tail and bias currents (CTAIL, CBIAS).
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/watchdog.toml -j 8` that `.ci/run` made in a fresh
-clone on 2026-12-23, on the schematic netlists with estimated wire loads (the core is not drawn yet) and the synthesised logic as kit-cell
-transistors. The worst value over the three corners is shown, with its corner. Mismatch rows use 20
-fixed-seed samples at tt.
+Figures from `make test` on 2026-12-24 in this checkout (`signoff run signoff/timer_core.toml` and
+`signoff run signoff/watchdog.toml -j 8`), with timer_core extracted from its layout by Magic and the
+synthesised logic and the benches' buffers as kit-cell transistors. The worst value over tt, ss_cold
+and ff_hot is shown, with its corner. Mismatch rows use 20 fixed-seed samples at the corners named.
 
 | Row | Specification | Result | Corner | Netlist |
 |---|---|---|---|---|
-| Timeout after calibration, whole circuit at tt | 192 to 208 ns | 202.1 ns | tt | schematic |
-| Timeout after calibration | 192 to 208 ns | 201.7 to 202.9 ns | ss_cold | schematic |
-| Timeout change, 1.62 to 1.98 V at the 1.8 V code | 2 % max | 0.56 % | ss_cold | schematic |
-| Ramp slope deviation, 80 to 320 mV | 3 % max | 0.13 % | ff_hot | schematic |
-| 150 ns pulse flagged | 0 | 0 | all, and 20 samples | schematic |
-| Stuck pulse flagged by | 210 ns max | 202.9 ns | ss_cold | schematic |
-| Stuck pulse flagged by, mismatch | 210 ns max | 200.4 to 203.0 ns | tt, 20 samples | schematic |
-| Lock time | 70 cycles max | 50.3 cycles | ss_cold | schematic |
-| Capacitor reset to 5 % of VTH | 20 ns max | 3.5 ns | ss_cold | schematic |
-| Supply current, locked | 60 uA max | 27.1 uA | tt | schematic |
-| Phase margin of the follower | 60 deg min | 90.6 deg | tt | schematic |
-| Tail current at code 0 | 7.5 uA max | 7.33 uA | ff_hot | schematic |
-| Tail current at code 63 | 12.5 uA min | 13.49 uA | ss_cold | schematic |
-| Smallest trim step | above 0 nA | 98.4 nA | ss_cold | schematic |
-| Smallest trim step, mismatch | above 0 nA | 33.3 nA | tt, 20 samples | schematic |
+| Timeout after calibration, whole circuit at tt | 192 to 208 ns | 201.6 ns | tt | extracted core |
+| Timeout after calibration | 192 to 208 ns | 201.6 to 202.4 ns | ff_hot | extracted core |
+| Timeout change, 1.62 to 1.98 V at the 1.8 V code | 2 % max | 0.95 % | ss_cold | extracted core |
+| Ramp slope deviation, 80 to 320 mV | 3 % max | 0.11 % (0.12 % in the core's own sign-off) | ff_hot | extracted core |
+| 150 ns pulse flagged | 0 | 0 | all, and 20 samples at tt | extracted core |
+| Stuck pulse flagged by | 210 ns max | 202.4 ns | ff_hot | extracted core |
+| Stuck pulse flagged by, mismatch | 210 ns max | 201.4 to 203.8 ns | tt, 20 samples | extracted core |
+| Lock time | 70 cycles max | 50.3 cycles | ss_cold | extracted core |
+| Capacitor reset to 5 % of VTH | 20 ns max | 3.6 ns | ss_cold | extracted core |
+| Supply current, locked | 60 uA max | 31.6 uA | tt | extracted core |
+| Phase margin of the follower | 60 deg min | 91.0 deg | tt | extracted core |
+| Tail current at code 0 | 7.5 uA max | 7.37 uA | ff_hot | extracted core |
+| Tail current at code 63 | 12.5 uA min | 15.35 uA | ss_cold | extracted core |
+| Smallest trim step | above 0 nA | 119.9 nA | ss_cold | extracted core |
+| Smallest trim step, mismatch | above 0 nA | 67.1 nA | tt, 20 samples | extracted core |
+| Calibrated code, mean and sigma (project rows) | mean 16 to 47, sigma 4 max | 42.75 and 1.71 at ss_cold, 22.85 and 1.50 at ff_hot | 20 samples each | extracted core |
+| Core DRC (KLayout and Magic), LVS, LEF | clean, match, true | clean, match, true | | layout |
 | Model against transistors | 2 % max | not built | | |
 | Logic bench, reset test, slack, routing | | not built | | |
-| Untrimmed timeout (stretch) | 170 to 230 ns | 183.5 to 231.5 ns, missed | ss_cold | schematic |
-| Drift after a 27 C calibration (stretch) | 1 % max | 0.51 % | ss_cold | schematic |
+| Untrimmed timeout (stretch) | 170 to 230 ns | 181.6 to 225.0 ns | ss_cold | extracted core |
+| Drift after a 27 C calibration (stretch) | 1 % max | 0.33 % | tt | extracted core |
 
-The calibrated codes are 35 at tt, 48 at ss_cold and 23 at ff_hot. The supply bench's own search at
-1.8 V finds the same codes. The idle row is judged at tt only. Run by hand with `signoff sim` on the
-same day, the idle bench gave 27.0 uA at ss_cold and 27.6 uA at ff_hot. One watchdog run took 114 s
-on one thread at ss_cold. Every open item is listed in `signoff/pending`, which CI prints. The CI run in
-a fresh clone took 452 s on 8 cores.
+The calibrated codes are 33 at tt, 43 at ss_cold and 23 at ff_hot. The supply bench's own search at 1.8 V finds the same codes. Over
+20 mismatch samples the code's mean and sigma are 42.75 and 1.71 codes at ss_cold and 22.85 and 1.50 codes at ff_hot, so each corner's mean lies more than four sigma inside 0 to 63. During calibration BIASC moves by at
+most 12.4 mV (watchdog.biasc_step_mv). One extracted watchdog run took 2 min 27 s on one thread at
+ss_cold. The block benches were also run once at the crossings of the specification's ranges
+(`make crossings`, recorded in `doc/crossings.md`), and the watchdog under 20 samples at ss_cold and
+ff_hot (`make mismatch`, recorded in `doc/mismatch.md`). Every open item is listed in
+`signoff/pending`, which CI prints.
+
+## Layout
+
+![timer_core layout](doc/plots/timer_core.png)
+
+timer_core measures 172 x 275 (47,400 um2 of drawn area) um. The trim array (left) holds 219 identical source units placed
+common-centroid about the array's centre with a ring of dummies, and the branch cascodes below them.
+The OTA pair sits common-centroid with dummies in its own n-well on TAIL, the comparator's pair and
+mirror are interleaved with dummies, and the four MIM units form a 2 x 2 block with their top plates
+on RAMP. `make layout` writes `build/layout/timer_core.gds` and its LEF, and `make picture` redraws
+the picture above from that GDS.
 
 ## Getting started
 
 Two commands do all the set-up and checking on a machine with the SKY130 PDK under `$PDK_ROOT`,
-Yosys, OpenROAD, ngspice and `signoff`:
+Yosys, OpenROAD, Magic, Netgen, KLayout, ngspice and `signoff`:
 
 ```
-make        # synthesise the logic, then simulate the whole watchdog at typical
-make test   # the project's own tests, then the whole sign-off
+make        # synthesise the logic, draw timer_core, then simulate the whole watchdog at typical
+make test   # the project's own tests, then the whole sign-off of both configurations
 ```
 
 `make CORNER=ss_cold` runs the watchdog at another corner, and `make bench BENCH=ramp` runs one bench.
-CI runs `.ci/run`, which installs pytest and calls `make test`.
+CI runs `.ci/run`, which installs pytest and calls `make test`. Longer records are make targets
+outside CI: `make crossings` and `make mismatch`.
 
 The sign-off tool `signoff` is required. It runs the benches in `benches/` at the corners and mismatch
-samples of `signoff/watchdog.limits.toml` and holds every figure to the specification. Its last line is
-the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the pending list.
+samples of `signoff/watchdog.limits.toml` and `signoff/timer_core.limits.toml`, checks DRC, LVS and the
+LEF of the drawn core, plants the faults in `tests/faults/`, and holds every figure to the
+specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list.
 
 ## Ports
 
@@ -103,19 +122,23 @@ cycles each, starting from code 32. START rises at a trial's edge 0 and opens th
 the synchroniser flop samples COMP and START falls. At edge 6 the bit under trial is cleared if COMP
 was high (the ramp was too fast), and the next bit is set in the same write, so the code is steady for
 80 ns before the next START at edge 8. The search keeps the largest code whose ramp has not fired by
-200 ns, so the timeout ends at most one LSB (about 1 %) long. CAL_DONE rises about 50 cycles after the
-release, and the logic's clock then stops.
+200 ns, so the timeout ends at most one LSB (127 nA, 1.1 to 1.3 % of the tail current) long. CAL_DONE
+rises about 50 cycles after the release, and the logic's clock then stops.
 
 ## Files
 
 | Path | Content |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: trim_mirror, ramp_ota, ramp_switch, ramp_cap, comparator, timer_core, ontime_watchdog |
+| `layout/` | one Magic Tcl script a leaf, `timer_core.tcl` to place and wire them, `shapes.tcl` with shared painting steps, and `leaf.tcl` to write a cell's GDS and LEF |
 | `rtl/calibration.sv` | calibration logic |
 | `scripts/synth.tcl`, `scripts/netlist.tcl` | synthesis to kit cells and the SPICE netlist in the kit's port order (written to `build/logic/`) |
 | `benches/` | ngspice decks, one a bench, with two shared fixtures |
 | `scripts/measure.py` | waveform reductions that the benches call, tested by `tests/test_measure.py` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `scripts/crossings.py`, `scripts/mismatch.py` | the crossing runs and the mismatch record (`flows/crossings.toml` adds the crossing corners) |
+| `scripts/layout_picture.py` | the layout picture, with KLayout's Python module |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `tests/faults/` | planted faults, each a patch that the sign-off applies to a copy |
 | `doc/design_review.rst` | review findings and what covers each |
 | `doc/design-notes.md` | design failures met on the way, with cause and fix |
 
@@ -124,9 +147,11 @@ release, and the logic's clock then stops.
 | View | State |
 |---|---|
 | Schematics of every block | done |
-| Schematic simulation at tt, ss_cold and ff_hot and 20 mismatch samples | done, every transistor row met |
+| Layout of timer_core, DRC (KLayout and Magic) and LVS | done, clean |
+| Extracted simulation at tt, ss_cold and ff_hot and 20 mismatch samples | done, every transistor row met |
+| Crossing runs and mismatch record at ss_cold and ff_hot | done, recorded in `doc/` |
 | Synthesised logic in the transistor benches | done |
+| Planted faults | weak switch and swapped pair caught; short MSB and early sample not built |
 | Real-number model | not started |
 | Logic bench, reset test and flow | not started |
-| Layout, extraction, DRC and LVS of timer_core | not started |
-| Planted faults | not started |
+| Datasheet | not started |

@@ -86,9 +86,9 @@ constant plot, and each trial's timeout is copied there by name.
 The steering inverters first ran between VDD and BIASC, so each code write dumped the gate charge of
 a bit's cascodes into BIASC. At ss_cold BIASC rose from 0.42 V to 0.50 V at a write and took about
 100 ns to settle, which lifted the MSB sources' drain to 1.50 V and left them 0.12 V. The drivers now
-run from a rail of their own (RAIL), which carries 2 uA and a 1.7 pF gate capacitor. In the schematic
-watchdog at ss_cold BIASC now moves by at most 11 mV over the whole calibration
-(`signoff sim signoff/watchdog.toml watchdog --corner ss_cold`, biasc_step_mv).
+run from a rail of their own (RAIL), which carries 2 uA and a 1.7 pF gate capacitor. On the extracted
+core BIASC now moves by at most 10.9 mV at ss_cold and 12.4 mV at tt over the whole calibration
+(watchdog.biasc_step_mv in the sign-off run).
 
 ## Steering rail no lower than BIASC
 
@@ -104,14 +104,18 @@ at the top of the range. The tail current alone varied by 1.2 % (trim bench, sam
 1.3 codes. The comparator's trip point varied by 14.3 mV, 3.6 % of VTH and about 4 codes: the
 W = 4, L = 0.35 lvt pair and its L = 0.5 mirror were the largest contributor. The pair is now
 W = 8, L = 1 and the mirror and gain driver L = 1, which gave 7.0 mV and a code sigma of 2.9 on the
-schematic. The longer devices slow the comparator, which moved the calibrated codes up by about three.
+schematic, and 1.7 codes on the extracted core (sign-off run, project row code_sigma_ss_cold). The
+longer devices slow the comparator, which moved the calibrated codes up by about three.
 
 ## Calibrated codes off centre
 
 With a 50-unit reference diode and a 74-unit fixed branch the codes were 23 at ff_hot, 35 at tt and
-48 at ss_cold. The fixed branch can't grow, because code 0 must stay under 7.5 uA at ff_hot. A
-46-unit reference raises the LSB to 107 nA, and a 68-unit fixed branch keeps code 0 at 7.28 to
-7.43 uA, which brings the codes to 21 at ff_hot and 44 at ss_cold on the schematic.
+48 at ss_cold on the schematic. On the first extracted core, with the slower comparator and the MIM
+parasitic below, they rose to 28, 39 and 51. The fixed branch can't grow to pull them down, because
+code 0 must stay under 7.5 uA at ff_hot. A 39-unit reference raises the LSB to 127 nA, and a 58-unit
+fixed branch keeps code 0 at 7.31 to 7.37 uA. The extracted core now calibrates to 23 at ff_hot, 33
+at tt and 43 at ss_cold, and code 63 gives 15.4 uA. The comparator's tail and bias keep their
+currents with 51 and 8 units.
 
 ## MIM units extract with extra top-plate capacitance
 
