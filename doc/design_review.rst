@@ -64,7 +64,7 @@ and the test or run that covers it. Status says whether that test or run exists 
        reset_ns 100, lock_cycles 200), a count comes from its signal's peak, and a loop that never
        falls through unity prints a phase margin of 0.
      - ``tests/test_measure.py``, with no-crossing cases for each such figure; the weak-switch fault
-     - tests run; fault not built
+     - tests run; weak_switch fails spec:recovery in the sign-off run
    * - 7
      - A pfet_01v8 comparator pair needs 1.55 V of common source at ss_cold, which leaves its tail 0.07 V
        at 1.62 V.
@@ -73,7 +73,7 @@ and the test or run that covers it. Status says whether that test or run exists 
        crossing at ss_cold.
      - rows timeout and supply at ss_cold; crossing runs at slow and cold and at fast and hot with low
        supply
-     - rows run; crossing runs not done
+     - run; crossings recorded in ``doc/crossings.md``
    * - 8
      - At ss_cold TAIL sits near 1.26 V at the threshold and 1.54 V settled, leaving the cascoded tail
        little room.
@@ -86,7 +86,8 @@ and the test or run that covers it. Status says whether that test or run exists 
      - Code 63 gave 12.8 uA with an ideal ratio, while ss_cold needs about 12.35 uA, and branches at a
        lower drain voltage than the diode lose 3 to 6 %, so the search could pin at 63.
      - risks trim_high, timeout at ss_cold
-     - Cascoded reference diode, range 7.3 to 13.5 uA. The watchdog bench prints trim_code.
+     - Cascoded reference diode, range 7.3 to 15.4 uA (39-unit reference, 58-unit fixed branch). The
+       watchdog bench prints trim_code.
      - rows trim_low and trim_high; trim_code at least four codes from either end
      - run
    * - 10
@@ -161,6 +162,8 @@ and the test or run that covers it. Status says whether that test or run exists 
      - risks timeout under mismatch at ss_cold
      - Record the watchdog at ss_cold and ff_hot under 20 samples on the extracted core, and reduce the
        skew between the calibration path and the GATE path where a sample comes within 2 ns of a limit.
+       On the extracted core every sample was flagged between 198.5 ns and 203.9 ns, at least 4 ns
+       from either limit, so the skew was left as it is.
      - ``make mismatch`` and ``doc/mismatch.md``
      - run
    * - 19

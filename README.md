@@ -66,7 +66,8 @@ The calibrated codes are 33 at tt, 43 at ss_cold and 23 at ff_hot. The supply be
 most 12.4 mV (watchdog.biasc_step_mv). One extracted watchdog run took 2 min 27 s on one thread at
 ss_cold. The block benches were also run once at the crossings of the specification's ranges
 (`make crossings`, recorded in `doc/crossings.md`), and the watchdog under 20 samples at ss_cold and
-ff_hot (`make mismatch`, recorded in `doc/mismatch.md`). Every open item is listed in
+ff_hot (`make mismatch`, recorded in `doc/mismatch.md`), where every sample was flagged between 198.5
+and 203.9 ns. Every open item is listed in
 `signoff/pending`, which CI prints.
 
 ## Layout

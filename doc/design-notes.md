@@ -141,3 +141,26 @@ row drift rose from 0.37 % to 1.37 % at ss_cold in the sign-off run. One triode 
 above the BIASC diode, and three in place of five above the rail's, give the units 0.16 to 0.21 V
 over the corners and temperatures, and the drift is 0.11 % to 0.33 % on the extracted core
 (`signoff sim signoff/watchdog.toml drift` at each corner).
+
+## Layout: short-gate cascodes shorted by their own gate contacts
+
+Drawn as one generated device with several fingers, the L = 0.25 um comparator cascodes (XPT1, XPB1)
+got some gate contacts on the side of the drain wiring, and LVS found CTAIL shorted to BIASC. They
+are now drawn as one generated device a finger, which extracts to the same devices.
+
+## Layout: OTA dummies on a drain
+
+With ABBA in one row, the shared drain strips fell at the row's ends, so an end dummy would have sat
+on MIR or OUT and LVS would not drop it. The pair is drawn in two rows, dummy A A B B dummy over
+dummy B B A A dummy, with TAIL at both ends of each row, so every dummy has all its terminals on TAIL.
+
+## Layout: substrate taps under the trim array's NMOS rows
+
+Magic's full rules flagged the tall w = 24 um NMOS fingers of the IREF mirror as too far from a
+substrate tap. A second tap strip runs above them.
+
+## Layout: top-cell procedures shadowing Magic's commands
+
+The first core script named its own procedures `label` and `path`, which hid Magic's commands of the
+same names, and the build stopped at the first port label. They are now `tag` and `run`, and each
+leaf keeps its procedures in a namespace of its own.
