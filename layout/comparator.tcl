@@ -227,22 +227,9 @@ namespace eval comparator {
 
     # Set the rows' heights from the widest fingers and the track count
     proc floorplan {} {
-        variable pair_w
-        variable mirror_w
-        variable load_w
-        variable bias_w
-        variable logic_p_w
-        variable logic_n_w
-        variable lanes
-        variable pitch
-        variable sub_bottom
-        variable sub_top
-        variable well_bottom
-        variable well_top
-        variable nmos_edge
-        variable pmos_edge
-        variable pmos_top
-        variable height
+        foreach name {pair_w mirror_w load_w bias_w logic_p_w logic_n_w lanes pitch sub_bottom sub_top well_bottom well_top nmos_edge pmos_edge pmos_top height} {
+            variable $name
+        }
         set nmos_edge [expr {$sub_bottom + 0.5 + max($mirror_w, $bias_w, $logic_n_w)}]
         set sub_top [expr {$nmos_edge + 0.85}]
         set well_bottom [expr {$sub_top + 0.45 + ($lanes - 1) * $pitch + 0.35}]
@@ -253,30 +240,9 @@ namespace eval comparator {
     }
 
     proc draw {} {
-        variable cell
-        variable pair_w
-        variable pair_l
-        variable mirror_w
-        variable mirror_l
-        variable load_w
-        variable load_l
-        variable bias_w
-        variable bias_l
-        variable logic_p_w
-        variable logic_n_w
-        variable gap
-        variable sub_bottom
-        variable sub_top
-        variable well_bottom
-        variable well_top
-        variable nmos_edge
-        variable pmos_edge
-        variable pmos_top
-        variable ring_left
-        variable ring_right
-        variable pad_left
-        variable width
-        variable height
+        foreach name {cell pair_w pair_l mirror_w mirror_l load_w load_l bias_w bias_l logic_p_w logic_n_w gap sub_bottom sub_top well_bottom well_top nmos_edge pmos_edge pmos_top ring_left ring_right pad_left width height} {
+            variable $name
+        }
         floorplan
         cellname create $cell
         load $cell
