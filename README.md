@@ -32,8 +32,8 @@ array also supplies the comparator's tail and bias currents (CTAIL, CBIAS).
 
 ## Results
 
-Figures from `make test` on 2026-12-24 in this checkout (`signoff run signoff/timer_core.toml` and
-`signoff run signoff/watchdog.toml -j 8`), with timer_core extracted from its layout by Magic and the
+Figures from the sign-off that `.ci/run` made in a fresh clone with an empty HOME on 2026-12-24
+(`signoff run signoff/timer_core.toml` and `signoff run signoff/watchdog.toml -j 8`, 1035 s in all), with timer_core extracted from its layout by Magic and the
 synthesised logic and the benches' buffers as kit-cell transistors. The worst value over tt, ss_cold
 and ff_hot is shown, with its corner. Mismatch rows use 20 fixed-seed samples at the corners named.
 
