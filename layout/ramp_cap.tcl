@@ -1,6 +1,10 @@
 # Ramp capacitor layout
 
+source layout/shapes.tcl
+
 namespace eval ramp_cap {
+    namespace import ::shapes::rect
+
     # Unit size, pitch and the generator's plates relative to a unit
     variable unit 24.85
     variable pitch 28.5
@@ -8,11 +12,6 @@ namespace eval ramp_cap {
     variable bottom_right 26.71
     variable top_low 0.395
     variable top_high 24.855
-}
-
-proc ramp_cap::rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
 }
 
 proc ramp_cap::draw {} {

@@ -1,20 +1,18 @@
 # Timer core layout
 
+source layout/shapes.tcl
 foreach leaf {trim_mirror ramp_ota ramp_switch ramp_cap comparator} {
     source layout/$leaf.tcl
 }
 
 namespace eval timer_core {
+    namespace import ::shapes::rect
+
     # Row spacing and wire sizes, in microns
     variable gap 8.0
     variable wire 0.5
     variable strap 1.0
     variable ports {VDD VSS IREF VREF VTH GATE START BUSY T5 T4 T3 T2 T1 T0 RAMP FB COMP FLAG}
-}
-
-proc timer_core::rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
 }
 
 # Convert internal units to microns
@@ -113,7 +111,7 @@ proc timer_core::draw {} {
 
     # Place the array, the follower row under it and the comparator beside it
     place trim_mirror xmirror 0 0
-    lassign [bounds xmirror] - - mirror_right mirror_top
+    lassign [bounds xmirror] - - mirror_right
     set row_top [expr {-$gap}]
     foreach {leaf instance space} {ramp_ota xota 0 ramp_switch xswitch 6.0 ramp_cap xcap 8.0} {
         load $leaf
@@ -124,7 +122,7 @@ proc timer_core::draw {} {
         place $leaf $instance $x [expr {$row_top - ($y2 - $y1)}]
         lassign [bounds $instance] - - right
     }
-    lassign [bounds xcap] cap_left cap_bottom cap_right
+    lassign [bounds xcap] cap_left - cap_right
 
     # Set the comparator's bias pins 6 um above the array's
     lassign [pin xmirror/CTAIL] ctail_x ctail_y
@@ -133,7 +131,7 @@ proc timer_core::draw {} {
     select cell xcomp
     move 0 [expr {$ctail_y + 6.0 - $comp_ctail_y}]um
     select clear
-    lassign [bounds xcomp] comp_left comp_bottom comp_right comp_top
+    lassign [bounds xcomp] - - comp_right
 
     # TAIL straight down on metal2, to keep it light
     lassign [pin xmirror/TAIL] x1 y1

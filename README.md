@@ -134,7 +134,7 @@ rises about 50 cycles after the release, and the logic's clock then stops.
 | `layout/` | one Magic Tcl script a leaf, `timer_core.tcl` to place and wire them, `shapes.tcl` with shared painting steps, and `leaf.tcl` to write a cell's GDS and LEF |
 | `rtl/calibration.sv` | calibration logic |
 | `scripts/synth.tcl`, `scripts/netlist.tcl` | synthesis to kit cells and the SPICE netlist in the kit's port order (written to `build/logic/`) |
-| `benches/` | ngspice decks, one a bench, with two shared fixtures |
+| `benches/` | ngspice decks, one a bench, with three shared fixtures |
 | `scripts/measure.py` | waveform reductions that the benches call, tested by `tests/test_measure.py` |
 | `scripts/crossings.py`, `scripts/mismatch.py` | the crossing runs and the mismatch record (`flows/crossings.toml` adds the crossing corners) |
 | `scripts/layout_picture.py` | the layout picture, with KLayout's Python module |
