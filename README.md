@@ -33,7 +33,7 @@ array also supplies the comparator's tail and bias currents (CTAIL, CBIAS).
 ## Results
 
 Figures from the sign-off that `.ci/run` made in a fresh clone with an empty HOME on 2026-12-24
-(`signoff run signoff/timer_core.toml` and `signoff run signoff/watchdog.toml -j 8`, 1035 s in all), with timer_core extracted from its layout by Magic and the
+(`signoff run signoff/timer_core.toml` and `signoff run signoff/watchdog.toml -j 8`, 961 s in all), with timer_core extracted from its layout by Magic and the
 synthesised logic and the benches' buffers as kit-cell transistors. The worst value over tt, ss_cold
 and ff_hot is shown, with its corner. Mismatch rows use 20 fixed-seed samples at the corners named.
 
@@ -53,7 +53,7 @@ and ff_hot is shown, with its corner. Mismatch rows use 20 fixed-seed samples at
 | Tail current at code 0 | 7.5 uA max | 7.37 uA | ff_hot | extracted core |
 | Tail current at code 63 | 12.5 uA min | 15.35 uA | ss_cold | extracted core |
 | Smallest trim step | above 0 nA | 119.9 nA | ss_cold | extracted core |
-| Smallest trim step, mismatch | above 0 nA | 67.1 nA | tt, 20 samples | extracted core |
+| Smallest trim step, mismatch | above 0 nA | 48.0 nA | tt, 20 samples | extracted core |
 | Calibrated code, mean and sigma (project rows) | mean 16 to 47, sigma 4 max | 42.75 and 1.71 at ss_cold, 22.85 and 1.50 at ff_hot | 20 samples each | extracted core |
 | Core DRC (KLayout and Magic), LVS, LEF | clean, match, true | clean, match, true | | layout |
 | Model against transistors | 2 % max | not built | | |
