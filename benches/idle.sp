@@ -2,6 +2,7 @@ Supply current once locked
 .include ../circuits/ontime_watchdog.sp
 .include watchdog_fixture.sp
 .param reset_at=90n
+vsupply vdd 0 {vdd}
 vgate gate_source 0 0
 
 .options klu trtol=1

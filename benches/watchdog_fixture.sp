@@ -1,7 +1,7 @@
 * Watchdog fixture
 * supply and references
-* The bench's own drivers and loads run from a supply of their own, so vsupply carries the watchdog alone.
-vsupply vdd 0 {vdd}
+* Each deck drives vdd from its own vsupply. The bench's own drivers and loads run from a supply of their
+* own, so vsupply carries the watchdog alone.
 vbench bench 0 {vdd}
 vvref vref_source 0 {vref}
 rvref vref_source vref 10k

@@ -14,6 +14,9 @@ SLOPE_LOW_V = 0.08
 SLOPE_HIGH_V = 0.32
 SLOPE_STEP_V = 0.01
 RESET_FRACTION = 0.05
+TIMEOUT_S = 200e-9
+NOISE_DENSE_TOP_HZ = 100e6
+NOISE_POINTS_PER_DECADE = 2000
 
 
 class BadInput(Exception):
@@ -239,9 +242,68 @@ def spread(folder):
     return {"change_pct": spread_pct(values, values[0])}
 
 
+def window_charge_rms(frequency, density, window=TIMEOUT_S):
+    """RMS charge that a current noise density (A per root Hz, one-sided) puts on a capacitor in a window.
+
+    A charge window of length T weights the spectrum by |sin(pi f T) / (pi f)|^2. The density is interpolated
+    log-log onto a grid fine enough to follow that ripple up to NOISE_DENSE_TOP_HZ, and above it the ripple
+    is replaced by its mean, 1 / (2 pi^2 f^2).
+    """
+    if len(frequency) != len(density) or len(frequency) < 2:
+        raise BadInput("a noise spectrum needs two or more points")
+    if any(value <= 0 for value in frequency) or any(value < 0 for value in density):
+        raise BadInput("a noise spectrum needs positive frequencies and densities of zero or more")
+    logs = [math.log10(value) for value in frequency]
+
+    def power(at):
+        position = math.log10(at)
+        for index in range(1, len(logs)):
+            if position <= logs[index]:
+                share = (position - logs[index - 1]) / (logs[index] - logs[index - 1])
+                low, high = density[index - 1] ** 2, density[index] ** 2
+                if low > 0 and high > 0:
+                    return 10 ** (math.log10(low) + share * (math.log10(high) - math.log10(low)))
+                return low + share * (high - low)
+        return density[-1] ** 2
+
+    def weight(at):
+        if at >= NOISE_DENSE_TOP_HZ:
+            return 1.0 / (2 * math.pi ** 2 * at ** 2)
+        return (math.sin(math.pi * at * window) / (math.pi * at)) ** 2
+
+    top = frequency[-1]
+    dense_top = min(top, NOISE_DENSE_TOP_HZ)
+    count = max(2, int(NOISE_POINTS_PER_DECADE * math.log10(dense_top / frequency[0])))
+    grid = [frequency[0] * (dense_top / frequency[0]) ** (index / count) for index in range(count + 1)]
+    grid += [at for at in frequency if at > dense_top]
+    values = [power(at) * weight(at) for at in grid]
+    variance = sum((grid[index] - grid[index - 1]) * (values[index] + values[index - 1]) / 2 for index in range(1, len(grid)))
+    return math.sqrt(variance)
+
+
+def noise(folder, vth):
+    """Timeout jitter from the ramp current's noise and the comparator's input noise, both from .noise."""
+    table = read_table(Path(folder) / "noise.txt")
+    charge = window_charge_rms(column(table, "frequency"), column(table, "current_noise"))
+    log = Path(folder) / "run.log"
+    current = printed(log, "ramp_ua")[-1] * 1e-6
+    gain = printed(log, "comparator_gain")[-1]
+    if current <= 0 or gain <= 0:
+        raise BadInput("the ramp current and the comparator's gain must be positive")
+    comparator_v = printed(log, "comparator_out_uv")[-1] * 1e-6 / gain
+    ramp_jitter = charge / current
+    comparator_jitter = comparator_v / (vth / TIMEOUT_S)
+    return {
+        "comparator_noise_uv": comparator_v * 1e6,
+        "ramp_jitter_ps": ramp_jitter * 1e12,
+        "comparator_jitter_ps": comparator_jitter * 1e12,
+        "jitter_ps": math.hypot(ramp_jitter, comparator_jitter) * 1e12,
+    }
+
+
 def main(argv):
     if len(argv) != 2:
-        raise BadInput("usage: measure.py watchdog|ramp|recovery|trim|loop|untrimmed|supply|drift FOLDER")
+        raise BadInput("usage: measure.py watchdog|ramp|recovery|trim|loop|untrimmed|supply|drift|noise FOLDER")
     bench, folder = argv
     if bench == "watchdog":
         figures = list(watchdog(folder, environment("SIGNOFF_VDD"), environment("SIGNOFF_FCLK")).items())
@@ -255,6 +317,8 @@ def main(argv):
         figures = loop(folder)
     elif bench == "untrimmed":
         figures = list(untrimmed(folder).items())
+    elif bench == "noise":
+        figures = list(noise(folder, environment("SIGNOFF_VTH")).items())
     elif bench in ("supply", "drift"):
         figures = list(spread(folder).items())
     else:

@@ -258,6 +258,45 @@ def test_loop_that_never_reaches_unity_fails(tmp_path):
     assert measure.loop(tmp_path) == [("phase_margin_deg", 0.0), ("unity_mhz", 0.0)] * 2
 
 
+def noise_folder(path, density, current_ua=10.0, gain=1000.0, out_uv=100e3):
+    frequencies = [1e3 * 10 ** (index / 20) for index in range(141)]
+    write_table(path / "noise.txt", ["frequency", "current_noise"], [(frequency, density) for frequency in frequencies])
+    (path / "run.log").write_text(f"ramp_ua = {current_ua}\ncomparator_gain = {gain}\ncomparator_out_uv = {out_uv}\n")
+    return path
+
+
+def test_window_charge_of_white_noise():
+    # White current noise S on a capacitor for a window T gives a charge variance of S T / 2.
+    frequencies = [1e3 * 10 ** (index / 20) for index in range(141)]
+    density = 2e-12
+    charge = measure.window_charge_rms(frequencies, [density] * len(frequencies), window=200e-9)
+    assert charge == pytest.approx(math.sqrt(density ** 2 * 200e-9 / 2), rel=2e-3)
+    longer = measure.window_charge_rms(frequencies, [density] * len(frequencies), window=800e-9)
+    assert longer / charge == pytest.approx(2.0, rel=5e-3)
+
+
+def test_noise_jitter_from_ramp_and_comparator(tmp_path):
+    figures = measure.noise(noise_folder(tmp_path, 1e-12), 0.4)
+    ramp_ps = math.sqrt(1e-24 * 200e-9 / 2) / 10e-6 * 1e12
+    assert figures["ramp_jitter_ps"] == pytest.approx(ramp_ps, rel=2e-3)
+    assert figures["comparator_noise_uv"] == pytest.approx(100.0)
+    assert figures["comparator_jitter_ps"] == pytest.approx(50.0)
+    assert figures["jitter_ps"] == pytest.approx(math.hypot(ramp_ps, 50.0), rel=2e-3)
+
+
+@pytest.mark.parametrize("change", [{"current_ua": 0}, {"gain": -5}])
+def test_noise_needs_positive_current_and_gain(tmp_path, change):
+    with pytest.raises(measure.BadInput):
+        measure.noise(noise_folder(tmp_path, 1e-12, **change), 0.4)
+
+
+def test_noise_spectrum_must_be_sensible():
+    with pytest.raises(measure.BadInput):
+        measure.window_charge_rms([1e3, 2e3], [1e-12, -1e-12])
+    with pytest.raises(measure.BadInput):
+        measure.window_charge_rms([1e3], [1e-12])
+
+
 # Bad input must fail
 
 def test_missing_file_fails(tmp_path):
