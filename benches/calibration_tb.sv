@@ -1,0 +1,296 @@
+// Calibration logic testbench
+`timescale 1ns / 1ps
+
+// Model parameters of the case under test, for example #(.C_EFF(5.6e-12))
+`ifndef CASE_PARAMS
+`define CASE_PARAMS
+`endif
+
+module calibration_tb;
+    localparam real PERIOD_NS = 40.0;
+    localparam real TIMEOUT_NS = 200.0;
+    localparam logic [5:0] RESET_CODE = 6'b100000;
+    localparam int SYNC_CYCLES = 2;
+    localparam int TRIALS = 6;
+    localparam int TRIAL_CYCLES = 8;
+    localparam int SAMPLE_EDGE = 5;
+    localparam int DECIDE_EDGE = 6;
+    localparam int LOCK_EDGE = SYNC_CYCLES + TRIALS * TRIAL_CYCLES + 1;
+    localparam int LOCK_LIMIT = 70;
+    localparam int WAIT_CYCLES = 100;
+    localparam int HOLD_CYCLES = 40;
+    localparam int RESET_CYCLES = 2;
+    localparam int INTERRUPT_EDGE = SYNC_CYCLES + 2 * TRIAL_CYCLES + 4;
+    localparam real GATE_HIGH_NS = 300.0;
+    localparam real GATE_LOW_NS = 100.0;
+    localparam real REFERENCE_WINDOW_NS = 2000.0;
+
+    // A code whose timeout lies this close to 200 ns makes the expected answer depend on event order
+    localparam real REFERENCE_MARGIN_NS = 0.05;
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       gate = 1'b0;
+    logic       comp;
+    logic       flag;
+    logic       start;
+    logic       busy;
+    logic       done;
+    logic [5:0] trim;
+
+    calibration dut (
+        .clk  (clk),
+        .rst_n(rst_n),
+        .comp (comp),
+        .start(start),
+        .busy (busy),
+        .done (done),
+        .trim (trim)
+    );
+
+    timer_core_model `CASE_PARAMS core (
+        .gate (gate),
+        .start(start),
+        .busy (busy),
+        .trim (trim),
+        .comp (comp),
+        .flag (flag)
+    );
+
+    always #(PERIOD_NS / 2) clk = ~clk;
+
+    // Failed checks, each counted once a phase
+    string failed[$];
+
+    function automatic void fail(input string phase, input string check, input string detail);
+        string key;
+        key = {phase, ": ", check};
+        foreach (failed[index])
+            if (failed[index] == key) return;
+        failed.push_back(key);
+        $display("FAIL %s: %s", key, detail);
+    endfunction
+
+    // Time a stuck GATE at every code, each through a model of its own
+    logic    reference_gate = 1'b0;
+    realtime reference_rise;
+    realtime reference_ns[64];
+    logic    reference_fired[64];
+    int      reference_code;
+
+    for (genvar code = 0; code < 64; code++) begin : reference
+        localparam logic [5:0] CODE = code;
+        logic fired;
+        logic flag;
+
+        timer_core_model `CASE_PARAMS core (
+            .gate (reference_gate),
+            .start(1'b0),
+            .busy (1'b0),
+            .trim (CODE),
+            .comp (fired),
+            .flag (flag)
+        );
+
+        initial reference_fired[code] = 1'b0;
+
+        always @(posedge fired)
+            if (reference_gate && !reference_fired[code]) begin
+                reference_fired[code] = 1'b1;
+                reference_ns[code]    = $realtime - reference_rise;
+            end
+    end
+
+    task automatic find_reference_code;
+        realtime closest;
+        string   timeout;
+
+        reference_rise = $realtime;
+        reference_gate = 1'b1;
+        #(REFERENCE_WINDOW_NS);
+        reference_gate = 1'b0;
+
+        // Keep the largest code that has not fired by 200 ns
+        reference_code = 0;
+        closest = REFERENCE_WINDOW_NS;
+        for (int code = 0; code < 64; code++)
+            if (!reference_fired[code] || reference_ns[code] >= TIMEOUT_NS)
+                reference_code = code;
+        for (int code = 0; code < 64; code++)
+            if (reference_fired[code] && ($abs(reference_ns[code] - TIMEOUT_NS) < closest))
+                closest = $abs(reference_ns[code] - TIMEOUT_NS);
+
+        timeout = "never";
+        if (reference_fired[reference_code])
+            timeout = $sformatf("%.3f ns", reference_ns[reference_code]);
+        $display("reference code %0d, timeout %s", reference_code, timeout);
+        if (closest < REFERENCE_MARGIN_NS)
+            fail("reference", "margin", $sformatf("a timeout lies %.3f ns from 200 ns", closest));
+    endtask
+
+    // Count gated clock edges while locked
+    logic counting = 1'b0;
+    int   gated_edges;
+
+    always @(posedge dut.gated_clk)
+        if (counting) gated_edges++;
+
+    // Assert RST_N at a falling clock edge and hold it
+    task automatic apply_reset(input string phase);
+        rst_n = 1'b0;
+        for (int cycle = 1; cycle <= RESET_CYCLES; cycle++) begin
+            #1;
+            if (start !== 1'b0 || busy !== 1'b1 || done !== 1'b0 || trim !== RESET_CODE)
+                fail(phase, "reset_state", $sformatf("cycle %0d of reset: start %b, busy %b, done %b, trim %b",
+                                                     cycle, start, busy, done, trim));
+            @(negedge clk);
+        end
+        rst_n = 1'b1;
+    endtask
+
+    // Follow one search edge by edge after the release
+    task automatic follow_search(input string phase, input int stop_edge, output logic locked);
+        logic [5:0] expected;
+        logic       comp_at_edge;
+        logic       comp_sampled;
+        int         trial;
+        int         step;
+        int         bit_index;
+        int         lock_edge;
+
+        expected = RESET_CODE;
+        comp_sampled = 1'bx;
+        locked = 1'b0;
+        lock_edge = 0;
+        for (int edge_number = 1; edge_number <= WAIT_CYCLES && !locked; edge_number++) begin
+            @(posedge clk);
+            comp_at_edge = comp;
+            @(negedge clk);
+
+            if (busy !== ~done || (busy !== 1'b0 && busy !== 1'b1))
+                fail(phase, "busy", $sformatf("edge %0d: busy %b with done %b", edge_number, busy, done));
+            if (done === 1'b1) begin
+                locked = 1'b1;
+                lock_edge = edge_number;
+            end else if (done !== 1'b0)
+                fail(phase, "lock", $sformatf("edge %0d: done %b", edge_number, done));
+
+            // Check the reset synchronisation
+            if (edge_number <= SYNC_CYCLES) begin
+                if (start !== 1'b0 || trim !== RESET_CODE || done !== 1'b0)
+                    fail(phase, "reset_sync", $sformatf("edge %0d after release: start %b, done %b, trim %b",
+                                                        edge_number, start, done, trim));
+            end else if (edge_number == SYNC_CYCLES + 1 && start !== 1'b1)
+                fail(phase, "reset_sync", $sformatf("edge %0d after release: start %b, expected the first START",
+                                                    edge_number, start));
+
+            // Check each trial
+            if (edge_number > SYNC_CYCLES && edge_number < LOCK_EDGE) begin
+                trial = (edge_number - SYNC_CYCLES - 1) / TRIAL_CYCLES;
+                step = (edge_number - SYNC_CYCLES - 1) % TRIAL_CYCLES;
+                bit_index = TRIALS - 1 - trial;
+
+                if (start !== (step < SAMPLE_EDGE))
+                    fail(phase, "start_window", $sformatf("trial %0d edge %0d: start %b", trial, step, start));
+
+                if (step == 0 && (trim[bit_index] !== 1'b1 || (trim & ((6'd1 << bit_index) - 6'd1)) !== 6'd0))
+                    fail(phase, "trial_order", $sformatf("trial %0d edge 0: trim %b, expected bit %0d under trial",
+                                                         trial, trim, bit_index));
+
+                if (step == SAMPLE_EDGE)
+                    comp_sampled = comp_at_edge;
+
+                if (step == DECIDE_EDGE) begin
+                    expected[bit_index] = ~comp_sampled;
+                    if (bit_index > 0)
+                        expected[bit_index - 1] = 1'b1;
+                    if (trim !== expected)
+                        fail(phase, "trim_write", $sformatf("trial %0d edge 6: trim %b with comp %b at edge 5, expected %b",
+                                                            trial, trim, comp_sampled, expected));
+                    expected = trim;
+                end else if (trim !== expected)
+                    fail(phase, "trial_code", $sformatf("trial %0d edge %0d: trim %b, expected %b",
+                                                        trial, step, trim, expected));
+            end
+
+            if (stop_edge != 0 && edge_number == stop_edge)
+                return;
+        end
+
+        // Check the lock
+        if (!locked) begin
+            fail(phase, "lock", $sformatf("no lock by edge %0d", WAIT_CYCLES));
+            fail(phase, "lock_limit", $sformatf("no lock by edge %0d", WAIT_CYCLES));
+            fail(phase, "final_code", "no lock");
+            $display("%s: no lock", phase);
+            return;
+        end
+        if (lock_edge != LOCK_EDGE)
+            fail(phase, "lock", $sformatf("done rose at edge %0d", lock_edge));
+        if (lock_edge > LOCK_LIMIT)
+            fail(phase, "lock_limit", $sformatf("done rose at edge %0d", lock_edge));
+        if (start !== 1'b0)
+            fail(phase, "start_window", $sformatf("start %b at lock", start));
+        if (trim !== reference_code)
+            fail(phase, "final_code", $sformatf("trim %0d (%b), reference code %0d", trim, trim, reference_code));
+        $display("%s: locked at edge %0d on code %0d", phase, lock_edge, trim);
+    endtask
+
+    // Hold the lock while GATE pulses move COMP
+    task automatic follow_lock(input string phase, input logic locked);
+        logic [5:0] code;
+
+        if (!locked) begin
+            fail(phase, "hold", "no lock");
+            fail(phase, "clock_gated", "no lock");
+            return;
+        end
+        code = trim;
+        gated_edges = 0;
+        counting = 1'b1;
+        fork
+            repeat (int'(HOLD_CYCLES * PERIOD_NS / (GATE_HIGH_NS + GATE_LOW_NS))) begin
+                gate = 1'b1;
+                #(GATE_HIGH_NS);
+                gate = 1'b0;
+                #(GATE_LOW_NS);
+            end
+            for (int cycle = 1; cycle <= HOLD_CYCLES; cycle++) begin
+                @(negedge clk);
+                if (trim !== code || done !== 1'b1 || busy !== 1'b0 || start !== 1'b0)
+                    fail(phase, "hold", $sformatf("cycle %0d after lock: trim %b, done %b, busy %b, start %b",
+                                                  cycle, trim, done, busy, start));
+            end
+        join
+        counting = 1'b0;
+        if (gated_edges != 0)
+            fail(phase, "clock_gated", $sformatf("%0d gated clock edges in %0d cycles after lock", gated_edges, HOLD_CYCLES));
+    endtask
+
+    initial begin
+        logic locked;
+
+        // Hold reset from power-up while the reference runs
+        #(PERIOD_NS / 4);
+        rst_n = 1'b0;
+        find_reference_code();
+        @(negedge clk);
+        apply_reset("power-up");
+        follow_search("power-up", INTERRUPT_EDGE, locked);
+
+        // Reset again in the third trial, with START high
+        apply_reset("reset mid-search");
+        follow_search("reset mid-search", 0, locked);
+        follow_lock("reset mid-search", locked);
+
+        // Reset again once locked
+        @(negedge clk);
+        apply_reset("reset once locked");
+        follow_search("reset once locked", 0, locked);
+        follow_lock("reset once locked", locked);
+
+        $display("checks failed %0d", failed.size());
+        $display("end of bench");
+        $finish(0);
+    end
+endmodule

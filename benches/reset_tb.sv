@@ -1,0 +1,103 @@
+// Reset test of the synthesised logic
+`timescale 1ns / 1ps
+
+module reset_tb;
+    localparam real PERIOD_NS = 40.0;
+    localparam int UNKNOWN_CYCLES = 3;
+    localparam int RESET_CYCLES = 2;
+    localparam int SYNC_CYCLES = 2;
+    localparam int WAIT_CYCLES = 100;
+    localparam int HOLD_CYCLES = 20;
+    localparam int OUTPUTS = 9;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       gate = 1'b0;
+    logic       comp;
+    logic       flag;
+    logic       start;
+    logic       busy;
+    logic       done;
+    logic [5:0] trim;
+    logic [OUTPUTS-1:0] outputs;
+    logic [OUTPUTS-1:0] unknown = '0;
+    logic       comp_unknown = 1'b0;
+
+    calibration dut (
+        .clk  (clk),
+        .rst_n(rst_n),
+        .comp (comp),
+        .start(start),
+        .busy (busy),
+        .done (done),
+        .trim (trim)
+    );
+
+    timer_core_model core (
+        .gate (gate),
+        .start(start),
+        .busy (busy),
+        .trim (trim),
+        .comp (comp),
+        .flag (flag)
+    );
+
+    always #(PERIOD_NS / 2) clk = ~clk;
+
+    assign outputs = {start, busy, done, trim};
+
+    function automatic string output_name(input int index);
+        if (index == 8) return "start";
+        if (index == 7) return "busy";
+        if (index == 6) return "done";
+        return $sformatf("trim[%0d]", index);
+    endfunction
+
+    // Note each output bit the first time it is x or z
+    task automatic check_outputs(input string moment);
+        for (int index = 0; index < OUTPUTS; index++)
+            if (!unknown[index] && outputs[index] !== 1'b0 && outputs[index] !== 1'b1) begin
+                unknown[index] = 1'b1;
+                $display("unknown %s %s: %b", output_name(index), moment, outputs[index]);
+            end
+        if (!comp_unknown && comp !== 1'b0 && comp !== 1'b1) begin
+            comp_unknown = 1'b1;
+            $display("unknown comp %s: %b", moment, comp);
+        end
+    endtask
+
+    initial begin
+        int lock_edge;
+
+        // Run the clock with every register unknown
+        repeat (UNKNOWN_CYCLES) @(negedge clk);
+
+        // Reset, release, then check every cycle through the search
+        rst_n = 1'b0;
+        repeat (RESET_CYCLES) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (SYNC_CYCLES) @(negedge clk);
+        lock_edge = 0;
+        for (int edge_number = SYNC_CYCLES + 1; edge_number <= WAIT_CYCLES && lock_edge == 0; edge_number++) begin
+            check_outputs($sformatf("after edge %0d", edge_number - 1));
+            @(negedge clk);
+            if (done === 1'b1)
+                lock_edge = edge_number;
+        end
+
+        // Check the outputs while locked
+        if (lock_edge == 0)
+            $display("no lock by edge %0d", WAIT_CYCLES);
+        else begin
+            $display("locked at edge %0d on code %0d", lock_edge, trim);
+            for (int cycle = 0; cycle <= HOLD_CYCLES; cycle++) begin
+                check_outputs($sformatf("%0d cycles after lock", cycle));
+                @(negedge clk);
+            end
+        end
+
+        $display("outputs unknown %0d", $countones(unknown));
+        $display("end of bench");
+        $finish(0);
+    end
+endmodule

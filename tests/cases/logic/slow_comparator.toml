@@ -1,0 +1,18 @@
+# Slow comparator with a positive offset and a start step
+expected_code = 45
+
+[parameters]
+I_FIXED = 7.37e-6
+I_BIT5 = 4.06e-6
+I_BIT4 = 2.03e-6
+I_BIT3 = 1.015e-6
+I_BIT2 = 0.508e-6
+I_BIT1 = 0.254e-6
+I_BIT0 = 0.127e-6
+C_EFF = 6.3e-12
+V_START = 0.015
+VREF = 0.7
+TAU_RESET = 2.0e-9
+VTH = 0.4
+V_OFFSET = 0.012
+DELAY = 9.5e-9
