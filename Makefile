@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 SAMPLES ?= 0
 PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all logic layout watchdog bench test crossings mismatch picture clean
+.PHONY: all logic layout watchdog bench test crossings mismatch ripple model-sweep picture clean
 
 all: watchdog
 
@@ -65,6 +65,14 @@ crossings: logic layout
 # Watchdog at ss_cold and ff_hot under mismatch, outside CI
 mismatch: logic layout
 	python3 scripts/mismatch.py
+
+# Calibration of the model over capacitance, comparator, supply and temperature, outside CI
+model-sweep: layout
+	python3 scripts/model_sweep.py --config $(CONFIG) --jobs 2
+
+# Watchdog under a square supply ripple, outside CI
+ripple: logic layout
+	python3 scripts/ripple.py 2
 
 # Picture of the drawn core for the documents, with KLayout's Python module
 picture: layout

@@ -74,7 +74,8 @@ module timer_core_model #(
     endfunction
 
     // Re-anchor the ramp at every switch or code change
-    // The switch opening adds V_START, the step seen at RAMP when the gate rises.
+    // The ramp starts from V_START, its straight line's value when the gate rises, which holds both
+    // the switch's charge step and its opening delay.
     always begin
         anchor_v = ramp_at($realtime);
         anchor_t = $realtime;
