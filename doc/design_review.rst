@@ -5,6 +5,7 @@ The plan was reviewed before any circuit was built, by reading the requirements,
 model files and by calculation. A second set of cases was raised later against the plan and the
 specification. Each row below gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. Status says whether that test or run exists yet.
+Rows 21 and 22 came later, from the model bench's fits and from the supply ripple runs.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +24,9 @@ and the test or run that covers it. Status says whether that test or run exists 
      - The trim register takes the first synchroniser flop (``sample``) at edge 6, 40 ns after it
        sampled COMP at edge 5 (``rtl/calibration.sv``).
      - rows function_typ and timeout (watchdog bench at every corner); the logic bench's check of the
-       final code against the model's boundary code
-     - watchdog rows run; logic bench not built
+       final code against the model's boundary code, and its check of the write at edge 6
+     - run. A copy of the RTL that decides from a second stage gave 53 failures of the logic bench
+       (trim_write and final_code) in a run outside CI
    * - 2
      - A bit switched on with START moves charge onto BIASP and BIASC, so a trial ramp runs slow and the
        search lands 1 to 3 codes off, which a GATE ramp never sees.
@@ -38,10 +40,11 @@ and the test or run that covers it. Status says whether that test or run exists 
      - TAIL and RAMP parasitics (about 0.3 pF) take ramp current, so a model whose C is the MIM alone runs
        4 to 6 % fast against a 2 % row.
      - blocks model
-     - The model takes an effective capacitance from timer_core runs at the same corner and code. TAIL
-       and RAMP parasitics are in the trim range.
+     - The model bench takes the effective capacitance as tail current times time over voltage of
+       extracted timer_core ramps at codes 16 and 48, at the same corner. It comes to 5.45 pF at tt,
+       6.07 pF at ss_cold and 4.86 pF at ff_hot. TAIL and RAMP parasitics are in the trim range.
      - row model at every corner
-     - not built
+     - run
    * - 4
      - IREF at VDD less a PMOS diode drop let the bench's 10 MOhm draw 36 nA more at 1.98 V than at
        1.62 V (0.7 % of the timeout).
@@ -108,10 +111,11 @@ and the test or run that covers it. Status says whether that test or run exists 
      - The model row compares the model with the very runs that its parameters are fitted to, so a
        wrong capacitance, leakage, start voltage or delay is absorbed by the fit.
      - blocks model
-     - The model will fit its capacitance, start voltage and delay once a corner at codes 16 and 48,
-       then compare with timer_core at codes 0, 32, 63 and the calibrated code without refitting.
-     - row model
-     - not built; listed in ``signoff/pending``
+     - The model bench fits the capacitance, start voltage, offset and delay once a corner at codes 16
+       and 48, then compares with timer_core at codes 0, 32, 63 and the model's own calibrated code
+       without refitting.
+     - row model; ``tests/test_model.py``
+     - run
    * - 13
      - After a 1 us stuck pulse at ss_cold, units in triode could pull BIASP as they saturate again, so
        a second pulse 20 ns later would be flagged near 180 ns.
@@ -127,18 +131,18 @@ and the test or run that covers it. Status says whether that test or run exists 
        printed figure does not move with it.
      - blocks faults
      - A circuit fault patches the circuit and the layout script alike, and its build remakes the
-       layout (the weak-switch fault does so now). The model bench will print its fitted currents beside
-       its figure.
-     - faults weak_switch and short MSB; the model bench's printed currents
-     - weak_switch built; short MSB and the model not built
+       layout. The model bench prints its fitted currents beside its figure.
+     - faults weak_switch and short_msb; the model bench's printed currents
+     - run. With the short-MSB patch applied to a copy, the trim bench gave a smallest step of
+       -1918.6 nA at tt and the model bench's i_bit5_ua fell from 4.082 to 2.041 (runs outside CI)
    * - 15
      - Per-bit currents taken from runs of ``trim_mirror`` can't load once ``timer_core`` is the listed,
        drawn cell, and would come from another view than the one compared.
      - blocks model
-     - The model bench will list only ``timer_core`` and take the fixed and per-bit currents from it,
-       with RAMP and FB held at 0.2 V and GATE high, as the trim bench now does.
+     - The model bench lists only ``timer_core`` and takes the fixed and per-bit currents from it, with
+       RAMP and FB held at 0.2 V and GATE high, at code 0 and at each single bit.
      - row model at every corner
-     - not built
+     - run
    * - 16
      - The steering inverters swung the cascode gates between VDD and BIASC, so each code write lifted
        BIASC from 0.42 V to 0.50 V at ss_cold for about 100 ns and left the MSB sources 0.12 V.
@@ -181,4 +185,21 @@ and the test or run that covers it. Status says whether that test or run exists 
      - The comparator's 70 units sit in the trim array's outer positions, and the array sends the
        comparator two currents (CTAIL, CBIAS) in place of two bias voltages.
      - LVS of ``timer_core``; the watchdog bench at every corner
+     - run
+   * - 21
+     - The comparator's delay from the 0.4 V crossing to COMP falls with the ramp's slope (12.6 ns at
+       code 16 and 11.3 ns at code 48 at tt), so a model with one delay would be about 1 % off at code
+       63.
+     - costs margin on model
+     - The model's delay is DELAY + V_OFFSET / slope, a line through the two fitted codes.
+     - row model at every corner
+     - run
+   * - 22
+     - A buck regulator puts a square ripple on VDD. With 100 mV at 2.2 MHz and 5 ns edges, the stuck
+       pulse was flagged between 195.9 ns and 208.1 ns at tt and ss_cold, up to 3.2 % from the same
+       pulse on a steady supply.
+     - outside the specification's steady supply; costs margin beside a switching regulator
+     - None in the circuit. The datasheet gives the figures and asks for VDD to be filtered where the
+       4 % window must hold under such a ripple.
+     - ``make ripple`` and ``doc/ripple.md``
      - run

@@ -164,3 +164,26 @@ substrate tap. A second tap strip runs above them.
 The first core script named its own procedures `label` and `path`, which hid Magic's commands of the
 same names, and the build stopped at the first port label. They are now `tag` and `run`, and each
 leaf keeps its procedures in a namespace of its own.
+
+## Model off by a percent with one comparator delay
+
+The comparator's delay from the 0.4 V crossing to COMP was 12.6 ns at code 16 and 11.3 ns at code 48
+at tt, because a steeper ramp overdrives the preamplifier sooner. With the mean of the two as one delay,
+the model missed the extracted core by about 0.6 % at code 0 and 1.0 % at code 63. The model now takes
+the delay as DELAY + V_OFFSET / slope, a line through the two fitted codes, and its worst error is
+0.30 % (model bench at tt, ss_cold and ff_hot).
+
+## Fast corner timed with the slow corner's pin loads
+
+With CORNERS = slow fast, the flow reads both Liberty files into one session, and the fast corner's
+delays used the pin capacitances of the first library read, the slow one. The routed logic's hold
+slack at the fast corner was 0.107 ns in the flow's session and 0.109 ns with the fast Liberty alone.
+`scripts/flow.py` therefore times each corner in a session of its own and holds the flow's own worst
+slacks to those within 20 ps.
+
+## Port buffers from the delay-cell family
+
+Left to choose, the flow's port buffering placed clkdlybuf4s15_1 on every port, 0.1 to 0.2 ns slower
+than buf_2 on COMP and START, whose delays both move the calibrated timeout. The flow configuration now
+names buf_2 for the port buffers.
+
