@@ -1,22 +1,13 @@
 // Model calibration and stuck-gate timeouts
 `timescale 1ns / 1ps
 
+// Model parameters from the fit, for example #(.C_EFF(5.45e-12))
+`ifndef CASE_PARAMS
+`define CASE_PARAMS
+`endif
+
 module model_timeout #(
-    parameter real I_FIXED   = 7.37e-6,
-    parameter real I_BIT5    = 4.06e-6,
-    parameter real I_BIT4    = 2.03e-6,
-    parameter real I_BIT3    = 1.015e-6,
-    parameter real I_BIT2    = 0.508e-6,
-    parameter real I_BIT1    = 0.254e-6,
-    parameter real I_BIT0    = 0.127e-6,
-    parameter real C_EFF     = 5.3e-12,
-    parameter real V_START   = 0.0,
-    parameter real VREF      = 0.7,
-    parameter real TAU_RESET = 2.0e-9,
-    parameter real VTH       = 0.4,
-    parameter real V_OFFSET  = 0.0,
-    parameter real DELAY     = 5.0e-9,
-    parameter real CLOCK_NS  = 40.0
+    parameter real CLOCK_NS = 40.0
 );
     localparam int LOCK_WINDOW_CYCLES = 200;
     localparam real STEADY_NS = 300.0;
@@ -42,22 +33,7 @@ module model_timeout #(
         .trim (trim)
     );
 
-    timer_core_model #(
-        .I_FIXED  (I_FIXED),
-        .I_BIT5   (I_BIT5),
-        .I_BIT4   (I_BIT4),
-        .I_BIT3   (I_BIT3),
-        .I_BIT2   (I_BIT2),
-        .I_BIT1   (I_BIT1),
-        .I_BIT0   (I_BIT0),
-        .C_EFF    (C_EFF),
-        .V_START  (V_START),
-        .VREF     (VREF),
-        .TAU_RESET(TAU_RESET),
-        .VTH      (VTH),
-        .V_OFFSET (V_OFFSET),
-        .DELAY    (DELAY)
-    ) core (
+    timer_core_model `CASE_PARAMS core (
         .gate (gate),
         .start(start),
         .busy (busy),

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from logic_bench import parameter_define  # noqa: E402
 from measure import BadInput, column, crossing, environment, printed, read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -206,8 +207,7 @@ def run_ngspice(folder, name, deck):
 
 def run_model(folder, name, parameters, clock_ns):
     """Compile and run the model with the calibration logic; returns what the top printed."""
-    options = [f"-P{TOP}.{key}={value:.9g}" for key, value in parameters.items()]
-    options.append(f"-P{TOP}.CLOCK_NS={clock_ns:.9g}")
+    options = [parameter_define(parameters), f"-P{TOP}.CLOCK_NS={clock_ns:.9g}"]
     binary = folder / f"{name}.vvp"
     log = folder / f"{name}.log"
     compile_command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", TOP, "-o", str(binary),

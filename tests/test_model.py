@@ -12,24 +12,12 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import model_bench  # noqa: E402
 import model_sweep  # noqa: E402
 from measure import BadInput  # noqa: E402
+from test_measure import sample  # noqa: E402
 
 NS = 1e-9
 VDD = 1.8
 HALF = VDD / 2
 VTH = 0.4
-
-
-def sample(points, times):
-    """A piecewise-linear signal through (time, value) points, at the given times."""
-    values = []
-    for moment in times:
-        for (t0, v0), (t1, v1) in zip(points, points[1:]):
-            if t0 <= moment <= t1:
-                values.append(v0 if t1 == t0 else v0 + (v1 - v0) * (moment - t0) / (t1 - t0))
-                break
-        else:
-            values.append(points[-1][1])
-    return values
 
 
 def gate_pulse(times, rise=50 * NS, fall=500 * NS):
