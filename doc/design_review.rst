@@ -133,8 +133,9 @@ Rows 21 and 22 came later, from the model bench's fits and from the supply rippl
      - A circuit fault patches the circuit and the layout script alike, and its build remakes the
        layout. The model bench prints its fitted currents beside its figure.
      - faults weak_switch and short_msb; the model bench's printed currents
-     - run. With the short-MSB patch applied to a copy, the trim bench gave a smallest step of
-       -1918.6 nA at tt and the model bench's i_bit5_ua fell from 4.082 to 2.041 (runs outside CI)
+     - run. The sign-off's short_msb fault failed trim_monotonic with -1918 to -1920 nA over the
+       corners. With the same patch applied to a copy outside CI, the model bench's i_bit5_ua fell from
+       4.082 to 2.041 at tt
    * - 15
      - Per-bit currents taken from runs of ``trim_mirror`` can't load once ``timer_core`` is the listed,
        drawn cell, and would come from another view than the one compared.

@@ -32,9 +32,10 @@ array also supplies the comparator's tail and bias currents (CTAIL, CBIAS).
 
 ## Results
 
-Figures from the sign-off that `.ci/run` made in a fresh clone with an empty HOME on 2026-12-24
-(`signoff run signoff/timer_core.toml` and `signoff run signoff/watchdog.toml -j 8`, 961 s in all), with timer_core extracted from its layout by Magic and the
-synthesised logic and the benches' buffers as kit-cell transistors. The worst value over tt, ss_cold
+Figures from the sign-off that `.ci/run` made of commit ce5531a in a fresh clone with an empty HOME on
+2026-12-24 (`signoff run signoff/timer_core.toml` and `signoff run signoff/watchdog.toml -j 8`, 1223 s
+in all), with timer_core extracted from its layout by Magic and the synthesised logic and the benches'
+buffers as kit-cell transistors. Both configurations ended in SIGNOFF PASS. The worst value over tt, ss_cold
 and ff_hot is shown, with its corner. Mismatch rows use 20 fixed-seed samples at the corners named.
 
 | Row | Specification | Result | Corner | Netlist |
@@ -56,8 +57,12 @@ and ff_hot is shown, with its corner. Mismatch rows use 20 fixed-seed samples at
 | Smallest trim step, mismatch | above 0 nA | 48.0 nA | tt, 20 samples | extracted core |
 | Calibrated code, mean and sigma (project rows) | mean 16 to 47, sigma 4 max | 42.75 and 1.71 at ss_cold, 22.85 and 1.50 at ff_hot | 20 samples each | extracted core |
 | Core DRC (KLayout and Magic), LVS, LEF | clean, match, true | clean, match, true | | layout |
-| Model against transistors | 2 % max | not built | | |
-| Logic bench, reset test, slack, routing | | not built | | |
+| Planted faults: weak switch, short MSB, early sample, swapped pair | caught | caught by recovery, trim_monotonic, logic_bench and LVS | | |
+| Model against transistors, codes 0, 32, 63 and calibrated | 2 % max | 0.30 % | tt | model against extracted core |
+| Logic bench failures | 0 | 0 | 13 cases | model and RTL in Icarus |
+| Outputs unknown after reset | 0 | 0 | | synthesised netlist in Icarus |
+| Setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns min | 1.23 ns and 0.11 ns | slow, fast | routed logic |
+| Routing violations | 0 | 0 | | routed logic |
 | Untrimmed timeout (stretch) | 170 to 230 ns | 181.6 to 225.0 ns | ss_cold | extracted core |
 | Drift after a 27 C calibration (stretch) | 1 % max | 0.33 % | tt | extracted core |
 
@@ -67,8 +72,9 @@ most 12.4 mV (watchdog.biasc_step_mv). One extracted watchdog run took 2 min 27 
 ss_cold. The block benches were also run once at the crossings of the specification's ranges
 (`make crossings`, recorded in `doc/crossings.md`), and the watchdog under 20 samples at ss_cold and
 ff_hot (`make mismatch`, recorded in `doc/mismatch.md`), where every sample was flagged between 198.5
-and 203.9 ns. Every open item is listed in
-`signoff/pending`, which CI prints.
+and 203.9 ns. `signoff/pending`, which CI prints, lists every open item, and it is empty now. The
+datasheet, `doc/datasheet.md`, adds the jitter estimate from `.noise`, the behaviour under a square
+supply ripple and the main curves.
 
 ## Layout
 
@@ -84,7 +90,8 @@ the picture above from that GDS.
 ## Getting started
 
 Two commands do all the set-up and checking on a machine with the SKY130 PDK under `$PDK_ROOT`,
-Yosys, OpenROAD, Magic, Netgen, KLayout, ngspice and `signoff`:
+Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, ngspice,
+Icarus Verilog and `signoff`:
 
 ```
 make        # synthesise the logic, draw timer_core, then simulate the whole watchdog at typical
@@ -93,7 +100,11 @@ make test   # the project's own tests, then the whole sign-off of both configura
 
 `make CORNER=ss_cold` runs the watchdog at another corner, and `make bench BENCH=ramp` runs one bench.
 CI runs `.ci/run`, which installs pytest and calls `make test`. Longer records are make targets
-outside CI: `make crossings` and `make mismatch`.
+outside CI: `make crossings`, `make mismatch`, `make model-sweep` and `make ripple`, each recorded in
+`doc/`. `python3 scripts/datasheet_plots.py [SIGNOFF_FOLDER]` redraws the datasheet's curves from a
+sign-off run's folders, and installs matplotlib if it is missing.
+
+The user guide and electrical characteristics are in `doc/datasheet.md`.
 
 The sign-off tool `signoff` is required. It runs the benches in `benches/` at the corners and mismatch
 samples of `signoff/watchdog.limits.toml` and `signoff/timer_core.limits.toml`, checks DRC, LVS and the
@@ -133,15 +144,22 @@ rises about 50 cycles after the release, and the logic's clock then stops.
 | `circuits/` | one SPICE subcircuit a block: trim_mirror, ramp_ota, ramp_switch, ramp_cap, comparator, timer_core, ontime_watchdog |
 | `layout/` | one Magic Tcl script a leaf, `timer_core.tcl` to place and wire them, `shapes.tcl` with shared painting steps, and `leaf.tcl` to write a cell's GDS and LEF |
 | `rtl/calibration.sv` | calibration logic |
+| `model/timer_core.sv` | real-number model of timer_core |
+| `scripts/model_bench.py`, `benches/model_timeout.sv` | the model bench: fits the model to the extracted core and compares them, tested by `tests/test_model.py` |
+| `scripts/model_sweep.py` | calibration of the model over capacitance, comparator, supply and temperature |
+| `benches/calibration_tb.sv`, `benches/reset_tb.sv`, `scripts/logic_bench.py` | the logic's self-checking bench and reset test, with cases in `tests/cases/logic/`, tested by `tests/test_logic.py` |
+| `flows/calibration/`, `scripts/flow.py` | the logic's stock OpenROAD flow and the command that prints its routed slack and violations, tested by `tests/test_flow.py` |
 | `scripts/synth.tcl`, `scripts/netlist.tcl` | synthesis to kit cells and the SPICE netlist in the kit's port order (written to `build/logic/`) |
 | `benches/` | ngspice decks, one a bench, with three shared fixtures |
 | `scripts/measure.py` | waveform reductions that the benches call, tested by `tests/test_measure.py` |
-| `scripts/crossings.py`, `scripts/mismatch.py` | the crossing runs and the mismatch record (`flows/crossings.toml` adds the crossing corners) |
+| `scripts/crossings.py`, `scripts/mismatch.py`, `scripts/ripple.py` | the crossing runs, the mismatch record and the supply ripple runs (`flows/crossings.toml` and `flows/ripple.toml` add their corners) |
+| `scripts/datasheet_plots.py` | the datasheet's curves, from a sign-off run |
 | `scripts/layout_picture.py` | the layout picture, with KLayout's Python module |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/faults/` | planted faults, each a patch that the sign-off applies to a copy |
 | `doc/design_review.rst` | review findings and what covers each |
 | `doc/design-notes.md` | design failures met on the way, with cause and fix |
+| `doc/datasheet.md`, `doc/plots/` | the user guide and its curves |
 
 ## Status
 
@@ -152,7 +170,7 @@ rises about 50 cycles after the release, and the logic's clock then stops.
 | Extracted simulation at tt, ss_cold and ff_hot and 20 mismatch samples | done, every transistor row met |
 | Crossing runs and mismatch record at ss_cold and ff_hot | done, recorded in `doc/` |
 | Synthesised logic in the transistor benches | done |
-| Planted faults | weak switch and swapped pair caught; short MSB and early sample not built |
-| Real-number model | not started |
-| Logic bench, reset test and flow | not started |
-| Datasheet | not started |
+| Planted faults | weak switch, swapped pair, short MSB and early sample |
+| Real-number model and its bench | done |
+| Logic bench, reset test and flow | done |
+| Datasheet | done, `doc/datasheet.md` |

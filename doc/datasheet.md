@@ -1,0 +1,185 @@
+# On-time watchdog datasheet
+
+The on-time watchdog raises FLAG when the high-side gate command of a buck regulator (GATE) has stayed
+high for 200 ns. It is built for the integrated buck regulator of a SKY130 wearable chip, draws about
+32 uA once calibrated, and runs from 1.62 V to 1.98 V over -20 C to 85 C.
+
+While GATE is low, an NMOS switch holds a 5 pF MIM capacitor at ground. When GATE rises the switch
+opens, and an OTA follower to VREF slews the capacitor upward at its whole tail current. A comparator
+fires when the ramp crosses VTH, and FLAG follows it. The tail current comes from a 6-bit trimmed
+mirror of IREF. After reset, the calibration logic searches the trim code with the same switch, ramp
+and comparator that GATE uses later, so the capacitor's spread and the comparator's delay and offset
+are calibrated out. You get a timeout of 200 ns within 4 % at every process, supply and temperature
+corner, once the search has run.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V | one supply for the analog core and the logic |
+| GATE | input | VDD logic | high-side gate command. Ignored while BUSY is high |
+| FLAG | output | VDD logic | high once GATE has been high for longer than the timeout. Low while calibrating |
+| VREF | input | 0.7 V | follower target of the OTA, from a reference with up to 10 kOhm of source resistance |
+| VTH | input | 0.4 V | comparator threshold, from a reference with up to 10 kOhm of source resistance |
+| IREF | input | 5 uA | reference current, sourced into an NMOS diode that sits near 0.63 V |
+| CLK | input | 25 MHz | calibration clock. The block stops it internally once locked |
+| RST_N | input | VDD logic | asynchronous reset, released synchronously. Calibration runs after its release |
+| CAL_DONE | output | VDD logic | high once the code is locked |
+| TRIM5 to TRIM0 | output | VDD logic | trim code in use, for readback |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -20 | 27 | 85 | C |
+| VREF | | 0.7 | | V |
+| VTH | | 0.4 | | V |
+| IREF | | 5 | | uA |
+| CLK frequency | | 25 | | MHz |
+| GATE and CLK edges | | 1 | | ns |
+
+The timeout scales with VTH over IREF and with the clock period, because the calibration sets the
+ramp to take five clock periods to reach VTH. Keep VREF at least 0.25 V above VTH, so that the ramp
+is still slewing when it crosses the threshold.
+
+## Calibration
+
+Hold RST_N low while the supply and the references settle, then release it with CLK running. The logic
+synchronises the release in two clock cycles and then runs six trials, MSB first, starting from code
+32. Each trial takes eight cycles:
+
+```
+edge        0   1   2   3   4   5   6   7   8
+CLK       _|^|_|^|_|^|_|^|_|^|_|^|_|^|_|^|_|^|_
+START     _|^^^^^^^^^^^^^^^^^^^|_______________|^^^^
+RAMP      _/      (slewing)     \_____(reset)____/
+COMP      ______________?????___________________
+sample                         ^ COMP sampled
+TRIM      ==== code under trial ====X=== next code ===
+                                    ^ bit cleared if COMP was high, next bit set
+```
+
+START opens the switch at edge 0, so the ramp runs from the same switch as a GATE pulse. At edge 5,
+200 ns later, a synchroniser flop samples COMP and START falls. At edge 6 the trim register takes
+that flop's output. If COMP was high the ramp was too fast, so the bit under trial is cleared, and the
+next bit is set in the same write. The code then stays steady for 80 ns before the next START at
+edge 8. The search keeps the largest code whose ramp has not fired by 200 ns, so the timeout ends up
+at most one LSB (about 1.3 % of the tail current) above 200 ns.
+
+CAL_DONE rises 51 cycles after the release and the logic's clock stops. BUSY is high from reset until
+CAL_DONE, and while it is high GATE is ignored and FLAG is held low. To calibrate again, for example
+after a large change of temperature, pulse RST_N low. Trim code 0 gives the lowest current and the
+longest timeout.
+
+![Calibration at tt](plots/calibration.png)
+
+## Electrical characteristics
+
+Figures come from the runs named in the last column:
+
+- CI: the sign-off that `.ci/run` made of commit ce5531a in a fresh clone with an empty HOME on
+  2026-12-24, at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, slow resistors and capacitors) and ff_hot
+  (1.98 V, 85 C, fast resistors and capacitors). Mismatch figures use 20 fixed-seed samples at tt.
+- noise: `signoff sim signoff/watchdog.toml noise --corner CORNER --samples 0` at the three corners,
+  on commit ce5531a. The sign-off leaves this bench out, because no row uses it.
+- mismatch: `make mismatch`, 20 fixed-seed samples at ss_cold and at ff_hot, recorded in
+  `doc/mismatch.md`.
+- ripple: `make ripple`, recorded in `doc/ripple.md`.
+
+Extracted means timer_core as extracted from its layout by Magic, with the synthesised logic and the
+testbench's drivers as kit-cell transistors. Model means the real-number SystemVerilog model.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source, run |
+|---|---|---|---|---|---|---|
+| Timeout after calibration | stuck GATE, corners | 201.6 | 201.6 | 202.4 | ns | extracted, CI |
+| Timeout after calibration | 20 samples at tt | 201.4 | | 203.8 | ns | extracted, CI |
+| Timeout after calibration | 20 samples each at ss_cold and ff_hot | 198.5 | | 203.9 | ns | extracted, mismatch |
+| Timeout change over supply | 1.62 V to 1.98 V at the 1.8 V code | 0.20 | 0.47 | 0.95 | % | extracted, CI |
+| Timeout drift | -20 C to 85 C at the 27 C code | 0.11 | 0.33 | 0.33 | % | extracted, CI |
+| Untrimmed timeout | reset code 32 | 181.6 | 202.8 | 225.0 | ns | extracted, CI |
+| Flags on a 150 ns GATE pulse | corners and 20 samples at tt | | 0 | 0 | flags | extracted, CI |
+| Ramp slope deviation | 80 mV to 320 mV, codes 0 and 63 | 0.04 | | 0.11 | % | extracted, CI |
+| RAMP reset time | to 5 % of VTH after GATE falls | 2.5 | 2.7 | 3.6 | ns | extracted, CI |
+| Lock time | RST_N release to CAL_DONE | 50.3 | 50.3 | 50.3 | cycles | extracted, CI |
+| Calibrated code | corners | 23 | 33 | 43 | | extracted, CI |
+| Calibrated code, mean and sigma | 20 samples at ss_cold | | 42.75, 1.71 | | | extracted, CI |
+| Calibrated code, mean and sigma | 20 samples at ff_hot | | 22.85, 1.50 | | | extracted, CI |
+| Tail current | code 0 | 7.31 | 7.34 | 7.37 | uA | extracted, CI |
+| Tail current | code 63 | 15.35 | 15.39 | 15.41 | uA | extracted, CI |
+| Trim step | smallest over the codes, corners | 119.9 | 122.3 | 123.8 | nA | extracted, CI |
+| Trim step | smallest over the codes, 20 samples at tt | 48.0 | | | nA | extracted, CI |
+| LSB current | code 1 less code 0 (model bench) | | 128.5 | | nA | extracted, CI |
+| Effective ramp capacitance | codes 16 and 48 (model bench) | 4.86 | 5.45 | 6.07 | pF | extracted, CI |
+| Comparator delay on the ramp | from the VTH crossing, at the calibrated code (model bench) | 11.8 | 11.8 | 12.0 | ns | extracted, CI |
+| Phase margin of the follower | codes 0 and 63 | 91.0 | 91.0 | 93.3 | deg | extracted, CI |
+| Supply current | tt, locked, GATE low | | 31.6 | | uA | extracted, CI |
+| Timeout jitter, estimate | rms, 1 kHz to 10 GHz, reset code | 137 | 137 | 177 | ps | extracted, noise |
+| Model against transistors | codes 0, 32, 63 and the calibrated code | 0.19 | 0.30 | 0.30 | % | model and extracted, CI |
+| Lock time of the logic | around the model, 13 cases | 51 | 51 | 51 | cycles | model, CI (logic bench) |
+| Setup slack of the routed logic | slow and fast Liberty, 5 % derate | 1.23 | | | ns | routed logic, CI |
+| Hold slack of the routed logic | slow and fast Liberty, 5 % derate | 0.11 | | | ns | routed logic, CI |
+| Timeout under supply ripple | 100 mV square at 2.2 MHz, 5 ns edges, tt and ss_cold | 195.9 | | 208.1 | ns | extracted, ripple |
+
+Typical is the tt value. Min and max are taken over the three corners, or over the samples named.
+
+### Curves
+
+Tail current over the 64 codes, with RAMP held at 0.2 V (trim bench, CI):
+
+![Tail current](plots/tail_current.png)
+
+Timeout at the calibrated code against supply and temperature (supply and drift benches, CI). Each
+corner is calibrated at 1.8 V and 27 C, then held at that code:
+
+![Timeout against supply and temperature](plots/timeout_conditions.png)
+
+RAMP, COMP and FLAG through the first stuck pulse after calibration (watchdog bench, CI):
+
+![Stuck pulse](plots/stuck_pulse.png)
+
+## Timeout jitter
+
+ngspice has no periodic noise analysis and its devices are silent in a transient run, so the jitter
+is an estimate from `.noise` (the noise bench, `benches/noise.sp`). With RAMP and FB held at the
+comparator's trip point by a source, two small-signal noise runs are made at the reset code. The
+first gives the current noise of the ramp, which is the tail current steered through the slewing OTA.
+Integrated on the capacitor over a 200 ns window, that noise gives a charge, and the charge over the
+tail current gives a time. The second gives the comparator's output noise at its gain node, divided
+by the gain from RAMP to that node. That input noise over the ramp's slope at VTH (0.4 V in 200 ns)
+gives a time too. The two add in quadrature. Noise below 1 kHz is left out, because it is a slow drift
+of the timeout rather than jitter from one pulse to the next.
+
+| Corner | Ramp current noise (ps rms) | Comparator input noise (uV rms) | Comparator (ps rms) | Jitter estimate (ps rms) |
+|---|---|---|---|---|
+| tt | 129 | 92 | 46 | 137 |
+| ss_cold | 127 | 249 | 124 | 177 |
+| ff_hot | 132 | 101 | 51 | 141 |
+
+These figures come from the noise run. The estimate is below 0.1 % of the 200 ns timeout at every
+corner.
+
+## Supply ripple
+
+A buck regulator beside the watchdog puts a square ripple on VDD at its switching frequency. The
+ripple run drives VDD with a 100 mV square wave at 2.2 MHz with 5 ns edges, from reset onward, so the
+calibration runs under the ripple too. At tt the ripple sits about 1.8 V, and at ss_cold it runs from
+1.62 V to 1.72 V. Two phases of the ripple were run at each corner.
+
+| Corner | Code without ripple | Codes under ripple | Timeout without ripple (ns) | Timeout under ripple (ns) | Largest change |
+|---|---|---|---|---|---|
+| tt | 33 | 31 to 32 | 200.9 to 201.6 | 201.8 to 208.1 | 3.2 % |
+| ss_cold | 43 | 43 to 44 | 201.6 to 201.8 | 195.9 to 205.1 | 2.8 % |
+
+The timeout moves with the phase of the ripple's edges against the ramp, and it can leave the 192 ns
+to 208 ns window at this amplitude (208.1 ns at tt). The specification states the timeout for a steady
+supply. Filter VDD of the watchdog from a regulator's switching ripple if you need the 4 % window
+under such a ripple.
+
+## Layout
+
+![timer_core layout](plots/timer_core.png)
+
+timer_core measures 172 um by 275 um. The trim array holds 219 identical source units in a
+common-centroid pattern with dummies, the OTA and comparator pairs are interleaved with dummies, and
+the four MIM units form a 2 x 2 block with their top plates on RAMP.
