@@ -200,7 +200,10 @@ Rows 21 and 22 came later, from the model bench's fits and from the supply rippl
        pulse was flagged between 195.9 ns and 208.1 ns at tt and ss_cold, up to 3.2 % from the same
        pulse on a steady supply.
      - outside the specification's steady supply; costs margin beside a switching regulator
-     - None in the circuit. The datasheet gives the figures and asks for VDD to be filtered where the
-       4 % window must hold under such a ripple.
+     - None in the circuit yet. In a one-off scratch run, a 100 mV step of VDD in 5 ns at tt raised the source units'
+       source-gate voltage by 4 mV, because BIASP follows VDD through the units' own capacitance but
+       keeps some to ground, and the ramp ran about 4.5 % fast while BIASP settled. A bypass capacitor
+       from BIASP to VDD would cut this. The datasheet gives the figures and asks for VDD to be
+       filtered where the 4 % window must hold under such a ripple.
      - ``make ripple`` and ``doc/ripple.md``
      - run

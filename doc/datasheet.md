@@ -172,7 +172,9 @@ calibration runs under the ripple too. At tt the ripple sits about 1.8 V, and at
 | ss_cold | 43 | 43 to 44 | 201.6 to 201.8 | 195.9 to 205.1 | 2.8 % |
 
 The timeout moves with the phase of the ripple's edges against the ramp, and it can leave the 192 ns
-to 208 ns window at this amplitude (208.1 ns at tt). The specification states the timeout for a steady
+to 208 ns window at this amplitude (208.1 ns at tt). Each edge of VDD moves the trim array's PMOS
+bias (BIASP) a little less than VDD itself, so the tail current steps by a few percent and recovers
+over about 100 ns. The specification states the timeout for a steady
 supply. Filter VDD of the watchdog from a regulator's switching ripple if you need the 4 % window
 under such a ripple.
 
