@@ -189,10 +189,10 @@ names buf_2 for the port buffers.
 
 ## Timeout moved by a square supply ripple
 
-Under a 100 mV square ripple at 2.2 MHz with 5 ns edges, a stuck pulse was flagged between 195.9 ns
-and 208.1 ns at tt and ss_cold (`make ripple`). In a one-off run of the timer fixture with a single
-100 mV step of VDD in 5 ns during a ramp at tt (a scratch deck, not kept), the step raised the source units' source-gate voltage by 4 mV and made the ramp about 4.5 % steeper until
-BIASP settled, because BIASP follows VDD through the units' own capacitance but keeps some to ground.
-No fix is in the circuit yet. A bypass capacitor from BIASP to VDD would reduce the step, and the
-datasheet asks for a filtered VDD meanwhile.
-
+Under a 100 mV square ripple at 2.2 MHz with 5 ns edges, a stuck pulse was flagged between 195.9 ns and
+208.1 ns at tt and ss_cold (`make ripple`). In a one-off run of the timer fixture with a single 100 mV
+step of VDD in 5 ns during a ramp at tt (a scratch deck, not kept), the step raised the source units'
+source-gate voltage by 4 mV and made the ramp about 4.5 % steeper until BIASP settled, because BIASP
+follows VDD through the units' own capacitance but keeps some to ground. No fix is in the circuit yet. A
+bypass capacitor from BIASP to VDD would reduce the step, and the datasheet asks for a filtered VDD
+meanwhile.
