@@ -188,7 +188,7 @@ def kit_models():
     return paths
 
 
-def simulate(sources, work, name, defines=()):
+def simulate(sources, work, name, options=()):
     """Compile and run one bench with Icarus; returns its output."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -200,14 +200,17 @@ def simulate(sources, work, name, defines=()):
     # Compile
     image = work / f"{name}.vvp"
     image.unlink(missing_ok=True)
-    compiled = subprocess.run(["iverilog", *ICARUS_FLAGS, *defines, "-o", str(image), *map(str, sources)],
+    compiled = subprocess.run(["iverilog", *ICARUS_FLAGS, *options, "-o", str(image), *map(str, sources)],
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (work / f"{name}.compile.log").write_text(compiled.stdout)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed on {name} (exit {compiled.returncode}): {compiled.stdout.strip()[:400]}")
 
-    # Run
-    ran = subprocess.run(["vvp", "-n", str(image)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    # Run, then drop the image, which holds the whole compiled kit library
+    try:
+        ran = subprocess.run(["vvp", "-n", str(image)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    finally:
+        image.unlink(missing_ok=True)
     (work / f"{name}.log").write_text(ran.stdout)
     if ran.returncode != 0:
         raise BenchError(f"vvp failed on {name} (exit {ran.returncode}): {ran.stdout.strip()[-400:]}")

@@ -9,15 +9,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from logic_bench import parameter_define  # noqa: E402
+from logic_bench import BenchError, kit_models, parameter_define, simulate  # noqa: E402
 from measure import BadInput, column, crossing, environment, printed, read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELLS_SPICE = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-CELLS_VERILOG = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-MODEL_SOURCES = [ROOT / "benches/model_timeout.sv", ROOT / "rtl/calibration.sv", ROOT / "model/timer_core.sv",
-                 CELLS_VERILOG / "primitives.v", CELLS_VERILOG / "sky130_fd_sc_hd.v"]
+MODEL_SOURCES = [ROOT / "benches/model_timeout.sv", ROOT / "rtl/calibration.sv", ROOT / "model/timer_core.sv"]
 TOP = "model_timeout"
 
 FIT_CODES = (16, 48)
@@ -206,24 +204,12 @@ def run_ngspice(folder, name, deck):
 
 
 def run_model(folder, name, parameters, clock_ns):
-    """Compile and run the model with the calibration logic; returns what the top printed."""
-    options = [parameter_define(parameters), f"-P{TOP}.CLOCK_NS={clock_ns:.9g}"]
-    binary = folder / f"{name}.vvp"
-    log = folder / f"{name}.log"
-    compile_command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", TOP, "-o", str(binary),
-                       *options, *map(str, MODEL_SOURCES)]
-    compiled = subprocess.run(compile_command, capture_output=True, text=True)
-    if compiled.returncode != 0:
-        log.write_text(compiled.stdout + compiled.stderr)
-        raise BadInput(f"iverilog exited with {compiled.returncode}: {compiled.stderr.strip()[:300]}")
+    """Run the model with the calibration logic in Icarus; returns what the top printed."""
+    options = ["-s", TOP, parameter_define(parameters), f"-P{TOP}.CLOCK_NS={clock_ns:.9g}"]
     try:
-        ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    finally:
-        binary.unlink()
-    log.write_text(ran.stdout + ran.stderr)
-    if ran.returncode != 0:
-        raise BadInput(f"vvp exited with {ran.returncode}")
-    return model_results(ran.stdout)
+        return model_results(simulate([*kit_models(), *MODEL_SOURCES], folder, name, options))
+    except BenchError as error:
+        raise BadInput(str(error)) from None
 
 
 # Decks
