@@ -104,7 +104,8 @@ Rows 21 and 22 came later, from the model bench's fits and from the supply rippl
      - Pair leakage is 0.35 % of slope at ff_hot, recovery is 8 to 10 ns at ss_cold, and whole-circuit
        runs cost CPU time.
      - costs margin
-     - Budgets corrected. The watchdog bench is held near 2 minutes a run.
+     - Budgets corrected. The watchdog bench was held near 2 minutes a run, and 2 min 27 s once the
+       core was extracted. It later took 285 s alone, so it has a 10 minute allowance.
      - rows slope and recovery; the CI time that ``.ci/run`` prints
      - run
    * - 12

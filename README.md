@@ -69,7 +69,8 @@ and ff_hot is shown, with its corner. Mismatch rows use 20 fixed-seed samples at
 The calibrated codes are 33 at tt, 43 at ss_cold and 23 at ff_hot. The supply bench's own search at 1.8 V finds the same codes. Over
 20 mismatch samples the code's mean and sigma are 42.75 and 1.71 codes at ss_cold and 22.85 and 1.50 codes at ff_hot, so each corner's mean lies more than four sigma inside 0 to 63. During calibration BIASC moves by at
 most 12.4 mV (watchdog.biasc_step_mv). One extracted watchdog run took 2 min 27 s on one thread at
-ss_cold. The block benches were also run once at the crossings of the specification's ranges
+ss_cold when the core was first drawn, and 285 s at tt alone on a later, slower day, so the whole-circuit
+benches have 10 minutes a run. The block benches were also run once at the crossings of the specification's ranges
 (`make crossings`, recorded in `doc/crossings.md`), and the watchdog under 20 samples at ss_cold and
 ff_hot (`make mismatch`, recorded in `doc/mismatch.md`), where every sample was flagged between 198.5
 and 203.9 ns. `signoff/pending`, which CI prints, lists every open item, and it is empty now. The

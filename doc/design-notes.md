@@ -196,3 +196,11 @@ source-gate voltage by 4 mV and made the ramp about 4.5 % steeper until BIASP se
 follows VDD through the units' own capacitance but keeps some to ground. No fix is in the circuit yet. A
 bypass capacitor from BIASP to VDD would reduce the step, and the datasheet asks for a filtered VDD
 meanwhile.
+
+## Whole-circuit runs at their time-out
+
+A fresh-clone CI run failed the two mismatch rows of the watchdog bench because two of the 20 samples
+had not finished after the bench's 6 minutes. The extracted watchdog run, which took 2 min 27 s when
+that allowance was set, took 285 s alone on the same machine later, and 5.5 to 5.9 minutes with eight
+runs at once. The idle bench, which runs nearly as long and had no allowance of its own, took 297 s in
+that CI run. Both benches now get 10 minutes. A run that does not finish still fails its rows.
