@@ -72,7 +72,7 @@ model-sweep: layout
 
 # Watchdog under a square supply ripple, outside CI
 ripple: logic layout
-	python3 scripts/ripple.py 2
+	python3 scripts/ripple.py $(JOBS)
 
 # Picture of the drawn core for the documents, with KLayout's Python module
 picture: layout

@@ -2,6 +2,7 @@ Timeout drift over temperature at the trim found at 27 C
 .include ../circuits/timer_core.sp
 .include timer_fixture.sp
 .param vsup={vdd} code=0 gate_delay=50n gate_width=1u
+vsupply vdd 0 {vsup}
 .save v(gate) v(comp) v(vdd)
 .tran 1n 500n
 .control

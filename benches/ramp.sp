@@ -2,6 +2,7 @@ Ramp linearity at the ends of the trim range
 .include ../circuits/timer_core.sp
 .include timer_fixture.sp
 .param vsup={vdd} code=0 gate_delay=50n gate_width=1u
+vsupply vdd 0 {vsup}
 .save v(gate) v(ramp)
 .tran 1n 400n
 .control

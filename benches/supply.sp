@@ -2,6 +2,7 @@ Timeout over supply at the trim found at 1.8 V
 .include ../circuits/timer_core.sp
 .include timer_fixture.sp
 .param vsup=1.8 code=0 gate_delay=50n gate_width=1u
+vsupply vdd 0 {vsup}
 .save v(gate) v(comp) v(vdd)
 .tran 1n 500n
 .control

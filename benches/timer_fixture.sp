@@ -1,6 +1,6 @@
 * Timer core fixture
-* supply and references
-vsupply vdd 0 {vsup}
+* references
+* Each deck drives vdd from its own vsupply.
 vvref vref_source 0 {vref}
 rvref vref_source vref 10k
 vvth vth_source 0 {vth}

@@ -2,6 +2,7 @@ Timeout at the reset trim code
 .include ../circuits/timer_core.sp
 .include timer_fixture.sp
 .param vsup={vdd} code=32 gate_delay=50n gate_width=1u
+vsupply vdd 0 {vsup}
 .save v(gate) v(comp)
 .tran 1n 500n
 .control

@@ -23,6 +23,9 @@ XM4 preout mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.43
 XMB2 CBIAS CBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB3 pbias CBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB4 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pbias must follow a fast VDD step, or the gain stage's load current and the delay move with it.
+* Two 25 um2 lvt gates hold it within 0.6 % of the step against XMB3's drain and the gain node's overlap.
+XMBC0 VDD pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2
 
 * gain stage
 * The load is a short pfet, not a long trim unit, because a long unit pulled into triode hangs its whole

@@ -8,7 +8,22 @@
 .subckt timer_core VDD VSS IREF VREF VTH GATE START BUSY T5 T4 T3 T2 T1 T0 RAMP FB COMP FLAG
 
 * tail currents and biases
-xmirror VDD VSS IREF T5 T4 T3 T2 T1 T0 TAIL CTAIL CBIAS trim_mirror
+xmirror VDD VSS IREF T5 T4 T3 T2 T1 T0 TAIL CTAIL CBIAS BIASP BIASC RAIL trim_mirror
+
+* bias lines held to VDD through a supply step
+* A source unit's current follows its source-gate voltage at about 1 % a millivolt, so BIASP must follow a
+* 100 mV step in 5 ns to well under a millivolt. Against about 70 fF of sink drain and wiring, 25 lvt gates
+* of 100 um2 (about 20 pF, inverted at every corner) hold it within 0.3 % of the step.
+XCBP VDD BIASP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=25 mult=25
+* The cascode gates and the steering rail move the units' drains only, so 1 % of the step is enough.
+XCBC VDD BIASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3 mult=3
+XCRL VDD RAIL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
+
+* references held to VSS
+* They arrive through 10 kOhm, and a cut-off input device couples about 15 fF of VDD into each.
+XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTH1 VTH VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCTH2 VTH VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * follower slewing the capacitor
 * FB is the OTA's inverting input, joined to RAMP one level up, so that the loop can be broken outside the core.

@@ -1,12 +1,12 @@
 # Timer core layout
 
 source layout/shapes.tcl
-foreach leaf {trim_mirror ramp_ota ramp_switch ramp_cap comparator} {
+foreach leaf {trim_mirror ramp_ota ramp_switch ramp_cap comparator supply_caps reference_cap} {
     source layout/$leaf.tcl
 }
 
 namespace eval timer_core {
-    namespace import ::shapes::rect
+    namespace import ::shapes::rect ::shapes::segment
 
     # Row spacing and wire sizes, in microns
     variable gap 8.0
@@ -26,10 +26,15 @@ proc timer_core::microns {values} {
     return $result
 }
 
+# Box of a leaf's port
+proc timer_core::area {name} {
+    goto $name
+    return [microns [box values]]
+}
+
 # Centre of a leaf's port
 proc timer_core::pin {name} {
-    goto $name
-    lassign [microns [box values]] x1 y1 x2 y2
+    lassign [area $name] x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
 }
 
@@ -58,6 +63,16 @@ proc timer_core::via3 {x y} {
     rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+# Lift a port's pad to metal4 through a via 1 um above or below it
+# The via stays off the pad, because Magic's LEF takes a pin from the plain metal3 under its label.
+proc timer_core::lift {x y offset} {
+    variable wire
+    set half [expr {$wire / 2.0}]
+    rect m3 [expr {$x - $half}] [expr {min($y, $y + $offset)}] [expr {$x + $half}] [expr {max($y, $y + $offset)}]
+    via3 $x [expr {$y + $offset}]
+    return [expr {$y + $offset}]
 }
 
 # Wire through a list of corners: metal3 horizontally, metal4 vertically, a via3 at each bend
@@ -125,8 +140,9 @@ proc timer_core::draw {} {
     lassign [bounds xcap] cap_left - cap_right
 
     # Set the comparator's bias pins 6 um above the array's
+    # Take the room for its pbias capacitor out of the gap to the RAMP lane.
     lassign [pin xmirror/CTAIL] ctail_x ctail_y
-    place comparator xcomp [expr {$mirror_right + 10.0}] 0
+    place comparator xcomp [expr {$mirror_right + 10.0 - $::comparator::cap_room}] 0
     lassign [pin xcomp/CTAIL] - comp_ctail_y
     select cell xcomp
     move 0 [expr {$ctail_y + 6.0 - $comp_ctail_y}]um
@@ -225,10 +241,67 @@ proc timer_core::draw {} {
         pad $name $pin
     }
 
-    # Name the cascode bias, which the watchdog bench probes
-    lassign [pin xmirror/BIASC] x y
-    via2 $x $y
-    tag BIASC $x $y 0
+    # Place the bias lines' capacitors over the comparator, with their VDD spine under the VDD run
+    lassign [bounds xcomp] - - - comp_top
+    place supply_caps xcaps $mirror_right [expr {$comp_top + 2.55}]
+    lassign [pin xcaps/VDD] spine_x
+    select cell xcaps
+    move [expr {$comp_vdd_x - $spine_x}]um 0
+    select clear
+    lassign [area xcaps/VDD] - spine_low - spine_high
+    for {set y [expr {$spine_low + 0.5}]} {$y < $spine_high} {set y [expr {$y + 5.0}]} {
+        via3 $comp_vdd_x $y
+    }
+
+    # Take the bias lines from the array's pads to the capacitors' trunks on metal2, in the channel over the comparator
+    # BIASP has the highest pad and lane and the riser nearest the array, so that no two lines cross
+    # and BIASP spends the least length off the capacitors' wells. Each line is named at its pad for the benches' probes.
+    set index 0
+    foreach net {BIASP BIASC RAIL} {
+        lassign [pin xmirror/$net] pad_x pad_y
+        lassign [pin xcaps/$net] trunk_x trunk_y
+        set riser [expr {$mirror_right + 0.6 + 0.8 * $index}]
+        set lane [expr {$comp_top + 2.15 - 0.8 * $index}]
+        foreach {xa ya xb yb} [list $pad_x $pad_y $riser $pad_y  $riser $pad_y $riser $lane \
+                                   $riser $lane $trunk_x $lane  $trunk_x $lane $trunk_x $trunk_y] {
+            segment m2 $xa $ya $xb $yb 0.4
+        }
+        via2 $pad_x $pad_y
+        tag $net $pad_x $pad_y 0
+        incr index
+    }
+
+    # Stack the threshold capacitors over the comparator's right end, and join their plates
+    set right_edge [expr {$busy_lane + 0.3}]
+    load reference_cap
+    select top cell
+    lassign [microns [box values]] x1 y1 x2 y2
+    load timer_core
+    set unit_width [expr {$x2 - $x1}]
+    set unit_height [expr {$y2 - $y1}]
+    set column [expr {$right_edge - $unit_width}]
+    place reference_cap xcth1 $column [expr {$comp_top + 1.35}]
+    place reference_cap xcth2 $column [expr {$comp_top + 1.35 + $unit_height + 1.2}]
+    foreach {plate layer} {TOP m4 VSS m3} {
+        lassign [area xcth1/$plate] x1 - x2 gap_low
+        lassign [area xcth2/$plate] - gap_high
+        rect $layer $x1 $gap_low $x2 $gap_high
+    }
+
+    # VTH up into the lower unit's top plate
+    lassign [pin xcomp/INN] vth_x vth_y
+    lassign [area xcth1/TOP] - plate_low
+    run $wire $vth_x [lift $vth_x $vth_y 1.0] $vth_x [expr {$plate_low + 0.5}]
+
+    # VSS up past the comparator and along under the units' bottom plates
+    run $strap $comp_vss_x $comp_vss_y $comp_vss_x [expr {$comp_top + 1.15}] [expr {$column + 1.0}] [expr {$comp_top + 1.15}]
+
+    # Place the VREF capacitor under the follower, its bottom plate's contact strip on the VSS drop
+    # It sits on top of the VSS run, not over it, so that the strip's vias clear the run's corner via.
+    place reference_cap xcref [expr {$drop + 0.5 - $unit_width}] [expr {$cap_vss_y + $strap / 2}]
+    lassign [pin xota/INP] vref_x vref_y
+    lassign [area xcref/TOP] - - - plate_high
+    run $wire $vref_x [lift $vref_x $vref_y -1.0] $vref_x [expr {$plate_high - 0.5}]
     select top cell
 }
 

@@ -4,7 +4,7 @@
 namespace eval trim_mirror {
     # Declare every namespace variable first, so that none falls through to a global of the same name
     variable name
-    foreach name {saved_units branches centre_net array_columns array_rows bias_source_units rail_source_units rail_cascode_units rail_cap_units bias_cascode_units cascode_unit_width finger_limit bit unit_pitch unit_height track_pitch track_width trunk_pitch trunk_width device_gap row_gap pad_size geometry map unit half_x half_y array_entries most y entries nets x net interleaved pattern k lower_rows plans group kind left_nets right_nets trunks main_left main_width item plan cell_width connections strap group_gap band_slots previous wells band_base baseline width x0 top cell_height well bottom pads slot tail_x ys tx index x1 y1 x2 y2} {
+    foreach name {saved_units branches centre_net array_columns array_rows bias_source_units rail_source_units rail_cascode_units rail_cap_units bias_cascode_units cascode_unit_width finger_limit bit unit_pitch unit_height track_pitch track_width trunk_pitch trunk_width device_gap row_gap pad_size array_tracks geometry map unit half_x half_y array_entries most y entries nets x net interleaved pattern k lower_rows plans group kind left_nets right_nets trunks main_left main_width item plan cell_width connections strap group_gap band_slots previous wells band_base baseline width x0 top cell_height well bottom pads slot tail_x ys tx index x1 y1 x2 y2} {
         variable $name
     }
 
@@ -13,8 +13,8 @@ namespace eval trim_mirror {
 
     # Source array branches, one line each: branch, drain net, units, matching class
     set branches {
-        {reference XREF 39 precise}
-        {fixed     XF   58 precise}
+        {reference XREF  8 precise}
+        {fixed     XF   59 precise}
         {bit5      X5   32 precise}
         {bit4      X4   16 precise}
         {bit3      X3    8 precise}
@@ -49,6 +49,10 @@ namespace eval trim_mirror {
     set device_gap 0.4
     set row_gap 0.3
     set pad_size 1.2
+
+    # Least metal1 tracks under an array row
+    # Seven, one more than the branch table needs, so that the core keeps its 275 um outline and its VDD pin.
+    set array_tracks 7
 
     # Convert between um and Magic's internal units
     proc I {um} { expr {int(round($um * 200.0))} }
@@ -373,11 +377,13 @@ namespace eval trim_mirror {
         lappend array_entries $entries
     }
 
-    # Reference diode and its NMOS copy, drains interleaved
+    # Reference diode and its NMOS copy, on one centroid
+    # The copy's two fingers share the middle drain, with five of the diode's ten on either side,
+    # so the row starts and ends on a drain.
     set interleaved {}
-    set pattern {NREF NPSINK NPSINK NREF NREF NPSINK NPSINK NREF NREF NPSINK}
-    for {set k 0} {$k <= 20} {incr k} {
-        lappend interleaved [expr {$k % 2 ? [lindex $pattern [expr {$k / 2}]] : "VSS"}]
+    set pattern {NREF NREF NREF NPSINK NREF NREF NREF}
+    for {set k 0} {$k <= 12} {incr k} {
+        lappend interleaved [expr {$k % 2 ? "VSS" : [lindex $pattern [expr {$k / 2}]]}]
     }
 
     # Rows under the array, bottom to top, by well
@@ -403,10 +409,10 @@ namespace eval trim_mirror {
         substrate n [concat \
             [fingers nfet_01v8 2 4 4 IREF VSS NDSINK] \
             [fingers nfet_01v8 2 4 1 IREF VSS NCSINK]] \
-        substrate n [list [list [device nfet_01v8 2 4 20] IREF $interleaved]] \
+        substrate n [list [list [device nfet_01v8 2 4 12] IREF $interleaved]] \
         substrate n [concat \
             [fingers nfet_01v8 24 2 10 IREF NREF IREF] \
-            [fingers nfet_01v8 24 2 10 IREF NPSINK BIASP] \
+            [fingers nfet_01v8 24 2 2 IREF NPSINK BIASP] \
             [fingers nfet_01v8 24 2 1 IREF NCSINK BIASC] \
             [fingers nfet_01v8 24 2 4 IREF NDSINK RAIL]] \
         upper_well p [concat {*}[lmap bit {5 4 3 2 1 0} {concat \
@@ -422,7 +428,7 @@ namespace eval trim_mirror {
         lappend plans [list $group [row_plan $kind $entries]]
     }
     foreach entries $array_entries {
-        lappend plans [list upper_well [row_plan p $entries $most]]
+        lappend plans [list upper_well [row_plan p $entries [expr {max($most, $array_tracks)}]]]
     }
 
     # Trunks, left and right of the rows
@@ -498,8 +504,9 @@ namespace eval trim_mirror {
     set pads [dict create]
     set slot 0
     foreach net {IREF T5 T4 T3 T2 T1 T0} { dict set pads $net [edge_pad $net left $slot]; incr slot }
-    set slot 0
-    foreach net {CTAIL CBIAS BIASC RAIL} { dict set pads $net [edge_pad $net right $slot]; incr slot }
+
+    # Keep the bias lines' pads at the top of the band, nearest their capacitors above the comparator
+    foreach {net slot} {CTAIL 0 CBIAS 1 RAIL 4 BIASC 5 BIASP 6} { dict set pads $net [edge_pad $net right $slot] }
 
     # Supply straps and the TAIL pad
     set tail_x [dict get $trunks TAIL]
@@ -530,7 +537,7 @@ namespace eval trim_mirror {
         label $net c metal2
         port make [incr index]
     }
-    foreach net {BIASC RAIL} {
+    foreach net {BIASP BIASC RAIL} {
         lassign [dict get $pads $net] x1 y1 x2 y2
         box values [I $x1] [I $y1] [I $x2] [I $y2]
         label $net c metal2

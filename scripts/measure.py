@@ -140,9 +140,12 @@ def printed(log, name):
     if not found:
         raise BadInput(f"{log}: no line '{name} = number'")
     try:
-        return [float(value) for value in found]
+        values = [float(value) for value in found]
     except ValueError:
         raise BadInput(f"{log}: '{name}' is not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise BadInput(f"{log}: '{name}' is not finite")
+    return values
 
 
 # Bench reductions
@@ -242,6 +245,24 @@ def spread(folder):
     return {"change_pct": spread_pct(values, values[0])}
 
 
+def step_changes(folder):
+    """Largest change of a stepped timeout from the clean one (percent), and of the comparator's delay (ns)."""
+    log = Path(folder) / "run.log"
+    clean, clean_delay = printed(log, "clean_ns"), printed(log, "clean_delay_ns")
+    stepped, delays = printed(log, "stepped_ns"), printed(log, "stepped_delay_ns")
+    if len(clean) != 1 or len(clean_delay) != 1:
+        raise BadInput(f"{log}: expected one clean timeout and delay, found {len(clean)} and {len(clean_delay)}")
+    if len(stepped) != len(delays):
+        raise BadInput(f"{log}: {len(stepped)} stepped timeouts but {len(delays)} delays")
+    if clean[0] <= 0:
+        raise BadInput(f"{log}: the clean timeout must be positive")
+    return {
+        "change_pct": max(abs(value - clean[0]) for value in stepped) / clean[0] * 100.0,
+        "delay_change_ns": max(abs(value - clean_delay[0]) for value in delays),
+        "steps": len(stepped),
+    }
+
+
 def window_charge_rms(frequency, density, window=TIMEOUT_S):
     """RMS charge that a current noise density (A per root Hz, one-sided) puts on a capacitor in a window.
 
@@ -303,7 +324,7 @@ def noise(folder, vth):
 
 def main(argv):
     if len(argv) != 2:
-        raise BadInput("usage: measure.py watchdog|ramp|recovery|trim|loop|untrimmed|supply|drift|noise FOLDER")
+        raise BadInput("usage: measure.py watchdog|ramp|recovery|trim|loop|untrimmed|supply|drift|noise|ripple_step FOLDER")
     bench, folder = argv
     if bench == "watchdog":
         figures = list(watchdog(folder, environment("SIGNOFF_VDD"), environment("SIGNOFF_FCLK")).items())
@@ -319,6 +340,8 @@ def main(argv):
         figures = list(untrimmed(folder).items())
     elif bench == "noise":
         figures = list(noise(folder, environment("SIGNOFF_VTH")).items())
+    elif bench == "ripple_step":
+        figures = list(step_changes(folder).items())
     elif bench in ("supply", "drift"):
         figures = list(spread(folder).items())
     else:

@@ -22,9 +22,10 @@ def figures(log):
         return None
     found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
     try:
-        return {name: float(found[name]) for name in FIGURES}
+        row = {name: float(found[name]) for name in FIGURES}
     except (KeyError, ValueError):
         return None
+    return row if all(math.isfinite(value) for value in row.values()) else None
 
 
 def summary(values):
@@ -33,9 +34,9 @@ def summary(values):
     return min(values), max(values), mean, sigma
 
 
-def misses(row):
+def misses(row, limits=LIMITS):
     missed = []
-    for name, (low, high) in LIMITS.items():
+    for name, (low, high) in limits.items():
         if (low is not None and row[name] < low) or (high is not None and row[name] > high):
             missed.append(name)
     return missed

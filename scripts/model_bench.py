@@ -246,6 +246,7 @@ def ramp_deck(header, netlist, prefix, codes):
     return preamble(f"Timer core ramps at codes {' '.join(map(str, codes))}", header, netlist) + f"""\
 .include {ROOT}/benches/timer_fixture.sp
 .param vsup={{vdd}} code={codes[0]} gate_delay={GATE_DELAY_NS}n gate_width={GATE_WIDTH_NS}n
+vsupply vdd 0 {{vsup}}
 .save v(gate) v(ramp) v(comp)
 .tran {STEP_NS}n {STOP_NS}n
 

@@ -1,72 +1,180 @@
 #!/usr/bin/env python3
 """Watchdog under a square supply ripple"""
+import argparse
+import math
+import shutil
 import subprocess
 import sys
+import textwrap
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from mismatch import figures
+import mismatch
 
-CONFIG = "flows/ripple.toml"
+CONFIG = Path("flows/ripple.toml")
 OUT = Path("build/ripple")
 DOC = Path("doc/ripple.md")
-GROUPS = {
-    "tt": ["tt_clean", "tt_ripple", "tt_ripple_late"],
-    "ss_cold": ["ss_cold_clean", "ss_cold_ripple", "ss_cold_ripple_late"],
-}
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+DELAYS_NS = [0, 57, 114, 170]
 SHOWN = ["trim_code", "lock_cycles", "flag_first_ns", "flag_second_ns", "short_flags", "short_peak_mv"]
-PULSES = ["flag_first_ns", "flag_second_ns"]
+PULSES = {"flag_first_ns": "first", "flag_second_ns": "second"}
+LIMITS = {"flag_first_ns": mismatch.LIMITS["flag_ns"], "flag_second_ns": mismatch.LIMITS["flag_ns"],
+          "short_flags": mismatch.LIMITS["short_flags"], "lock_cycles": mismatch.LIMITS["lock_cycles"]}
+MISSED = {"flag_first_ns": "the first stuck pulse was flagged at {:.2f} ns",
+          "flag_second_ns": "the second stuck pulse was flagged at {:.2f} ns",
+          "short_flags": "the 150 ns pulse was flagged",
+          "lock_cycles": "the lock took {:.1f} cycles"}
+
+
+def runs(corner):
+    return [f"{corner}_clean"] + [f"{corner}_ripple_{delay}" for delay in DELAYS_NS]
+
+
+def command(run, folder):
+    return ["signoff", "sim", str(CONFIG), "ripple", "--corner", run, "--samples", "0", "-j", "1", "--out", str(folder)]
+
+
+def outcome(returncode, log):
+    """Figures of one run and None, or None and the reason the run failed."""
+    if returncode != 0:
+        return None, f"signoff sim exited with {returncode}"
+    row = mismatch.figures(log)
+    if row is None:
+        return None, f"no figures in {log}"
+    if not all(math.isfinite(value) for value in row.values()):
+        return None, f"a figure in {log} is not finite"
+    return row, None
+
+
+def simulate(run):
+    folder = OUT / run
+    print(f"running {run}", flush=True)
+
+    # Clear the last run first, so that its figures cannot stand in for a run that never starts
+    shutil.rmtree(folder, ignore_errors=True)
+    try:
+        result = subprocess.run(command(run, folder), capture_output=True, text=True)
+        returncode, output = result.returncode, result.stdout + result.stderr
+    except OSError as error:
+        returncode, output = -1, str(error)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sim.log").write_text(output)
+
+    row, reason = outcome(returncode, folder / "spec" / "ripple" / run / "post.log")
+    print(f"{run} failed: {reason}" if row is None else f"{run} done", flush=True)
+    return row, reason
+
+
+def supply(setting):
+    """VDD of one run as the configuration sets it, in volts."""
+    params = setting["params"]
+    if params["ripple"] == 0:
+        return f"{params['ripple_low']:g}"
+    return f"{params['ripple_low']:g} to {params['ripple_low'] + params['ripple']:g}"
 
 
 def change_pct(clean, rippled):
-    """Largest change of either stuck pulse's timeout under ripple, against the same pulse without it, in percent."""
+    """Largest change of a stuck pulse's timeout against the clean run, in percent, with its run and pulse."""
     if not rippled:
-        raise ValueError("no run under ripple")
-    return max(abs(run[pulse] - clean[pulse]) / clean[pulse] * 100.0 for run in rippled for pulse in PULSES)
+        raise ValueError("no run under the ripple")
+    worst = None
+    for run, row in rippled.items():
+        for pulse in PULSES:
+            if clean[pulse] <= 0:
+                raise ValueError(f"the clean {pulse} is {clean[pulse]}")
+            change = (row[pulse] - clean[pulse]) / clean[pulse] * 100.0
+            if worst is None or abs(change) > abs(worst[0]):
+                worst = (change, run, pulse)
+    return worst
 
 
-def simulate(corner):
-    folder = OUT / corner
-    print(f"running the ripple bench at {corner}", flush=True)
-    result = subprocess.run(["signoff", "sim", CONFIG, "ripple", "--corner", corner, "--samples", "0",
-                             "--out", str(folder)], capture_output=True, text=True)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sim.log").write_text(result.stdout + result.stderr)
-    return figures(folder / "spec" / "ripple" / corner / "post.log")
+def misses(run, row):
+    if row is None:
+        return [f"{run}: the run failed."]
+    return [f"{run}: {MISSED[name].format(row[name])}." for name in mismatch.misses(row, LIMITS)]
 
 
-def main(jobs):
-    corners = [corner for group in GROUPS.values() for corner in group]
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = dict(zip(corners, pool.map(simulate, corners)))
-
-    # Tabulate every run, failures too
+def report(results, settings):
+    """Lines of the document and every miss, from each run's figures or failure."""
+    delays = ", ".join(str(delay) for delay in DELAYS_NS[:-1]) + f" or {DELAYS_NS[-1]}"
+    low, high = LIMITS["flag_first_ns"]
+    about = (f"Each run is `{' '.join(command('RUN', OUT / 'RUN'))}`, with RUN one of the corners of {CONFIG}, on "
+             "the netlists that signoff/watchdog.toml lists. The bench is the watchdog bench's sequence of reset, "
+             "calibration, a 150 ns pulse and two stuck pulses. Under the ripple, VDD is a 100 mV square wave at "
+             f"2.2 MHz with 5 ns edges. It starts low and first rises after the run's delay of {delays} ns, so the "
+             "calibration runs under the ripple too. The clean run holds VDD at the ripple's mean. Each run takes "
+             "its process, temperature, resistors and capacitors from the specification's corner that its name "
+             f"begins with. A miss is a stuck pulse flagged outside the specification's {low:g} to {high:g} ns, "
+             f"a 150 ns pulse flagged, a lock over {LIMITS['lock_cycles'][1]:g} cycles or a failed run.")
     lines = ["# Watchdog under a square supply ripple", "",
-             f"Generated by `make ripple` (scripts/ripple.py) from `signoff sim {CONFIG} ripple --corner CORNER`",
-             "runs, on the netlists that signoff/watchdog.toml lists. Do not edit by hand. Each run is the",
-             "watchdog bench's sequence (reset, calibration, a 150 ns pulse, two stuck pulses) with VDD a square",
-             "wave of 100 mV at 2.2 MHz with 5 ns edges, so the calibration runs under the ripple too. The late",
-             "runs shift the ripple by 227 ns, half its period. The clean runs hold VDD at the ripple's mean.",
-             "At slow and cold the ripple runs from 1.62 V to 1.72 V, to stay inside the supply range.", ""]
-    failed = 0
-    for group, members in GROUPS.items():
-        lines += [f"## {group}", "", "| Run | " + " | ".join(SHOWN) + " |", "|---" * (len(SHOWN) + 1) + "|"]
-        for corner in members:
-            row = results[corner]
+             "Generated by `make ripple` (scripts/ripple.py). Do not edit by hand.", "",
+             textwrap.fill(about, width=105, break_long_words=False, break_on_hyphens=False), ""]
+    found = []
+    for corner in CORNERS:
+        members = runs(corner)
+
+        # Tabulate every run, failures too
+        lines += [f"## {corner}", "", "| Run | VDD (V) | " + " | ".join(SHOWN) + " |", "|---" * (len(SHOWN) + 2) + "|"]
+        for run in members:
+            row, reason = results[run]
+            level = supply(settings[run]) if run in settings else f"not in {CONFIG}"
             if row is None:
-                failed += 1
-                lines.append(f"| {corner} | the run failed, see build/ripple/{corner}/sim.log |" + " |" * (len(SHOWN) - 1))
+                cells = [f"failed ({reason}), see {OUT / run / 'sim.log'}"] + [""] * (len(SHOWN) - 1)
             else:
-                lines.append(f"| {corner} | " + " | ".join(f"{row[name]:.5g}" for name in SHOWN) + " |")
-        clean, rippled = results[members[0]], [results[corner] for corner in members[1:]]
-        if clean is not None and None not in rippled:
-            lines += ["", f"Largest change of a stuck pulse's timeout under the ripple: {change_pct(clean, rippled):.2f} %.", ""]
+                cells = [f"{row[name]:.5g}" for name in SHOWN]
+            lines.append(f"| {run} | {level} | " + " | ".join(cells) + " |")
+        lines.append("")
+
+        # Compare the stuck pulses with the clean run
+        clean = results[members[0]][0]
+        rippled = {run: results[run][0] for run in members[1:] if results[run][0] is not None}
+        if clean is None:
+            lines.append("No change is given, because the clean run failed.")
+        elif not rippled:
+            lines.append("No change is given, because every run under the ripple failed.")
         else:
-            lines += ["", "No change is given, because a run failed.", ""]
+            try:
+                change, run, pulse = change_pct(clean, rippled)
+                among = "" if len(rippled) == len(members) - 1 else f", among the {len(rippled)} runs that finished"
+                lines.append(f"The largest change of a stuck pulse's timeout under the ripple is {change:+.2f} %, "
+                             f"at the {PULSES[pulse]} pulse of {run}{among}.")
+            except ValueError as error:
+                lines.append(f"No change is given, because {error}.")
+        lines.append("")
+
+        # List the misses
+        corner_misses = [miss for run in members for miss in misses(run, results[run][0])]
+        found += corner_misses
+        if corner_misses:
+            lines += ["Misses:", ""] + [f"- {miss}" for miss in corner_misses]
+        else:
+            lines.append("No misses.")
+        lines.append("")
+    return lines, found
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Run the watchdog under a square supply ripple and write " + str(DOC))
+    parser.add_argument("jobs", type=int, help="runs at once, one core each")
+    jobs = parser.parse_args(argv).jobs
+    if jobs < 1:
+        parser.error("jobs must be 1 or more")
+
+    settings = {corner["name"]: corner for corner in tomllib.loads(CONFIG.read_text()).get("corner", [])}
+    names = [run for corner in CORNERS for run in runs(corner)]
+    print(f"running {len(names)} ripple runs, {jobs} at once", flush=True)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = dict(zip(names, pool.map(simulate, names)))
+
+    lines, found = report(results, settings)
     DOC.write_text("\n".join(lines))
-    print(f"wrote {DOC}: {len(corners)} runs, {failed} failed")
-    return 1 if failed else 0
+    failed = sum(row is None for row, _ in results.values())
+    print(f"wrote {DOC}: {len(names)} runs, {failed} failed, {len(found)} misses")
+    for miss in found:
+        print(f"  {miss}")
+    return 1 if failed or found else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(int(sys.argv[1]) if len(sys.argv) > 1 else 2))
+    sys.exit(main(sys.argv[1:]))

@@ -332,3 +332,42 @@ def test_command_exits_nonzero_on_garbled_input(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "error" in result.stderr
+
+
+# Supply step bench
+
+def step_log(path, clean, clean_delay, stepped, delays):
+    lines = [f"code = 33\nclean_ns = {clean}\nclean_delay_ns = {clean_delay}\n"]
+    for timeout, delay in zip(stepped, delays):
+        lines.append(f"step of 0.1 V at 100 ns\nstepped_ns = {timeout}\nstepped_delay_ns = {delay}\n")
+    path.write_text("".join(lines))
+
+
+@pytest.mark.parametrize("stepped", [(202.0, 196.0, 201.0), (196.0, 201.0, 202.0)])
+def test_step_change_takes_the_largest_either_way(tmp_path, stepped):
+    step_log(tmp_path / "run.log", 200.0, 9.0, stepped, (9.1, 8.6, 9.3))
+    figures = measure.step_changes(tmp_path)
+    assert figures["change_pct"] == pytest.approx(2.0)
+    assert figures["delay_change_ns"] == pytest.approx(0.4)
+    assert figures["steps"] == 3
+
+
+def test_step_change_is_relative_to_the_clean_timeout(tmp_path):
+    step_log(tmp_path / "run.log", 100.0, 9.0, (104.0,), (9.0,))
+    assert measure.step_changes(tmp_path)["change_pct"] == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("text", ["", "clean_ns = 200\nclean_delay_ns = 9\n",
+                                  "clean_ns = 200\nclean_delay_ns = 9\nstepped_ns = 201\n",
+                                  "clean_ns = 200\nclean_delay_ns = 9\nstepped_ns = x\nstepped_delay_ns = 9\n",
+                                  "clean_ns = 0\nclean_delay_ns = 9\nstepped_ns = 1\nstepped_delay_ns = 9\n"])
+def test_step_change_of_a_broken_log_fails(tmp_path, text):
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(measure.BadInput):
+        measure.step_changes(tmp_path)
+
+
+def test_printed_value_that_is_not_finite_fails(tmp_path):
+    (tmp_path / "run.log").write_text("timeout_ns = 200\ntimeout_ns = nan\ntimeout_ns = 201\n")
+    with pytest.raises(measure.BadInput):
+        measure.spread(tmp_path)

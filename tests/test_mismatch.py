@@ -23,13 +23,15 @@ def test_figures_read_every_name(tmp_path):
     assert row["trim_code"] == 41
 
 
-@pytest.mark.parametrize("broken", ["missing", "garbled", "absent"])
+@pytest.mark.parametrize("broken", ["missing", "garbled", "absent", "nan"])
 def test_figures_of_a_failed_run_are_none(tmp_path, broken):
     figures = dict(GOOD)
     if broken == "missing":
         del figures["lock_cycles"]
     elif broken == "garbled":
         figures["lock_cycles"] = "nan?"
+    elif broken == "nan":
+        figures["flag_ns"] = "nan"
     log = tmp_path / "post.log"
     if broken != "absent":
         write_log(log, figures)
@@ -50,3 +52,8 @@ def test_misses_on_either_side(flag, expected):
 
 def test_misses_counts_and_lock():
     assert mismatch.misses(dict(GOOD, short_flags=1, lock_cycles=200)) == ["short_flags", "lock_cycles"]
+
+
+def test_misses_against_other_limits():
+    assert mismatch.misses(dict(GOOD, flag_first_ns=191.0), {"flag_first_ns": (192, 208), "flag_ns": (None, 205)}) == [
+        "flag_first_ns"]

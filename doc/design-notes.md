@@ -165,6 +165,19 @@ The first core script named its own procedures `label` and `path`, which hid Mag
 same names, and the build stopped at the first port label. They are now `tag` and `run`, and each
 leaf keeps its procedures in a namespace of its own.
 
+## Layout: VREF capacitor's vias on the VSS run's corner via
+
+The VREF filter unit was first placed over the end of the VSS run under the follower, so that the
+metal4 strip on its bottom plate's edge lay on the run's metal4 drop. The generator's via3 strip then
+overlapped the via3 at the run's corner, and both DRC decks flagged via3 spacing and width there. The
+unit now sits just above the run's metal3, and its strip still lands on the drop.
+
+## Layout: LEF pins cut down by a via on their pads
+
+With the VREF and VTH capacitors wired from a via3 on each port's metal3 pad, Magic wrote those two
+pins as 0.1 um slivers, since it takes a pin from the plain metal3 under the label and the via
+covered the middle of the pad. The via now sits 1 um off the pad, and the LEF's pins are as before.
+
 ## Model off by a percent with one comparator delay
 
 The comparator's delay from the 0.4 V crossing to COMP was 12.6 ns at code 16 and 11.3 ns at code 48
