@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was built, by reading the requirements,
 model files and by calculation. A second set of cases was raised later against the plan and the
 specification. Each row below gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. Status says whether that test or run exists yet.
-Rows 21 and 22 came later, from the model bench's fits and from the supply ripple runs.
+Rows 21 and 22 came later, from the model bench's fits and from the supply ripple runs, and row 23
+from the review of the supply ripple fix.
 
 .. list-table::
    :header-rows: 1
@@ -207,4 +208,16 @@ Rows 21 and 22 came later, from the model bench's fits and from the supply rippl
        from BIASP to VDD would cut this. The datasheet gives the figures and asks for VDD to be
        filtered where the 4 % window must hold under such a ripple.
      - ``make ripple`` and ``doc/ripple.md``
+     - run
+   * - 23
+     - The ripple fix first listed CBIAS among the lines to tie to VDD. CBIAS is an NMOS mirror's gate, so a
+       capacitor to VDD there would multiply the comparator's load current for a microsecond after a step.
+       The steps also ended 33 ns before the crossing, so the comparator's share was never tested, and a
+       cut-off input device couples VDD into VTH through 10 kOhm (about 4 mV during a 5 ns edge).
+     - risks the ripple row
+     - CBIAS stays on VSS. The comparator's own pbias, the gate of its gain-stage load, gets two 25 um2
+       lvt MOS capacitors to VDD, and VTH (two MIM units) and VREF (one) are held to VSS inside the core.
+       The ripple step bench steps every 5 ns from 170 ns to 200 ns and prints the comparator's delay
+       change beside the timeout's.
+     - row ripple_step at every corner, with ripple_step.delay_change_ns; ``make ripple``
      - run

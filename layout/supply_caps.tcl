@@ -5,16 +5,24 @@ source layout/shapes.tcl
 namespace eval supply_caps {
     namespace import ::shapes::*
 
-    # Wells from the bottom, each with its supply and its rows of two fingers, left finger first
-    # BIASP has a well of its own, nearest the channel that feeds the trunks. A dummy finger fills
-    # each well's odd place, its gate tied to the supply strip beside it.
-    variable wells {
-        VDD {
-            {BIASP BIASP} {BIASP BIASP} {BIASP BIASP} {BIASP BIASP}
-            {BIASP BIASP} {BIASP BIASP} {BIASP BIASP} {BIASP dummy}
+    # Each cell's wells from the bottom, with the well's supply and its rows of two fingers, left finger first
+    # BIASP has the lower well of supply_caps, nearest the channel that feeds the trunks, and the well
+    # of supply_caps_right, which the core sets beside it. A dummy finger fills each well's odd place,
+    # its gate tied to the supply strip beside it.
+    variable cells {
+        supply_caps {
+            VDD {
+                {BIASP BIASP} {BIASP BIASP} {BIASP BIASP} {BIASP BIASP}
+                {BIASP BIASP} {BIASP BIASP} {BIASP BIASP} {BIASP dummy}
+            }
+            VDD {
+                {BIASC BIASC} {dummy BIASC} {RAIL RAIL} {RAIL RAIL}
+            }
         }
-        VDD {
-            {BIASC BIASC} {dummy BIASC} {RAIL RAIL} {RAIL RAIL}
+        supply_caps_right {
+            VDD {
+                {BIASP BIASP} {BIASP BIASP} {BIASP BIASP} {BIASP BIASP} {BIASP BIASP}
+            }
         }
     }
 
@@ -33,14 +41,15 @@ namespace eval supply_caps {
 
     # Trunks over the fingers on metal2, from the centre line
     # BIASP runs over the left fingers and BIASC and RAIL over the right. A supply's spine runs
-    # on metal2 and metal3, for the core's supply run to drop onto.
+    # on metal3 alone, for the core's supply run to drop onto, so that BIASP can pass under it
+    # on metal2 to the right cell.
     variable trunk_x
-    array set trunk_x {BIASP -7.0 VDD -5.0 BIASC 3.0 RAIL 7.0}
+    array set trunk_x {BIASP -7.0 VDD -4.0 BIASC 3.0 RAIL 7.0}
     variable pin_low -1.4
 }
 
 proc supply_caps::draw {} {
-    variable wells
+    variable cells
     variable size
     variable centre
     variable row_pitch
@@ -53,71 +62,73 @@ proc supply_caps::draw {} {
     variable trunk_x
     variable pin_low
 
-    cellname create supply_caps
-    load supply_caps
-
-    set reach [dict create]
-    set base 0.0
     set index 0
-    foreach {supply rows} $wells {
-        # Place the well's fingers in one guard ring
-        device well$index sky130_fd_pr__pfet_01v8_lvt 0 $base w $size l $size nf 2 m [llength $rows] guard 1
+    foreach {cell wells} $cells {
+        cellname create $cell
+        load $cell
 
-        set row 0
-        foreach nets $rows {
-            set diff_low [expr {$base + $first_diff + $row * $row_pitch}]
-            set gate_y [expr {$diff_low - 0.32}]
-            set middle [expr {$diff_low + $size / 2.0}]
+        set reach [dict create]
+        set base 0.0
+        foreach {supply rows} $wells {
+            # Place the well's fingers in one guard ring
+            device well$index sky130_fd_pr__pfet_01v8_lvt 0 $base w $size l $size nf 2 m [llength $rows] guard 1
 
-            # Tie sources, drains and the ring to the supply across the row's middle
-            lassign $ring_x left right
-            segment m1 $left $middle $right $middle 0.4
-            mcon $left $middle
-            mcon $right $middle
-            via1 [expr {$centre + $trunk_x($supply)}] $middle
-            dict lappend reach $supply $middle
+            set row 0
+            foreach nets $rows {
+                set diff_low [expr {$base + $first_diff + $row * $row_pitch}]
+                set gate_y [expr {$diff_low - 0.32}]
+                set middle [expr {$diff_low + $size / 2.0}]
 
-            # Take each gate from its lower contact strip to its trunk, or a dummy's to its outer strip
-            if {[lindex $nets 0] eq [lindex $nets 1]} {
-                segment m1 [expr {$centre - $finger_gap}] $gate_y [expr {$centre + $finger_gap}] $gate_y 0.23
-            }
-            foreach net $nets side {0 1} {
-                if {$net eq "dummy"} {
-                    set x [expr {$centre + [lindex $strip_x $side]}]
-                    rect m1 [expr {$x - 0.3}] [expr {$gate_y - 0.115}] [expr {$x + 0.3}] [expr {$diff_low + 0.3}]
-                    continue
+                # Tie sources, drains and the ring to the supply across the row's middle
+                lassign $ring_x left right
+                segment m1 $left $middle $right $middle 0.4
+                mcon $left $middle
+                mcon $right $middle
+                via1 [expr {$centre + $trunk_x($supply)}] $middle
+                dict lappend reach $supply $middle
+
+                # Take each gate from its lower contact strip to its trunk, or a dummy's to its outer strip
+                if {[lindex $nets 0] eq [lindex $nets 1]} {
+                    segment m1 [expr {$centre - $finger_gap}] $gate_y [expr {$centre + $finger_gap}] $gate_y 0.23
                 }
-                via1 [expr {$centre + $trunk_x($net)}] $gate_y
-                dict lappend reach $net $gate_y
+                foreach net $nets side {0 1} {
+                    if {$net eq "dummy"} {
+                        set x [expr {$centre + [lindex $strip_x $side]}]
+                        rect m1 [expr {$x - 0.3}] [expr {$gate_y - 0.115}] [expr {$x + 0.3}] [expr {$diff_low + 0.3}]
+                        continue
+                    }
+                    via1 [expr {$centre + $trunk_x($net)}] $gate_y
+                    dict lappend reach $net $gate_y
+                }
+                incr row
             }
-            incr row
+            set base [expr {$base + [llength $rows] * $row_pitch + $frame + $well_gap}]
+            incr index
         }
-        set base [expr {$base + [llength $rows] * $row_pitch + $frame + $well_gap}]
-        incr index
-    }
 
-    # Run each supply's spine from its lowest row to its highest, with a via2 at each row
-    dict for {net ys} $reach {
-        if {$net in {BIASP BIASC RAIL}} continue
-        set x [expr {$centre + $trunk_x($net)}]
-        set low [tcl::mathfunc::min {*}$ys]
-        set high [tcl::mathfunc::max {*}$ys]
-        segment m2 $x $low $x $high 0.6
-        foreach y $ys {
-            rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        # Run each supply's spine from its lowest row to its highest, with a via2 at each row
+        dict for {net ys} $reach {
+            if {$net in {BIASP BIASC RAIL}} continue
+            set x [expr {$centre + $trunk_x($net)}]
+            set low [tcl::mathfunc::min {*}$ys]
+            set high [tcl::mathfunc::max {*}$ys]
+            foreach y $ys {
+                rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            }
+            rect m3 [expr {$x - 0.3}] [expr {$low - 0.3}] [expr {$x + 0.3}] [expr {$high + 0.3}]
+            label $net c metal3
+            port make
         }
-        rect m3 [expr {$x - 0.3}] [expr {$low - 0.3}] [expr {$x + 0.3}] [expr {$high + 0.3}]
-        label $net c metal3
-        port make
-    }
 
-    # Run each gate trunk from its top row to a pin below the wells
-    foreach net {BIASP BIASC RAIL} {
-        set x [expr {$centre + $trunk_x($net)}]
-        segment m2 $x $pin_low $x [tcl::mathfunc::max {*}[dict get $reach $net]] 0.4
-        rect m2 [expr {$x - 0.2}] $pin_low [expr {$x + 0.2}] [expr {$pin_low + 0.6}]
-        label $net c metal2
-        port make
+        # Run each gate trunk from its top row to a pin below the wells
+        foreach net {BIASP BIASC RAIL} {
+            if {![dict exists $reach $net]} continue
+            set x [expr {$centre + $trunk_x($net)}]
+            segment m2 $x $pin_low $x [tcl::mathfunc::max {*}[dict get $reach $net]] 0.4
+            rect m2 [expr {$x - 0.2}] $pin_low [expr {$x + 0.2}] [expr {$pin_low + 0.6}]
+            label $net c metal2
+            port make
+        }
     }
 }
 

@@ -288,6 +288,30 @@ proc timer_core::draw {} {
         rect $layer $x1 $gap_low $x2 $gap_high
     }
 
+    # Place the rest of BIASP's capacitor over the threshold capacitors, against the core's right edge
+    load supply_caps_right
+    select top cell
+    lassign [microns [box values]] x1 y1 x2 y2
+    load timer_core
+    lassign [bounds xcth2] - - - cap_top
+    place supply_caps_right xcaps_right [expr {$right_edge - ($x2 - $x1)}] [expr {$cap_top + 4.0}]
+
+    # Join the BIASP trunks at the right cell's pin
+    # BIASP passes under the left cell's supply spine on metal2, and over its BIASC and RAIL trunks on metal3.
+    lassign [pin xcaps/BIASP] left_x
+    lassign [pin xcaps/BIASC] biasc_x
+    lassign [pin xcaps_right/BIASP] right_x link_y
+    set turn [expr {$biasc_x - 2.0}]
+    segment m2 $left_x $link_y $turn $link_y 0.4
+    via2 $turn $link_y
+    run $wire $turn $link_y $right_x $link_y
+    via2 $right_x $link_y
+
+    # Join the right cell's VDD spine to the left one's across the left cell
+    lassign [pin xcaps/VDD] left_x
+    lassign [pin xcaps_right/VDD] right_x spine_y
+    run $strap $left_x $spine_y $right_x $spine_y
+
     # VTH up into the lower unit's top plate
     lassign [pin xcomp/INN] vth_x vth_y
     lassign [area xcth1/TOP] - plate_low

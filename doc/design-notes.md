@@ -217,3 +217,38 @@ had not finished after the bench's 6 minutes. The extracted watchdog run, which 
 that allowance was set, took 285 s alone on the same machine later, and 5.5 to 5.9 minutes with eight
 runs at once. The idle bench, which runs nearly as long and had no allowance of its own, took 297 s in
 that CI run. Both benches now get 10 minutes. A run that does not finish still fails its rows.
+
+## Timeout moved by a fast supply step
+
+A 100 mV step of VDD in 5 ns during a stuck pulse moved the timeout by up to 2.96 % at tt, 3.32 % at
+ss_cold and 2.62 % at ff_hot (ripple_step bench on the extracted core, before the fix). The saved
+nodes of the step down 100 ns into the ramp at tt showed how far each bias line lagged VDD, in mV
+below its steady offset:
+
+| Node | 2 ns after the edge | 10 ns after | 100 ns after |
+|---|---|---|---|
+| BIASP | 1.9 | 4.0 | 2.2 |
+| BIASC | 13.0 | 24.0 | 6.9 |
+| RAIL | 3.6 | 7.5 | 5.4 |
+| comparator pbias | 5.5 | 9.0 | 1.4 |
+| VTH | 2.8 | 0.1 | 0.4 |
+
+To find which lag mattered, a scratch copy of the extracted netlist, outside the project, tied one
+line at a time to VDD (or VTH and VREF to VSS) with an ideal 1 nF and reran steps at 0, 100, 185 and
+195 ns. BIASP alone took the worst change from 2.96 % to 0.38 %. BIASC, RAIL, pbias and the references
+each changed it by less than 0.1 %, and all of them together with BIASP left 0.22 %. BIASP sets every
+source unit's gate, and the units' current moves by about 1 % for each millivolt of lag, while BIASC
+and RAIL only move the units' drains. An AC run put BIASP's lag at 4.5 % of a fast step, from about
+300 fF to VSS and IREF (mostly the 240 um of NMOS sink drain on the line) against about 7 pF of unit
+gates to VDD.
+
+The BIASP sink now carries 1 uA through two NMOS units in place of 5 uA through ten, the reference
+diode has 8 units in place of 39 (a 125 nA LSB), and the fixed branch has 59 units, so the calibrated
+codes move up by only two. MOS capacitors of lvt pfets tie BIASP, BIASC and RAIL to VDD, two more sit
+on the comparator's pbias, and MIM units hold VTH and VREF to VSS. With 15 BIASP units the extracted
+core changed by 0.78 % at tt, 0.89 % at ss_cold and 0.64 % at ff_hot, and the comparator's delay by
+0.27 to 0.37 ns. A scratch run with ten more units on BIASP took ss_cold to 0.68 %, so BIASP has 25.
+The smaller reference widens the calibrated code's spread at ss_cold from 1.71 to 2.96 codes over 20
+samples (mean 45.15, `signoff sim signoff/watchdog.toml supply --corner ss_cold --samples 20`), which
+keeps the mean more than four sigma inside the range.
+
