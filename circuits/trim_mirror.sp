@@ -10,8 +10,9 @@ XNR1 IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.5
 * NMOS copy into the PMOS reference, 1 uA
 * BIASP moves with VDD, so the upper devices are L = 2 for a high output resistance.
 * Two units, not ten: the upper drains are most of BIASP's capacitance to VSS, which sets how far BIASP
-* lags a fast VDD step, and at 5 uA they made it lag by 4.3 % of the step.
-XNP0 NPSINK IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+* lags a fast VDD step, and at 5 uA they made it lag by 4.3 % of the step. The lower devices are 2.5 %
+* wider than the diode's, so the copy gives the 8-unit reference the 128 nA LSB of a 39-unit one on 5 uA.
+XNP0 NPSINK IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.05 l=4 ad=0.5945 as=0.5945 pd=4.68 ps=4.68 m=2 mult=2
 XNP1 BIASP IREF NPSINK VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=2 mult=2
 
 * NMOS copy into the cascode bias, 0.5 uA
@@ -22,10 +23,10 @@ XNC1 BIASC IREF NCSINK VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=4
 XND0 NDSINK IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 XND1 RAIL IREF NDSINK VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=4 mult=4
 
-* PMOS reference diode, 8 units of 125 nA
-* The unit is W = 1, L = 4 at Vsg near 1.05 V. 8 units on 1 uA set a 125 nA LSB, which with the 59-unit fixed
-* branch keeps the calibrated codes near the middle of the range and code 0 under 7.5 uA at ff_hot
-* (the bench's 10 MOhm takes 60 nA of IREF).
+* PMOS reference diode, 8 units of 128 nA
+* The unit is W = 1, L = 4 at Vsg near 1.05 V. A 128 nA LSB with the 58-unit fixed branch centres the
+* extracted core's calibrated codes in the range and keeps code 0 under 7.5 uA at ff_hot (the bench's
+* 10 MOhm takes 60 nA of IREF).
 XPR0 XREF BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
 XPR1 BIASP BIASC XREF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -45,12 +46,12 @@ XPS0 YRAIL RAIL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XPS1 RAIL RAIL YRAIL VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XPSC VDD RAIL VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
 
-* Fixed branch, 59 units
+* Fixed branch, 58 units
 * Cascodes are L = 0.5 to limit drain-induced shift over the supply range. Each branch's cascode is one device
 * of 0.5 um per unit, drawn with few fingers, because its current is set by the units below it. A finger per
 * unit put about 300 more devices into the extracted core, which took the watchdog bench past 3.5 minutes.
-XPF0 XF BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=59 mult=59
-XPF1 TAIL BIASC XF VDD sky130_fd_pr__pfet_01v8 w=29.5 l=0.5 nf=4 ad=4.278 as=6.416 pd=30.66 ps=45.99
+XPF0 XF BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=58 mult=58
+XPF1 TAIL BIASC XF VDD sky130_fd_pr__pfet_01v8 w=29 l=0.5 nf=4 ad=4.205 as=6.307 pd=30.16 ps=45.24
 
 * Bit 5, 32 units
 XP50 X5 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32

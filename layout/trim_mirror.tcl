@@ -4,7 +4,7 @@
 namespace eval trim_mirror {
     # Declare every namespace variable first, so that none falls through to a global of the same name
     variable name
-    foreach name {saved_units branches centre_net array_columns array_rows bias_source_units rail_source_units rail_cascode_units rail_cap_units bias_cascode_units cascode_unit_width finger_limit bit unit_pitch unit_height track_pitch track_width trunk_pitch trunk_width device_gap row_gap pad_size array_tracks geometry map unit half_x half_y array_entries most y entries nets x net interleaved pattern k lower_rows plans group kind left_nets right_nets trunks main_left main_width item plan cell_width connections strap group_gap band_slots previous wells band_base baseline width x0 top cell_height well bottom pads slot tail_x ys tx index x1 y1 x2 y2} {
+    foreach name {saved_units branches centre_net array_columns array_rows bias_source_units rail_source_units rail_cascode_units rail_cap_units bias_cascode_units cascode_unit_width finger_limit bit unit_pitch unit_height track_pitch track_width trunk_pitch trunk_width device_gap row_gap pad_size array_tracks geometry map unit half_x half_y array_entries most y entries nets x net lower_rows plans group kind left_nets right_nets trunks main_left main_width item plan cell_width connections strap group_gap band_slots previous wells band_base baseline width x0 top cell_height well bottom pads slot tail_x ys tx index x1 y1 x2 y2} {
         variable $name
     }
 
@@ -14,7 +14,7 @@ namespace eval trim_mirror {
     # Source array branches, one line each: branch, drain net, units, matching class
     set branches {
         {reference XREF  8 precise}
-        {fixed     XF   59 precise}
+        {fixed     XF   58 precise}
         {bit5      X5   32 precise}
         {bit4      X4   16 precise}
         {bit3      X3    8 precise}
@@ -198,7 +198,7 @@ namespace eval trim_mirror {
     # A row holds devices on one baseline (the bottom of their diffusion). Gate nets run on metal1
     # tracks at and above the gate pads, source and drain nets on tracks below, and a tap strip under
     # the last track carries the row's supply. Each entry is: cell, gate net ("" for a dummy), one
-    # net for each contact column.
+    # net for each contact column, and optionally a drop (um) of the device below the baseline.
     proc row_plan {kind entries {tracks 0}} {
         variable geometry; variable device_gap; variable track_pitch
         set x 0.0
@@ -209,15 +209,16 @@ namespace eval trim_mirror {
         set top 0.0
         set supply [expr {$kind eq "p" ? "VDD" : "VSS"}]
         foreach entry $entries {
-            lassign $entry cell gate nets
+            lassign $entry cell gate nets drop
+            if {$drop eq ""} { set drop 0.0 }
             set info [dict get $geometry $cell]
             lassign [dict get $info diff] dx1 dy1 dx2 dy2
             lassign [dict get $info pad] px1 py1 px2 py2
             set ox [expr {$x - $dx1}]
-            set oy [expr {-$dy1}]
+            set oy [expr {-$dy1 - $drop}]
             lappend placed [list $cell $gate $nets $ox $oy]
-            set pad_top [expr {max($pad_top, ($py1 + $py2) / 2.0 - $dy1)}]
-            set top [expr {max($top, $py2 - $dy1 + 0.165)}]
+            set pad_top [expr {max($pad_top, ($py1 + $py2) / 2.0 + $oy)}]
+            set top [expr {max($top, $py2 + $oy + 0.165)}]
             if {$gate ne "" && [lsearch $gate_nets $gate] < 0} { lappend gate_nets $gate }
             foreach net $nets {
                 if {$gate ne "" && $net ne $supply && [lsearch $drain_nets $net] < 0} { lappend drain_nets $net }
@@ -331,10 +332,10 @@ namespace eval trim_mirror {
         }
     }
 
-    proc fingers {model w l nf gate source drain} {
+    proc fingers {model w l nf gate source drain {drop 0.0}} {
         set nets {}
         for {set k 0} {$k <= $nf} {incr k} { lappend nets [expr {$k % 2 ? $drain : $source}] }
-        return [list [list [device $model $w $l $nf] $gate $nets]]
+        return [list [list [device $model $w $l $nf] $gate $nets $drop]]
     }
 
     proc singles {count model w l gate source drain} {
@@ -377,16 +378,11 @@ namespace eval trim_mirror {
         lappend array_entries $entries
     }
 
-    # Reference diode and its NMOS copy, on one centroid
-    # The copy's two fingers share the middle drain, with five of the diode's ten on either side,
-    # so the row starts and ends on a drain.
-    set interleaved {}
-    set pattern {NREF NREF NREF NPSINK NREF NREF NREF}
-    for {set k 0} {$k <= 12} {incr k} {
-        lappend interleaved [expr {$k % 2 ? "VSS" : [lindex $pattern [expr {$k / 2}]]}]
-    }
-
     # Rows under the array, bottom to top, by well
+    # The reference diode and its NMOS copy share a centroid. The copy's lower devices are wider than
+    # the diode's, so they are a device of their own between five diode fingers on either side, and
+    # the row starts and ends on a diode drain. The copy sits 0.05 um low to line its gate pads up
+    # with the diode's, because a taller row would move the core's outline and pins.
     # The TAIL cascodes come first, next to the TAIL pad, to keep that node light. The bias
     # generators and the rail capacitor share the row, which leaves the upper well to the array.
     set lower_rows [list \
@@ -409,7 +405,10 @@ namespace eval trim_mirror {
         substrate n [concat \
             [fingers nfet_01v8 2 4 4 IREF VSS NDSINK] \
             [fingers nfet_01v8 2 4 1 IREF VSS NCSINK]] \
-        substrate n [list [list [device nfet_01v8 2 4 12] IREF $interleaved]] \
+        substrate n [concat \
+            [fingers nfet_01v8 2 4 5 IREF NREF VSS] \
+            [fingers nfet_01v8 2.05 4 2 IREF VSS NPSINK 0.05] \
+            [fingers nfet_01v8 2 4 5 IREF VSS NREF]] \
         substrate n [concat \
             [fingers nfet_01v8 24 2 10 IREF NREF IREF] \
             [fingers nfet_01v8 24 2 2 IREF NPSINK BIASP] \
