@@ -11,6 +11,7 @@ vsupply vdd 0 pwl(0 {vsup} {gate_delay+step_at} {vsup} {gate_delay+step_at+5n} {
 .options trtol=1
 .tran 1n 330n
 .control
+shell date +bench_clock_%s.%N
 let code = 0
 let weight = 32
 
@@ -95,5 +96,8 @@ foreach direction $directions
     end
   end
 end
+
+* time of the whole bench, for the CI budget
+shell date +bench_clock_%s.%N
 .endc
 .end

@@ -24,7 +24,8 @@ XMB2 CBIAS CBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 XMB3 pbias CBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB4 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pbias must follow a fast VDD step, or the gain stage's load current and the delay move with it.
-* Two 25 um2 lvt gates hold it within 0.6 % of the step against XMB3's drain and the gain node's overlap.
+* Two 25 um2 lvt gates against XMB3's drain and the gain node's overlap cut its lag behind a 100 mV step
+* from 16 mV to under 5 mV.
 XMBC0 VDD pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2
 
 * gain stage

@@ -200,14 +200,15 @@ from the review of the supply ripple fix.
    * - 22
      - A buck regulator puts a square ripple on VDD. With 100 mV at 2.2 MHz and 5 ns edges, the stuck
        pulse was flagged between 195.9 ns and 208.1 ns at tt and ss_cold, up to 3.2 % from the same
-       pulse on a steady supply.
-     - outside the specification's steady supply; costs margin beside a switching regulator
-     - None in the circuit yet. In a one-off scratch run, a 100 mV step of VDD in 5 ns at tt raised the source units'
-       source-gate voltage by 4 mV, because BIASP follows VDD through the units' own capacitance but
-       keeps some to ground, and the ramp ran about 4.5 % fast while BIASP settled. A bypass capacitor
-       from BIASP to VDD would cut this. The datasheet gives the figures and asks for VDD to be
-       filtered where the 4 % window must hold under such a ripple.
-     - ``make ripple`` and ``doc/ripple.md``
+       pulse on a steady supply. A single 100 mV step in 5 ns moved the timeout by up to 3.3 %.
+     - risks the 4 % window beside a switching regulator
+     - BIASP lagged a fast VDD step by 4.5 % of it, because its NMOS sink's drains held it to VSS. The
+       sink now carries 1 uA through two units, and 25 lvt MOS capacitors (about 20 pF) tie BIASP to
+       VDD. BIASC, RAIL and the comparator's pbias get MOS capacitors to VDD too, and VREF and VTH MIM
+       units to VSS. A 100 mV step now moves the timeout by at most 0.72 % (ss_cold), and every ripple
+       run flags the stuck pulse between 196.3 ns and 202.1 ns (sign-off run and ``make ripple`` of
+       commit d8feb56).
+     - row ripple_step at every corner; fault bias_to_vss; ``make ripple`` and ``doc/ripple.md``
      - run
    * - 23
      - The ripple fix first listed CBIAS among the lines to tie to VDD. CBIAS is an NMOS mirror's gate, so a
@@ -218,6 +219,7 @@ from the review of the supply ripple fix.
      - CBIAS stays on VSS. The comparator's own pbias, the gate of its gain-stage load, gets two 25 um2
        lvt MOS capacitors to VDD, and VTH (two MIM units) and VREF (one) are held to VSS inside the core.
        The ripple step bench steps every 5 ns from 170 ns to 200 ns and prints the comparator's delay
-       change beside the timeout's.
+       change beside the timeout's, 0.20 to 0.39 ns over the corners against 0.5 ns budgeted (sign-off
+       run of commit d8feb56).
      - row ripple_step at every corner, with ripple_step.delay_change_ns; ``make ripple``
      - run

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Datasheet curves from a sign-off run"""
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -105,12 +106,35 @@ def calibration(plot, run):
     return figure
 
 
+def supply_steps(plot, run):
+    figure, axis = plot.subplots(figsize=(6, 3))
+    for corner in CORNERS:
+        log = (run / "spec" / "ripple_step" / corner / "run.log").read_text()
+        clean = printed(run / "spec" / "ripple_step" / corner / "run.log", "clean_ns")[0]
+        steps = re.findall(r"(?m)^step of (\S+) V at (\d+) ns\n\s*stepped_ns = (\S+)", log)
+        if not steps:
+            raise SystemExit(f"{corner}: no supply steps in the ripple step bench's log")
+        for direction in sorted({step[0] for step in steps}):
+            points = [(int(moment), (float(value) - clean) / clean * 100) for sign, moment, value in steps if sign == direction]
+            style = "o-" if float(direction) > 0 else "s--"
+            axis.plot(*zip(*points), style, markersize=3, color=COLOURS[corner],
+                      label=f"{corner}, {'up' if float(direction) > 0 else 'down'}")
+    axis.axhspan(-1, 1, color="grey", alpha=0.1)
+    axis.set_xlabel("step of 100 mV in 5 ns, time into the ramp (ns)")
+    axis.set_ylabel("timeout change (%)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.suptitle("Stuck pulse under a supply step, extracted timer_core")
+    return figure
+
+
 def main(argv):
     run = Path(argv[0]) if argv else Path("build/signoff/watchdog")
     plot = pyplot()
     OUT.mkdir(parents=True, exist_ok=True)
     for name, make in (("stuck_pulse", stuck_pulse), ("tail_current", tail_current),
-                       ("timeout_conditions", timeout_conditions), ("calibration", calibration)):
+                       ("timeout_conditions", timeout_conditions), ("calibration", calibration),
+                       ("supply_steps", supply_steps)):
         print(f"plotting {name} from {run}", flush=True)
         figure = make(plot, run)
         figure.tight_layout()

@@ -256,10 +256,14 @@ def step_changes(folder):
         raise BadInput(f"{log}: {len(stepped)} stepped timeouts but {len(delays)} delays")
     if clean[0] <= 0:
         raise BadInput(f"{log}: the clean timeout must be positive")
+    clock = [float(value) for value in re.findall(r"(?m)^bench_clock_(\d+\.\d+)\s*$", log.read_text())]
+    if len(clock) != 2 or clock[1] < clock[0]:
+        raise BadInput(f"{log}: expected the bench's start and end clock, found {clock}")
     return {
         "change_pct": max(abs(value - clean[0]) for value in stepped) / clean[0] * 100.0,
         "delay_change_ns": max(abs(value - clean_delay[0]) for value in delays),
         "steps": len(stepped),
+        "run_seconds": clock[1] - clock[0],
     }
 
 

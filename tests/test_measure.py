@@ -337,9 +337,10 @@ def test_command_exits_nonzero_on_garbled_input(tmp_path):
 # Supply step bench
 
 def step_log(path, clean, clean_delay, stepped, delays):
-    lines = [f"code = 33\nclean_ns = {clean}\nclean_delay_ns = {clean_delay}\n"]
+    lines = [f"bench_clock_1798100000.250000000\ncode = 33\nclean_ns = {clean}\nclean_delay_ns = {clean_delay}\n"]
     for timeout, delay in zip(stepped, delays):
         lines.append(f"step of 0.1 V at 100 ns\nstepped_ns = {timeout}\nstepped_delay_ns = {delay}\n")
+    lines.append("bench_clock_1798100071.750000000\n")
     path.write_text("".join(lines))
 
 
@@ -350,6 +351,7 @@ def test_step_change_takes_the_largest_either_way(tmp_path, stepped):
     assert figures["change_pct"] == pytest.approx(2.0)
     assert figures["delay_change_ns"] == pytest.approx(0.4)
     assert figures["steps"] == 3
+    assert figures["run_seconds"] == pytest.approx(71.5)
 
 
 def test_step_change_is_relative_to_the_clean_timeout(tmp_path):
@@ -371,3 +373,12 @@ def test_printed_value_that_is_not_finite_fails(tmp_path):
     (tmp_path / "run.log").write_text("timeout_ns = 200\ntimeout_ns = nan\ntimeout_ns = 201\n")
     with pytest.raises(measure.BadInput):
         measure.spread(tmp_path)
+
+
+@pytest.mark.parametrize("end", ["", "bench_clock_1798099000.000000000"])
+def test_step_change_needs_both_clock_readings_in_order(tmp_path, end):
+    step_log(tmp_path / "run.log", 200.0, 9.0, (201.0,), (9.0,))
+    text = (tmp_path / "run.log").read_text().replace("bench_clock_1798100071.750000000", end)
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(measure.BadInput):
+        measure.step_changes(tmp_path)

@@ -1,8 +1,9 @@
 # On-time watchdog
 
 A maximum on-time watchdog for the integrated buck regulator of a SKY130 wearable chip. It raises FLAG
-when the high-side gate command (GATE) has stayed high for 200 ns, draws 31.6 uA once calibrated, and
-runs from 1.62 to 1.98 V over -20 to 85 C.
+when the high-side gate command (GATE) has stayed high for 200 ns, draws 27.7 uA once calibrated, and
+runs from 1.62 to 1.98 V over -20 to 85 C. It holds its timeout under the regulator's own supply
+ripple without an external filter.
 
 The timer is a slew-limited follower ramp. While GATE is low an NMOS switch holds a 5 pF MIM capacitor
 at ground. When GATE rises the switch opens, and an OTA wired as a follower to VREF (0.7 V) slews the
@@ -18,7 +19,7 @@ spread are therefore calibrated out.
  IREF -> trim_mirror --TAIL--> ramp_ota ---> RAMP --+--> comparator --> COMP ---+--> FLAG (masked by BUSY)
           ^    |                               |    |        ^  ^               |
           |    +---- CTAIL, CBIAS -------------|----|--------+  BUSY            |
-          |    +---- RAIL (steering drivers)   |    |                           |
+          |    +---- BIASP, BIASC, RAIL: MOS capacitors to VDD; VREF, VTH: MIM to VSS
           |                             ramp_cap    ramp_switch <- GATE, START, BUSY
           |                              (5 pF)                                 |
      TRIM[5:0] <------------------------ calibration <- CLK, RST_N <------------+ COMP
@@ -30,62 +31,76 @@ simulated as extracted from its layout. FB, the OTA's inverting input, leaves th
 to RAMP one level up, so that the loop bench can break the follower loop at the core's boundary. The
 array also supplies the comparator's tail and bias currents (CTAIL, CBIAS).
 
+The switching regulator beside the watchdog steps VDD by up to 100 mV in a few nanoseconds while a
+ramp runs. Every line that sets a PMOS gate against VDD (the array's BIASP, its cascode bias BIASC, the
+steering rail RAIL and the comparator's pbias) carries lvt MOS capacitors to VDD, so it follows such a
+step, and the NMOS sink that feeds BIASP is kept small. VREF and VTH, which arrive through 10 kOhm,
+have MIM capacitors to VSS inside the core.
+
 ## Results
 
-Figures from the sign-off that `.ci/run` made of commit ce5531a in a fresh clone with an empty HOME on
-2026-12-24 (`signoff run signoff/timer_core.toml` and `signoff run signoff/watchdog.toml -j 8`, 1223 s
-in all), with timer_core extracted from its layout by Magic and the synthesised logic and the benches'
-buffers as kit-cell transistors. Both configurations ended in SIGNOFF PASS. The worst value over tt, ss_cold
-and ff_hot is shown, with its corner. Mismatch rows use 20 fixed-seed samples at the corners named.
+Figures from `signoff run signoff/timer_core.toml` and `signoff run signoff/watchdog.toml -j 8` of
+commit d8feb56 in the working tree on 2026-12-24, with timer_core extracted from its layout by Magic
+and the synthesised logic and the benches' buffers as kit-cell transistors. Both configurations ended
+in SIGNOFF PASS. The worst value over tt, ss_cold and ff_hot is shown, with its corner. Mismatch rows
+use 20 fixed-seed samples at the corners named.
 
 | Row | Specification | Result | Corner | Netlist |
 |---|---|---|---|---|
-| Timeout after calibration, whole circuit at tt | 192 to 208 ns | 201.6 ns | tt | extracted core |
-| Timeout after calibration | 192 to 208 ns | 201.6 to 202.4 ns | ff_hot | extracted core |
-| Timeout change, 1.62 to 1.98 V at the 1.8 V code | 2 % max | 0.95 % | ss_cold | extracted core |
-| Ramp slope deviation, 80 to 320 mV | 3 % max | 0.11 % (0.12 % in the core's own sign-off) | ff_hot | extracted core |
+| Timeout after calibration, whole circuit at tt | 192 to 208 ns | 200.6 ns | tt | extracted core |
+| Timeout after calibration | 192 to 208 ns | 198.8 to 201.6 ns | ff_hot | extracted core |
+| Timeout change, 1.62 to 1.98 V at the 1.8 V code | 2 % max | 0.48 % | ss_cold | extracted core |
+| Ramp slope deviation, 80 to 320 mV | 3 % max | 0.09 % (0.09 % in the core's own sign-off) | ss_cold | extracted core |
 | 150 ns pulse flagged | 0 | 0 | all, and 20 samples at tt | extracted core |
-| Stuck pulse flagged by | 210 ns max | 202.4 ns | ff_hot | extracted core |
-| Stuck pulse flagged by, mismatch | 210 ns max | 201.4 to 203.8 ns | tt, 20 samples | extracted core |
+| Stuck pulse flagged by | 210 ns max | 201.6 ns | ff_hot | extracted core |
+| Stuck pulse flagged by, mismatch | 210 ns max | 197.9 to 201.8 ns | tt, 20 samples | extracted core |
 | Lock time | 70 cycles max | 50.3 cycles | ss_cold | extracted core |
-| Capacitor reset to 5 % of VTH | 20 ns max | 3.6 ns | ss_cold | extracted core |
-| Supply current, locked | 60 uA max | 31.6 uA | tt | extracted core |
-| Phase margin of the follower | 60 deg min | 91.0 deg | tt | extracted core |
-| Tail current at code 0 | 7.5 uA max | 7.37 uA | ff_hot | extracted core |
-| Tail current at code 63 | 12.5 uA min | 15.35 uA | ss_cold | extracted core |
+| Capacitor reset to 5 % of VTH | 20 ns max | 3.7 ns | ss_cold | extracted core |
+| Supply current, locked | 60 uA max | 27.7 uA | tt | extracted core |
+| Phase margin of the follower | 60 deg min | 90.3 deg | ss_cold | extracted core |
+| Tail current at code 0 | 7.5 uA max | 7.36 uA | ff_hot | extracted core |
+| Tail current at code 63 | 12.5 uA min | 15.34 uA | ss_cold | extracted core |
 | Smallest trim step | above 0 nA | 119.9 nA | ss_cold | extracted core |
-| Smallest trim step, mismatch | above 0 nA | 48.0 nA | tt, 20 samples | extracted core |
-| Calibrated code, mean and sigma (project rows) | mean 16 to 47, sigma 4 max | 42.75 and 1.71 at ss_cold, 22.85 and 1.50 at ff_hot | 20 samples each | extracted core |
+| Smallest trim step, mismatch | above 0 nA | 42.8 nA | tt, 20 samples | extracted core |
+| Timeout change under a 100 mV VDD step in 5 ns (project row) | 1 % max | 0.72 % (0.66 % at tt, 0.48 % at ff_hot) | ss_cold | extracted core |
+| Calibrated code, mean and sigma (project rows) | mean 16 to 47, sigma 4 max | 43.35 and 3.23 at ss_cold, 23.4 and 2.60 at ff_hot | 20 samples each | extracted core |
 | Core DRC (KLayout and Magic), LVS, LEF | clean, match, true | clean, match, true | | layout |
-| Planted faults: weak switch, short MSB, early sample, swapped pair | caught | caught by recovery, trim_monotonic, logic_bench and LVS | | |
-| Model against transistors, codes 0, 32, 63 and calibrated | 2 % max | 0.30 % | tt | model against extracted core |
+| Planted faults: weak switch, short MSB, early sample, bias to VSS, swapped pair | caught | caught by recovery, trim_monotonic, logic_bench, ripple_step and LVS | | |
+| Model against transistors, codes 0, 32, 63 and calibrated | 2 % max | 0.33 % | ss_cold | model against extracted core |
 | Logic bench failures | 0 | 0 | 13 cases | model and RTL in Icarus |
 | Outputs unknown after reset | 0 | 0 | | synthesised netlist in Icarus |
 | Setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns min | 1.23 ns and 0.11 ns | slow, fast | routed logic |
 | Routing violations | 0 | 0 | | routed logic |
-| Untrimmed timeout (stretch) | 170 to 230 ns | 181.6 to 225.0 ns | ss_cold | extracted core |
-| Drift after a 27 C calibration (stretch) | 1 % max | 0.33 % | tt | extracted core |
+| Untrimmed timeout (stretch) | 170 to 230 ns | 181.6 to 224.9 ns | ss_cold | extracted core |
+| Drift after a 27 C calibration (stretch) | 1 % max | 0.37 % | ss_cold | extracted core |
 
-The calibrated codes are 33 at tt, 43 at ss_cold and 23 at ff_hot. The supply bench's own search at 1.8 V finds the same codes. Over
-20 mismatch samples the code's mean and sigma are 42.75 and 1.71 codes at ss_cold and 22.85 and 1.50 codes at ff_hot, so each corner's mean lies more than four sigma inside 0 to 63. During calibration BIASC moves by at
-most 12.4 mV (watchdog.biasc_step_mv). One extracted watchdog run took 2 min 27 s on one thread at
-ss_cold when the core was first drawn, and 285 s at tt alone on a later, slower day, so the whole-circuit
-benches have 10 minutes a run. The block benches were also run once at the crossings of the specification's ranges
-(`make crossings`, recorded in `doc/crossings.md`), and the watchdog under 20 samples at ss_cold and
-ff_hot (`make mismatch`, recorded in `doc/mismatch.md`), where every sample was flagged between 198.5
-and 203.9 ns. `signoff/pending`, which CI prints, lists every open item, and it is empty now. The
-datasheet, `doc/datasheet.md`, adds the jitter estimate from `.noise`, the behaviour under a square
-supply ripple and the main curves.
+The calibrated codes are 33 at tt, 44 at ss_cold and 23 at ff_hot. At the same supply the ripple step
+bench's own search finds 33, 43 and 23, within one code of the logic. Over 20 mismatch samples each
+corner's mean code lies more than four sigma inside 0 to 63. During calibration BIASC moves by at most
+1.0 mV (watchdog.biasc_step_mv). Under a 100 mV step the comparator's delay moves by 0.20 to 0.39 ns
+(ripple_step.delay_change_ns), and one ripple step run took 76 s on one thread at tt
+beside other runs (ripple_step.run_seconds, `signoff sim signoff/watchdog.toml ripple_step --corner tt`
+of the same tree). Whole-circuit runs took 285 s at tt alone on this machine, so the
+whole-circuit benches have 10 minutes a run. The block benches were also run once at the crossings of
+the specification's ranges (`make crossings`, recorded in `doc/crossings.md`, on an earlier core), and
+the watchdog under 20 samples at ss_cold and ff_hot (`make mismatch`, recorded in `doc/mismatch.md`, on
+an earlier core). Under a 100 mV square ripple at 2.2 MHz, every stuck pulse of the 15 whole-circuit
+runs at three corners and four phases was flagged between 196.3 and 202.1 ns, and no 150 ns pulse was
+flagged (`make ripple` of commit d8feb56, recorded in `doc/ripple.md`). `signoff/pending`, which CI
+prints, lists every open item, and it is empty now. The datasheet, `doc/datasheet.md`, adds the jitter
+estimate from `.noise` and the main curves.
 
 ## Layout
 
 ![timer_core layout](doc/plots/timer_core.png)
 
-timer_core measures 172 x 275 (47,400 um2 of drawn area) um. The trim array (left) holds 219 identical source units placed
-common-centroid about the array's centre with a ring of dummies, and the branch cascodes below them.
-The OTA pair sits common-centroid with dummies in its own n-well on TAIL, the comparator's pair and
-mirror are interleaved with dummies, and the four MIM units form a 2 x 2 block with their top plates
-on RAMP. `make layout` writes `build/layout/timer_core.gds` and its LEF, and `make picture` redraws
+timer_core measures 172 x 275 um (47,372 um2). The trim array (left) holds 188 identical source units
+placed common-centroid about the array's centre with a ring of dummies, and the branch cascodes below
+them. The OTA pair sits common-centroid with dummies in its own n-well on TAIL, the comparator's pair
+and mirror are interleaved with dummies, and the four MIM units form a 2 x 2 block with their top
+plates on RAMP. The supply-ripple capacitors fill the strip right of the array: 25 MOS units of
+10 x 10 um on BIASP in two wells, 3 on BIASC and 4 on RAIL, and two MIM units on VTH above the
+comparator. The VREF MIM unit sits below the follower. `make layout` writes `build/layout/timer_core.gds` and its LEF, and `make picture` redraws
 the picture above from that GDS.
 
 ## Getting started
@@ -135,7 +150,7 @@ cycles each, starting from code 32. START rises at a trial's edge 0 and opens th
 the synchroniser flop samples COMP and START falls. At edge 6 the bit under trial is cleared if COMP
 was high (the ramp was too fast), and the next bit is set in the same write, so the code is steady for
 80 ns before the next START at edge 8. The search keeps the largest code whose ramp has not fired by
-200 ns, so the timeout ends at most one LSB (127 nA, 1.1 to 1.3 % of the tail current) long. CAL_DONE
+200 ns, so the timeout ends at most one LSB (128 nA, 1.1 to 1.3 % of the tail current) long. CAL_DONE
 rises about 50 cycles after the release, and the logic's clock then stops.
 
 ## Files
@@ -143,7 +158,7 @@ rises about 50 cycles after the release, and the logic's clock then stops.
 | Path | Content |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: trim_mirror, ramp_ota, ramp_switch, ramp_cap, comparator, timer_core, ontime_watchdog |
-| `layout/` | one Magic Tcl script a leaf, `timer_core.tcl` to place and wire them, `shapes.tcl` with shared painting steps, and `leaf.tcl` to write a cell's GDS and LEF |
+| `layout/` | one Magic Tcl script a leaf (`supply_caps.tcl` and `reference_cap.tcl` draw the ripple capacitors), `timer_core.tcl` to place and wire them, `shapes.tcl` with shared painting steps, and `leaf.tcl` to write a cell's GDS and LEF |
 | `rtl/calibration.sv` | calibration logic |
 | `model/timer_core.sv` | real-number model of timer_core |
 | `scripts/model_bench.py`, `benches/model_timeout.sv` | the model bench: fits the model to the extracted core and compares them, tested by `tests/test_model.py` |
@@ -153,7 +168,7 @@ rises about 50 cycles after the release, and the logic's clock then stops.
 | `scripts/synth.tcl`, `scripts/netlist.tcl` | synthesis to kit cells and the SPICE netlist in the kit's port order (written to `build/logic/`) |
 | `benches/` | ngspice decks, one a bench, with three shared fixtures |
 | `scripts/measure.py` | waveform reductions that the benches call, tested by `tests/test_measure.py` |
-| `scripts/crossings.py`, `scripts/mismatch.py`, `scripts/ripple.py` | the crossing runs, the mismatch record and the supply ripple runs (`flows/crossings.toml` and `flows/ripple.toml` add their corners) |
+| `scripts/crossings.py`, `scripts/mismatch.py`, `scripts/ripple.py` | the crossing runs, the mismatch record and the supply ripple runs (`flows/crossings.toml` and `flows/ripple.toml` add their corners), tested by `tests/test_mismatch.py` and `tests/test_ripple.py` |
 | `scripts/datasheet_plots.py` | the datasheet's curves, from a sign-off run |
 | `scripts/layout_picture.py` | the layout picture, with KLayout's Python module |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
@@ -169,9 +184,10 @@ rises about 50 cycles after the release, and the logic's clock then stops.
 | Schematics of every block | done |
 | Layout of timer_core, DRC (KLayout and Magic) and LVS | done, clean |
 | Extracted simulation at tt, ss_cold and ff_hot and 20 mismatch samples | done, every transistor row met |
-| Crossing runs and mismatch record at ss_cold and ff_hot | done, recorded in `doc/` |
+| Supply ripple: step bench at every corner and whole-circuit ripple record at three corners and four phases | done, row met; `doc/ripple.md` |
+| Crossing runs and mismatch record at ss_cold and ff_hot | done on the core before the ripple capacitors, recorded in `doc/`; not rerun since |
 | Synthesised logic in the transistor benches | done |
-| Planted faults | weak switch, swapped pair, short MSB and early sample |
+| Planted faults | weak switch, swapped pair, short MSB, early sample and bias to VSS |
 | Real-number model and its bench | done |
 | Logic bench, reset test and flow | done |
 | Datasheet | done, `doc/datasheet.md` |

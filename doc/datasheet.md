@@ -2,7 +2,8 @@
 
 The on-time watchdog raises FLAG when the high-side gate command of a buck regulator (GATE) has stayed
 high for 200 ns. It is built for the integrated buck regulator of a SKY130 wearable chip, draws about
-32 uA once calibrated, and runs from 1.62 V to 1.98 V over -20 C to 85 C.
+28 uA once calibrated, and runs from 1.62 V to 1.98 V over -20 C to 85 C. It can share VDD with the
+regulator it guards, ripple included, without a filter.
 
 While GATE is low, an NMOS switch holds a 5 pF MIM capacitor at ground. When GATE rises the switch
 opens, and an OTA follower to VREF slews the capacitor upward at its whole tail current. A comparator
@@ -78,63 +79,66 @@ longest timeout.
 
 Figures come from the runs named in the last column:
 
-- CI: the sign-off that `.ci/run` made of commit ce5531a in a fresh clone with an empty HOME on
+- sign-off: `signoff run` of signoff/timer_core.toml and signoff/watchdog.toml on commit d8feb56 on
   2026-12-24, at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, slow resistors and capacitors) and ff_hot
   (1.98 V, 85 C, fast resistors and capacitors). Mismatch figures use 20 fixed-seed samples at tt.
+- ripple: `make ripple` on commit d8feb56, recorded in `doc/ripple.md`.
 - noise: `signoff sim signoff/watchdog.toml noise --corner CORNER --samples 0` at the three corners,
-  on commit ce5531a. The sign-off leaves this bench out, because no row uses it.
-- mismatch: `make mismatch`, 20 fixed-seed samples at ss_cold and at ff_hot, recorded in
-  `doc/mismatch.md`.
-- ripple: `make ripple`, recorded in `doc/ripple.md`.
+  on commit ce5531a, before the supply-ripple capacitors and the smaller BIASP reference. The sign-off
+  leaves this bench out, because no row uses it, and it was not rerun.
+- mismatch: `make mismatch` on commit ce5531a, 20 fixed-seed samples at ss_cold and at ff_hot,
+  recorded in `doc/mismatch.md`, also before those changes and not rerun.
 
 Extracted means timer_core as extracted from its layout by Magic, with the synthesised logic and the
 testbench's drivers as kit-cell transistors. Model means the real-number SystemVerilog model.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source, run |
 |---|---|---|---|---|---|---|
-| Timeout after calibration | stuck GATE, corners | 201.6 | 201.6 | 202.4 | ns | extracted, CI |
-| Timeout after calibration | 20 samples at tt | 201.4 | | 203.8 | ns | extracted, CI |
+| Timeout after calibration | stuck GATE, corners | 198.8 | 200.6 | 201.6 | ns | extracted, sign-off |
+| Timeout after calibration | 20 samples at tt | 197.9 | | 201.8 | ns | extracted, sign-off |
 | Timeout after calibration | 20 samples each at ss_cold and ff_hot | 198.5 | | 203.9 | ns | extracted, mismatch |
-| Timeout change over supply | 1.62 V to 1.98 V at the 1.8 V code | 0.20 | 0.47 | 0.95 | % | extracted, CI |
-| Timeout drift | -20 C to 85 C at the 27 C code | 0.11 | 0.33 | 0.33 | % | extracted, CI |
-| Untrimmed timeout | reset code 32 | 181.6 | 202.8 | 225.0 | ns | extracted, CI |
-| Flags on a 150 ns GATE pulse | corners and 20 samples at tt | | 0 | 0 | flags | extracted, CI |
-| Ramp slope deviation | 80 mV to 320 mV, codes 0 and 63 | 0.04 | | 0.11 | % | extracted, CI |
-| RAMP reset time | to 5 % of VTH after GATE falls | 2.5 | 2.7 | 3.6 | ns | extracted, CI |
-| Lock time | RST_N release to CAL_DONE | 50.3 | 50.3 | 50.3 | cycles | extracted, CI |
-| Calibrated code | corners | 23 | 33 | 43 | | extracted, CI |
-| Calibrated code, mean and sigma | 20 samples at ss_cold | | 42.75, 1.71 | | | extracted, CI |
-| Calibrated code, mean and sigma | 20 samples at ff_hot | | 22.85, 1.50 | | | extracted, CI |
-| Tail current | code 0 | 7.31 | 7.34 | 7.37 | uA | extracted, CI |
-| Tail current | code 63 | 15.35 | 15.39 | 15.41 | uA | extracted, CI |
-| Trim step | smallest over the codes, corners | 119.9 | 122.3 | 123.8 | nA | extracted, CI |
-| Trim step | smallest over the codes, 20 samples at tt | 48.0 | | | nA | extracted, CI |
-| LSB current | code 1 less code 0 (model bench) | | 128.5 | | nA | extracted, CI |
-| Effective ramp capacitance | codes 16 and 48 (model bench) | 4.86 | 5.45 | 6.07 | pF | extracted, CI |
-| Comparator delay on the ramp | from the VTH crossing, at the calibrated code (model bench) | 11.8 | 11.8 | 12.0 | ns | extracted, CI |
-| Phase margin of the follower | codes 0 and 63 | 91.0 | 91.0 | 93.3 | deg | extracted, CI |
-| Supply current | tt, locked, GATE low | | 31.6 | | uA | extracted, CI |
+| Timeout change over supply | 1.62 V to 1.98 V at the 1.8 V code | 0.20 | 0.47 | 0.48 | % | extracted, sign-off |
+| Timeout change under a supply step | 100 mV in 5 ns, anywhere in the ramp | 0.48 | 0.66 | 0.72 | % | extracted, sign-off |
+| Comparator delay change under a supply step | same steps | 0.20 | 0.28 | 0.39 | ns | extracted, sign-off |
+| Timeout under supply ripple | 100 mV square at 2.2 MHz, 5 ns edges, four phases, corners | 196.3 | | 202.1 | ns | extracted, ripple |
+| Timeout drift | -20 C to 85 C at the 27 C code | 0.14 | 0.32 | 0.37 | % | extracted, sign-off |
+| Untrimmed timeout | reset code 32 | 181.6 | 201.8 | 224.9 | ns | extracted, sign-off |
+| Flags on a 150 ns GATE pulse | corners and 20 samples at tt | | 0 | 0 | flags | extracted, sign-off |
+| Ramp slope deviation | 80 mV to 320 mV, codes 0 and 63 | 0.04 | | 0.09 | % | extracted, sign-off |
+| RAMP reset time | to 5 % of VTH after GATE falls | 2.5 | 2.8 | 3.7 | ns | extracted, sign-off |
+| Lock time | RST_N release to CAL_DONE | 50.3 | 50.3 | 50.3 | cycles | extracted, sign-off |
+| Calibrated code | corners | 23 | 33 | 44 | | extracted, sign-off |
+| Calibrated code, mean and sigma | 20 samples at ss_cold | | 43.35, 3.23 | | | extracted, sign-off |
+| Calibrated code, mean and sigma | 20 samples at ff_hot | | 23.4, 2.60 | | | extracted, sign-off |
+| Tail current | code 0 | 7.31 | 7.34 | 7.36 | uA | extracted, sign-off |
+| Tail current | code 63 | 15.34 | 15.38 | 15.39 | uA | extracted, sign-off |
+| Trim step | smallest over the codes, corners | 119.9 | 122.2 | 123.6 | nA | extracted, sign-off |
+| Trim step | smallest over the codes, 20 samples at tt | 42.8 | | | nA | extracted, sign-off |
+| LSB current | code 1 less code 0 (model bench) | 128.2 | 128.4 | 128.7 | nA | extracted, sign-off |
+| Effective ramp capacitance | codes 16 and 48 (model bench) | 4.86 | 5.44 | 6.07 | pF | extracted, sign-off |
+| Comparator delay on the ramp | from the VTH crossing, at the corner's own code (ripple step bench) | 11.4 | 11.4 | 11.6 | ns | extracted, sign-off |
+| Phase margin of the follower | codes 0 and 63 | 90.3 | 90.9 | 92.5 | deg | extracted, sign-off |
+| Supply current | tt, locked, GATE low | | 27.7 | | uA | extracted, sign-off |
 | Timeout jitter, estimate | rms, 1 kHz to 10 GHz, reset code | 137 | 137 | 177 | ps | extracted, noise |
-| Model against transistors | codes 0, 32, 63 and the calibrated code | 0.19 | 0.30 | 0.30 | % | model and extracted, CI |
-| Lock time of the logic | around the model, 13 cases | 51 | 51 | 51 | cycles | model, CI (logic bench) |
-| Setup slack of the routed logic | slow and fast Liberty, 5 % derate | 1.23 | | | ns | routed logic, CI |
-| Hold slack of the routed logic | slow and fast Liberty, 5 % derate | 0.11 | | | ns | routed logic, CI |
-| Timeout under supply ripple | 100 mV square at 2.2 MHz, 5 ns edges, tt and ss_cold | 195.9 | | 208.1 | ns | extracted, ripple |
+| Model against transistors | codes 0, 32, 63 and the calibrated code | 0.07 | 0.07 | 0.33 | % | model and extracted, sign-off |
+| Lock time of the logic | around the model, 13 cases | 51 | 51 | 51 | cycles | model, sign-off (logic bench) |
+| Setup slack of the routed logic | slow and fast Liberty, 5 % derate | 1.23 | | | ns | routed logic, sign-off |
+| Hold slack of the routed logic | slow and fast Liberty, 5 % derate | 0.11 | | | ns | routed logic, sign-off |
 
 Typical is the tt value. Min and max are taken over the three corners, or over the samples named.
 
 ### Curves
 
-Tail current over the 64 codes, with RAMP held at 0.2 V (trim bench, CI):
+Tail current over the 64 codes, with RAMP held at 0.2 V (trim bench, sign-off):
 
 ![Tail current](plots/tail_current.png)
 
-Timeout at the calibrated code against supply and temperature (supply and drift benches, CI). Each
+Timeout at the calibrated code against supply and temperature (supply and drift benches, sign-off). Each
 corner is calibrated at 1.8 V and 27 C, then held at that code:
 
 ![Timeout against supply and temperature](plots/timeout_conditions.png)
 
-RAMP, COMP and FLAG through the first stuck pulse after calibration (watchdog bench, CI):
+RAMP, COMP and FLAG through the first stuck pulse after calibration (watchdog bench, sign-off):
 
 ![Stuck pulse](plots/stuck_pulse.png)
 
@@ -161,27 +165,43 @@ corner.
 
 ## Supply ripple
 
-A buck regulator beside the watchdog puts a square ripple on VDD at its switching frequency. The
-ripple run drives VDD with a 100 mV square wave at 2.2 MHz with 5 ns edges, from reset onward, so the
-calibration runs under the ripple too. At tt the ripple sits about 1.8 V, and at ss_cold it runs from
-1.62 V to 1.72 V. Two phases of the ripple were run at each corner.
+The regulator that the watchdog guards switches beside it, so VDD carries a ripple with edges of a few
+nanoseconds, and those edges land while a ramp runs. Each PMOS source unit of the trim array sets its
+current from its source-gate voltage, so the gate line BIASP must follow VDD through a fast step, or
+the ramp current jumps by about 1 % for each millivolt of lag. BIASP, the cascode bias BIASC, the
+steering rail RAIL and the comparator's pbias therefore carry lvt MOS capacitors to VDD (about 20 pF
+on BIASP), the NMOS sink that feeds BIASP carries only 1 uA, and VREF and VTH have MIM capacitors to
+VSS inside the core. You can supply the watchdog from the regulator's own VDD, with no filter.
 
-| Corner | Code without ripple | Codes under ripple | Timeout without ripple (ns) | Timeout under ripple (ns) | Largest change |
-|---|---|---|---|---|---|
-| tt | 33 | 31 to 32 | 200.9 to 201.6 | 201.8 to 208.1 | 3.2 % |
-| ss_cold | 43 | 43 to 44 | 201.6 to 201.8 | 195.9 to 205.1 | 2.8 % |
+The ripple step bench runs a stuck pulse at the code of its own search, once on a steady supply and
+once for each 100 mV step of VDD in 5 ns, at 0, 50, 100 and 150 ns into the ramp and every 5 ns from
+170 ns to 200 ns, where the comparator decides. The step goes up from 1.62 V at ss_cold, down from
+1.98 V at ff_hot, and both ways from 1.8 V at tt.
 
-The timeout moves with the phase of the ripple's edges against the ramp, and it can leave the 192 ns
-to 208 ns window at this amplitude (208.1 ns at tt). Each edge of VDD moves the trim array's PMOS
-bias (BIASP) a little less than VDD itself, so the tail current steps by a few percent and recovers
-over about 100 ns. The specification states the timeout for a steady
-supply. Filter VDD of the watchdog from a regulator's switching ripple if you need the 4 % window
-under such a ripple.
+| Corner | Code | Steady timeout (ns) | Largest change | Comparator delay change (ns) |
+|---|---|---|---|---|
+| tt | 33 | 200.2 | 0.66 % | 0.28 |
+| ss_cold | 43 | 201.2 | 0.72 % | 0.20 |
+| ff_hot | 23 | 200.9 | 0.48 % | 0.39 |
+
+A step early in the ramp moves the timeout most, because the remaining lag of BIASP acts for the rest
+of the ramp. Before the capacitors were added, the same bench gave 2.96 %, 3.32 % and 2.62 %.
+
+![Timeout under a supply step](plots/supply_steps.png)
+
+The whole watchdog was also run under a 100 mV square ripple at 2.2 MHz with 5 ns edges, from reset
+onward, so the calibration runs under the ripple too, at four phases of the ripple at each corner. The
+ripple runs from 1.75 V to 1.85 V at tt, from 1.62 V to 1.72 V at ss_cold and from 1.88 V to 1.98 V at
+ff_hot. Every stuck pulse was flagged between 196.3 ns and 202.1 ns, and no 150 ns pulse was flagged.
+At ss_cold and ff_hot one phase of the ripple moved the calibrated code by one, which accounts for most
+of the 1.4 % and 1.5 % that those runs differ from a steady supply.
 
 ## Layout
 
 ![timer_core layout](plots/timer_core.png)
 
-timer_core measures 172 um by 275 um. The trim array holds 219 identical source units in a
+timer_core measures 172 um by 275 um. The trim array holds 188 identical source units in a
 common-centroid pattern with dummies, the OTA and comparator pairs are interleaved with dummies, and
-the four MIM units form a 2 x 2 block with their top plates on RAMP.
+the four MIM units form a 2 x 2 block with their top plates on RAMP. The supply-ripple MOS capacitors
+fill the strip right of the array, with the VTH MIM units above the comparator and the VREF unit
+below the follower.

@@ -222,10 +222,10 @@ that CI run. Both benches now get 10 minutes. A run that does not finish still f
 
 A 100 mV step of VDD in 5 ns during a stuck pulse moved the timeout by up to 2.96 % at tt, 3.32 % at
 ss_cold and 2.62 % at ff_hot (ripple_step bench on the extracted core, before the fix). The saved
-nodes of the step down 100 ns into the ramp at tt showed how far each bias line lagged VDD, in mV
-below its steady offset:
+nodes of the step down 100 ns into the ramp at tt showed how far each bias line lagged VDD, and how
+far VTH moved, in mV:
 
-| Node | 2 ns after the edge | 10 ns after | 100 ns after |
+| Node | 2 ns into the edge | 10 ns after its start | 100 ns after its start |
 |---|---|---|---|
 | BIASP | 1.9 | 4.0 | 2.2 |
 | BIASC | 13.0 | 24.0 | 6.9 |
@@ -242,13 +242,25 @@ and RAIL only move the units' drains. An AC run put BIASP's lag at 4.5 % of a fa
 300 fF to VSS and IREF (mostly the 240 um of NMOS sink drain on the line) against about 7 pF of unit
 gates to VDD.
 
-The BIASP sink now carries 1 uA through two NMOS units in place of 5 uA through ten, the reference
-diode has 8 units in place of 39 (a 125 nA LSB), and the fixed branch has 59 units, so the calibrated
-codes move up by only two. MOS capacitors of lvt pfets tie BIASP, BIASC and RAIL to VDD, two more sit
-on the comparator's pbias, and MIM units hold VTH and VREF to VSS. With 15 BIASP units the extracted
-core changed by 0.78 % at tt, 0.89 % at ss_cold and 0.64 % at ff_hot, and the comparator's delay by
-0.27 to 0.37 ns. A scratch run with ten more units on BIASP took ss_cold to 0.68 %, so BIASP has 25.
-The smaller reference widens the calibrated code's spread at ss_cold from 1.71 to 2.96 codes over 20
-samples (mean 45.15, `signoff sim signoff/watchdog.toml supply --corner ss_cold --samples 20`), which
-keeps the mean more than four sigma inside the range.
+The BIASP sink now carries 1 uA through two NMOS units in place of 5 uA through ten, and the
+reference diode has 8 units in place of 39. MOS capacitors of lvt pfets tie BIASP, BIASC and RAIL to
+VDD, two more sit on the comparator's pbias, and MIM units hold VTH and VREF to VSS. With 15 BIASP
+units the extracted core changed by 0.78 % at tt, 0.89 % at ss_cold and 0.64 % at ff_hot, and the
+comparator's delay by 0.27 to 0.37 ns. A scratch run with ten more units on BIASP took ss_cold to
+0.68 %, so BIASP has 25. In the sign-off run of commit d8feb56 the change is 0.66 % at tt, 0.72 % at
+ss_cold and 0.48 % at ff_hot, and the comparator's delay moves by 0.20 to 0.39 ns. BIASC now moves by
+at most 1.0 mV over a calibration, against 12.4 mV before.
 
+The smaller reference costs matching. Over 20 samples the calibrated code's sigma rose from 1.71 to
+3.23 codes at ss_cold and from 1.50 to 2.60 at ff_hot (means 43.35 and 23.4, same run), which still
+keeps each mean more than four sigma inside 0 to 63.
+
+## LSB lost with the smaller reference
+
+Eight reference units on 1 uA first gave a 125 nA LSB in place of 128 nA, and the fixed branch went
+to 59 units to hold the codes. The untrimmed timeout at ss_cold then rose from 225.0 ns to 228.9 ns
+against the stretch row's 230 ns (sign-off run of commit 615027f), and no fixed-branch count kept both
+that margin and code 0 under 7.5 uA at ff_hot. The sink's two lower devices are now 2.05 um wide
+against the diode's 2 um, which copies 1.027 times a fifth of IREF and gives back the 128 nA LSB with
+the 58-unit fixed branch. The upper devices keep 24 um, since their drains are on BIASP. The untrimmed
+timeout at ss_cold is 224.9 ns again (commit d8feb56).
