@@ -318,7 +318,8 @@ def test_missing_column_fails(tmp_path):
         measure.recovery(tmp_path, 0.4)
 
 
-@pytest.mark.parametrize("text", ["timeout_ns = 200\n", "timeout_ns = 200\ntimeout_ns = 201\ntimeout_ns = x\n", ""])
+@pytest.mark.parametrize("text", ["timeout_ns = 200\n", "timeout_ns = 200\ntimeout_ns = 201\ntimeout_ns = x\n", "",
+                                  "timeout_ns = 200\ntimeout_ns = nan\ntimeout_ns = 201\n"])
 def test_missing_or_garbled_printed_value_fails(tmp_path, text):
     (tmp_path / "run.log").write_text(text)
     with pytest.raises(measure.BadInput):
@@ -368,11 +369,6 @@ def test_step_change_of_a_broken_log_fails(tmp_path, text):
     with pytest.raises(measure.BadInput):
         measure.step_changes(tmp_path)
 
-
-def test_printed_value_that_is_not_finite_fails(tmp_path):
-    (tmp_path / "run.log").write_text("timeout_ns = 200\ntimeout_ns = nan\ntimeout_ns = 201\n")
-    with pytest.raises(measure.BadInput):
-        measure.spread(tmp_path)
 
 
 @pytest.mark.parametrize("end", ["", "bench_clock_1798099000.000000000"])
