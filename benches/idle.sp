@@ -1,7 +1,7 @@
 Supply current once locked
 .include ../circuits/ontime_watchdog.sp
 .include watchdog_fixture.sp
-.param reset_at=90n
+.param reset_at=90n clock_at=20n
 vsupply vdd 0 {vdd}
 vgate gate_source 0 0
 

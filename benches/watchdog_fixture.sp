@@ -12,7 +12,7 @@ rsource iref 0 10meg
 csource iref 0 1p
 
 * clock, reset and gate with 1 ns edges through kit buffers
-vclk clk_source 0 pulse(0 {vdd} 20n 1n 1n {0.5/fclk-1n} {1/fclk})
+vclk clk_source 0 pulse(0 {vdd} {clock_at} 1n 1n {0.5/fclk-1n} {1/fclk})
 xclk clk_source 0 0 bench bench clk sky130_fd_sc_hd__clkbuf_2
 vreset reset_source 0 pwl(0 0 {reset_at} 0 {reset_at+1n} {vdd})
 xreset reset_source 0 0 bench bench rst_n sky130_fd_sc_hd__buf_2

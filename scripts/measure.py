@@ -17,6 +17,8 @@ RESET_FRACTION = 0.05
 TIMEOUT_S = 200e-9
 NOISE_DENSE_TOP_HZ = 100e6
 NOISE_POINTS_PER_DECADE = 2000
+POWERUP_LEVEL_V = 1.62
+POWERUP_TOLERANCE_V = 1e-3
 
 
 class BadInput(Exception):
@@ -150,18 +152,33 @@ def printed(log, name):
 
 # Bench reductions
 
+def reset_release(table, half):
+    """Moments of RST_N's release and of CAL_DONE's first rise after it (None if it never rises)."""
+    time = column(table, "time")
+    release = crossing(time, column(table, "rst_n"), half, time[0], time[-1])
+    if release is None:
+        raise BadInput("RST_N is never released")
+    return release, crossing(time, column(table, "cal_done"), half, release, time[-1])
+
+
+def lock_cycles(release, locked, fclk):
+    """Clock cycles from the release to the lock, or the limit if it never locks."""
+    return LOCK_LIMIT_CYCLES if locked is None else min((locked - release) * fclk, LOCK_LIMIT_CYCLES)
+
+
+def final_code(table, half):
+    return sum(1 << bit for bit in range(6) if column(table, f"trim{bit}")[-1] > half)
+
+
 def watchdog(folder, vdd, fclk):
     table = read_table(Path(folder) / "watchdog.txt")
     time, gate, flag, ramp = (column(table, name) for name in ("time", "gate", "flag", "ramp"))
     half = vdd / 2
     figures = {}
 
-    release = crossing(time, column(table, "rst_n"), half, time[0], time[-1])
-    if release is None:
-        raise BadInput("RST_N is never released")
-    locked = crossing(time, column(table, "cal_done"), half, release, time[-1])
-    figures["lock_cycles"] = LOCK_LIMIT_CYCLES if locked is None else min((locked - release) * fclk, LOCK_LIMIT_CYCLES)
-    figures["trim_code"] = sum(1 << bit for bit in range(6) if column(table, f"trim{bit}")[-1] > half)
+    release, locked = reset_release(table, half)
+    figures["lock_cycles"] = lock_cycles(release, locked, fclk)
+    figures["trim_code"] = final_code(table, half)
     figures["biasc_step_mv"] = excursion(time, column(table, "biasc"), release, time[-1] if locked is None else locked) * 1e3
 
     rises, falls = edges(time, gate, half), edges(time, gate, half, rising=False)
@@ -175,6 +192,32 @@ def watchdog(folder, vdd, fclk):
     figures["flag_first_ns"], figures["flag_second_ns"] = stuck
     figures["flag_ns"] = max(stuck, key=lambda value: abs(value - 200.0))
     return figures
+
+
+def powerup(folder, fclk, first_level=POWERUP_LEVEL_V):
+    """Lock and stuck-gate timeout after a supply ramp, and the time from VDD's first_level crossing to the release."""
+    table = read_table(Path(folder) / "powerup.txt")
+    time, vdd, gate, flag = (column(table, name) for name in ("time", "vdd", "gate", "flag"))
+    # Take the crossing 1 mV low, because at the slow corner VDD ramps to 1.62 V exactly
+    level = first_level - POWERUP_TOLERANCE_V
+    settled = vdd[-1]
+    if settled < level:
+        raise BadInput(f"VDD ends at {settled:g} V, below {first_level:g} V")
+    half = settled / 2
+    powered = crossing(time, vdd, level, time[0], time[-1])
+    release, locked = reset_release(table, half)
+    if powered is None or powered > release:
+        raise BadInput("RST_N is released before VDD reaches its lowest level")
+
+    rises = edges(time, gate, half)
+    if len(rises) != 1:
+        raise BadInput(f"GATE has {len(rises)} rising edges; the bench gives one stuck pulse")
+    return {
+        "release_us": (release - powered) * 1e6,
+        "lock_cycles": lock_cycles(release, locked, fclk),
+        "flag_ns": delay_ns(time, gate, half, flag, half, rises[0] - 1e-12, FLAG_WINDOW_NS),
+        "trim_code": final_code(table, half),
+    }
 
 
 def ramp(folder):
@@ -328,10 +371,12 @@ def noise(folder, vth):
 
 def main(argv):
     if len(argv) != 2:
-        raise BadInput("usage: measure.py watchdog|ramp|recovery|trim|loop|untrimmed|supply|drift|noise|ripple_step FOLDER")
+        raise BadInput("usage: measure.py watchdog|powerup|ramp|recovery|trim|loop|untrimmed|supply|drift|noise|ripple_step FOLDER")
     bench, folder = argv
     if bench == "watchdog":
         figures = list(watchdog(folder, environment("SIGNOFF_VDD"), environment("SIGNOFF_FCLK")).items())
+    elif bench == "powerup":
+        figures = list(powerup(folder, environment("SIGNOFF_FCLK")).items())
     elif bench == "ramp":
         figures = ramp(folder)
     elif bench == "recovery":

@@ -168,6 +168,66 @@ def test_watchdog_counts_a_short_flag_and_a_missing_lock(tmp_path):
     assert figures["lock_cycles"] == 200
 
 
+# Power-up bench
+
+def powerup_table(path, supply=VDD, release=5.18e-6, lock_after=51, flag_ns=203, flag_early=False,
+                  gates=(7.58e-6,), code=33):
+    times = [index * NS for index in range(int(8.1e-6 / NS) + 1)]
+    vdd = sample([(0, 0), (0.2e-6, supply), (10e-6, supply)], times)
+    reset = sample(step(release), times)
+    done = sample(step(release + lock_after / 25e6), times) if lock_after is not None else [0.0] * len(times)
+    gate_edges = [edge for moment in gates for edge in (moment, moment + 1e-6)]
+    gate = sample(pulses(gate_edges), times)
+    flag_edges = [gates[-1] + flag_ns * NS] if flag_ns is not None else []
+    if flag_early:
+        flag_edges = [0.1e-6]
+    flag = sample(pulses(flag_edges), times)
+    bits = [[VDD if code >> bit & 1 else 0.0] * len(times) for bit in range(6)]
+    names = ["time", "vdd", "gate", "flag", "rst_n", "cal_done"] + [f"trim{bit}" for bit in range(6)]
+    return write_table(path, names, zip(times, vdd, gate, flag, reset, done, *bits))
+
+
+def test_powerup_known_answer(tmp_path):
+    powerup_table(tmp_path / "powerup.txt")
+    figures = measure.powerup(tmp_path, 25e6)
+    assert figures["release_us"] == pytest.approx(5.18 - 0.2 * 1.619 / 1.8, abs=2e-3)
+    assert figures["lock_cycles"] == pytest.approx(51, abs=0.1)
+    assert figures["flag_ns"] == pytest.approx(203, abs=0.05)
+    assert figures["trim_code"] == 33
+
+
+def test_powerup_at_the_lowest_supply_counts_from_the_ramp_end(tmp_path):
+    powerup_table(tmp_path / "powerup.txt", supply=1.62, release=5.2e-6, code=44)
+    figures = measure.powerup(tmp_path, 25e6)
+    assert figures["release_us"] == pytest.approx(5.0, abs=2e-3)
+    assert figures["trim_code"] == 44
+
+
+def test_powerup_without_lock_or_flag_prints_window_ends(tmp_path):
+    powerup_table(tmp_path / "powerup.txt", lock_after=None, flag_ns=None)
+    figures = measure.powerup(tmp_path, 25e6)
+    assert figures["lock_cycles"] == 200
+    assert figures["flag_ns"] == 400
+
+
+def test_powerup_flag_high_before_the_gate_is_no_timeout(tmp_path):
+    powerup_table(tmp_path / "powerup.txt", flag_early=True)
+    assert measure.powerup(tmp_path, 25e6)["flag_ns"] == 400
+
+
+@pytest.mark.parametrize("change", [{"release": 0.1e-6}, {"supply": 1.5}, {"gates": (6.0e-6, 7.58e-6)}])
+def test_powerup_rejects_a_bench_it_was_not_written_for(tmp_path, change):
+    powerup_table(tmp_path / "powerup.txt", **change)
+    with pytest.raises(measure.BadInput):
+        measure.powerup(tmp_path, 25e6)
+
+
+def test_powerup_needs_its_supply_column(tmp_path):
+    write_table(tmp_path / "powerup.txt", ["time", "gate", "flag"], [(0, 0, 0), (1e-9, 1, 0), (2e-9, 1, 1)])
+    with pytest.raises(measure.BadInput):
+        measure.powerup(tmp_path, 25e6)
+
+
 # Recovery and spread benches
 
 def test_recovery_from_gate_fall(tmp_path):
