@@ -10,14 +10,19 @@ module calibration_tb;
     localparam real PERIOD_NS = 40.0;
     localparam real TIMEOUT_NS = 200.0;
     localparam logic [5:0] RESET_CODE = 6'b100000;
+    localparam logic [5:0] LAST_CODE = 6'b111111;
     localparam int SYNC_CYCLES = 2;
     localparam int TRIALS = 6;
     localparam int TRIAL_CYCLES = 8;
     localparam int SAMPLE_EDGE = 5;
     localparam int DECIDE_EDGE = 6;
-    localparam int LOCK_EDGE = SYNC_CYCLES + TRIALS * TRIAL_CYCLES + 1;
+    localparam int SEARCH_CYCLES = TRIALS * TRIAL_CYCLES;
+    localparam int LOCK_EDGE = SYNC_CYCLES + SEARCH_CYCLES + 1;
+    localparam int REPEAT_LOCK_EDGE = SYNC_CYCLES + 2 * SEARCH_CYCLES + 1;
     localparam int LOCK_LIMIT = 70;
-    localparam int WAIT_CYCLES = 100;
+    localparam int WATCHED_SEARCHES = 3;
+    localparam int LEAST_REPEATS = 2;
+    localparam int WAIT_CYCLES = SYNC_CYCLES + WATCHED_SEARCHES * SEARCH_CYCLES + 1;
     localparam int HOLD_CYCLES = 40;
     localparam int RESET_CYCLES = 2;
     localparam int INTERRUPT_EDGE = SYNC_CYCLES + 2 * TRIAL_CYCLES + 4;
@@ -92,6 +97,10 @@ module calibration_tb;
             .flag (flag)
         );
 
+        // Time the reference with the bias settled
+        // The reference runs first, while the logic is held in reset, so a case's late bias must not reach it.
+        defparam core.T_BIAS = 0.0;
+
         initial reference_fired[code] = 1'b0;
 
         always @(posedge fired)
@@ -148,11 +157,25 @@ module calibration_tb;
         rst_n = 1'b1;
     endtask
 
-    // Follow one search edge by edge after the release
+    // A reference at either end of the range has no threshold to lock on
+    function automatic logic threshold_in_range();
+        return reference_code != 0 && reference_code != LAST_CODE;
+    endfunction
+
+    // Edge of the lock after a number of repeated searches
+    function automatic int lock_due(input int repeats);
+        return (repeats == 0) ? LOCK_EDGE : REPEAT_LOCK_EDGE + (repeats - 1) * SEARCH_CYCLES;
+    endfunction
+
+    // Follow the searches edge by edge after the release
     task automatic follow_search(input string phase, input int stop_edge, output logic locked);
         logic [5:0] expected;
         logic       comp_at_edge;
         logic       comp_sampled;
+        int         offset;
+        int         search;
+        int         ended;
+        int         repeats;
         int         trial;
         int         step;
         int         bit_index;
@@ -162,6 +185,8 @@ module calibration_tb;
         comp_sampled = 1'bx;
         locked = 1'b0;
         lock_edge = 0;
+        ended = 0;
+        repeats = 0;
         for (int edge_number = 1; edge_number <= WAIT_CYCLES && !locked; edge_number++) begin
             @(posedge clk);
             comp_at_edge = comp;
@@ -184,18 +209,21 @@ module calibration_tb;
                 fail(phase, "reset_sync", $sformatf("edge %0d after release: start %b, expected the first START",
                                                     edge_number, start));
 
-            // Check each trial
-            if (edge_number > SYNC_CYCLES && edge_number < LOCK_EDGE) begin
-                trial = (edge_number - SYNC_CYCLES - 1) / TRIAL_CYCLES;
-                step = (edge_number - SYNC_CYCLES - 1) % TRIAL_CYCLES;
+            // Check each trial of each search
+            if (edge_number > SYNC_CYCLES && edge_number < lock_due(repeats)) begin
+                offset = edge_number - SYNC_CYCLES - 1;
+                search = offset / SEARCH_CYCLES + 1;
+                trial = offset / TRIAL_CYCLES % TRIALS;
+                step = offset % TRIAL_CYCLES;
                 bit_index = TRIALS - 1 - trial;
 
                 if (start !== (step < SAMPLE_EDGE))
-                    fail(phase, "start_window", $sformatf("trial %0d edge %0d: start %b", trial, step, start));
+                    fail(phase, "start_window", $sformatf("search %0d trial %0d edge %0d: start %b",
+                                                          search, trial, step, start));
 
                 if (step == 0 && (trim[bit_index] !== 1'b1 || (trim & ((6'd1 << bit_index) - 6'd1)) !== 6'd0))
-                    fail(phase, "trial_order", $sformatf("trial %0d edge 0: trim %b, expected bit %0d under trial",
-                                                         trial, trim, bit_index));
+                    fail(phase, "trial_order", $sformatf("search %0d trial %0d edge 0: trim %b, expected bit %0d under trial",
+                                                         search, trial, trim, bit_index));
 
                 if (step == SAMPLE_EDGE)
                     comp_sampled = comp_at_edge;
@@ -204,43 +232,64 @@ module calibration_tb;
                     expected[bit_index] = ~comp_sampled;
                     if (bit_index > 0)
                         expected[bit_index - 1] = 1'b1;
+
+                    // Expect the reset code in place of a code at either end
+                    if (bit_index == 0) begin
+                        ended++;
+                        $display("%s: search %0d ended at code %0d", phase, ended, expected);
+                        if (expected == 6'd0 || expected == LAST_CODE) begin
+                            expected = RESET_CODE;
+                            repeats++;
+                        end
+                    end
+
                     if (trim !== expected)
-                        fail(phase, "trim_write", $sformatf("trial %0d edge 6: trim %b with comp %b at edge 5, expected %b",
-                                                            trial, trim, comp_sampled, expected));
+                        fail(phase, "trim_write", $sformatf("search %0d trial %0d edge 6: trim %b with comp %b at edge 5, expected %b",
+                                                            search, trial, trim, comp_sampled, expected));
                     expected = trim;
                 end else if (trim !== expected)
-                    fail(phase, "trial_code", $sformatf("trial %0d edge %0d: trim %b, expected %b",
-                                                        trial, step, trim, expected));
+                    fail(phase, "trial_code", $sformatf("search %0d trial %0d edge %0d: trim %b, expected %b",
+                                                        search, trial, step, trim, expected));
             end
 
             if (stop_edge != 0 && edge_number == stop_edge)
                 return;
         end
 
-        // Check the lock
+        // Check the lock, or its absence through the repeats
         if (!locked) begin
-            fail(phase, "lock", $sformatf("no lock by edge %0d", WAIT_CYCLES));
-            fail(phase, "lock_limit", $sformatf("no lock by edge %0d", WAIT_CYCLES));
-            fail(phase, "final_code", "no lock");
+            if (threshold_in_range()) begin
+                fail(phase, "lock", $sformatf("no lock by edge %0d", WAIT_CYCLES));
+                fail(phase, "lock_limit", $sformatf("no lock by edge %0d", WAIT_CYCLES));
+                fail(phase, "final_code", "no lock");
+            end else if (repeats < LEAST_REPEATS)
+                fail(phase, "repeat", $sformatf("%0d searches repeated by edge %0d", repeats, WAIT_CYCLES));
             $display("%s: no lock", phase);
             return;
         end
-        if (lock_edge != LOCK_EDGE)
-            fail(phase, "lock", $sformatf("done rose at edge %0d", lock_edge));
-        if (lock_edge > LOCK_LIMIT)
-            fail(phase, "lock_limit", $sformatf("done rose at edge %0d", lock_edge));
+        if (!threshold_in_range())
+            fail(phase, "lock", $sformatf("done rose at edge %0d with reference code %0d", lock_edge, reference_code));
+        else if (lock_edge != lock_due(repeats))
+            fail(phase, "lock", $sformatf("done rose at edge %0d, expected at edge %0d with %0d searches repeated",
+                                          lock_edge, lock_due(repeats), repeats));
+
+        // Count the lock limit from the start of the search that locked
+        // A search that ended at either end calibrated nothing, so the limit restarts with the repeat.
+        if (lock_edge - repeats * SEARCH_CYCLES > LOCK_LIMIT)
+            fail(phase, "lock_limit", $sformatf("done rose at edge %0d after %0d repeated searches", lock_edge, repeats));
         if (start !== 1'b0)
             fail(phase, "start_window", $sformatf("start %b at lock", start));
         if (trim !== reference_code)
             fail(phase, "final_code", $sformatf("trim %0d (%b), reference code %0d", trim, trim, reference_code));
-        $display("%s: locked at edge %0d on code %0d", phase, lock_edge, trim);
+        $display("%s: locked at edge %0d on code %0d in search %0d", phase, lock_edge, trim, ended);
     endtask
 
     // Hold the lock while GATE pulses move COMP
+    // Without a threshold, BUSY must instead stay high, so FLAG stays masked.
     task automatic follow_lock(input string phase, input logic locked);
         logic [5:0] code;
 
-        if (!locked) begin
+        if (!locked && threshold_in_range()) begin
             fail(phase, "hold", "no lock");
             fail(phase, "clock_gated", "no lock");
             return;
@@ -257,13 +306,16 @@ module calibration_tb;
             end
             for (int cycle = 1; cycle <= HOLD_CYCLES; cycle++) begin
                 @(negedge clk);
-                if (trim !== code || done !== 1'b1 || busy !== 1'b0 || start !== 1'b0)
+                if (locked && (trim !== code || done !== 1'b1 || busy !== 1'b0 || start !== 1'b0))
                     fail(phase, "hold", $sformatf("cycle %0d after lock: trim %b, done %b, busy %b, start %b",
                                                   cycle, trim, done, busy, start));
+                if (!locked && (done !== 1'b0 || busy !== 1'b1 || flag !== 1'b0))
+                    fail(phase, "masked", $sformatf("cycle %0d after the watched searches: done %b, busy %b, flag %b",
+                                                    cycle, done, busy, flag));
             end
         join
         counting = 1'b0;
-        if (gated_edges != 0)
+        if (locked && gated_edges != 0)
             fail(phase, "clock_gated", $sformatf("%0d gated clock edges in %0d cycles after lock", gated_edges, HOLD_CYCLES));
     endtask
 
@@ -283,7 +335,7 @@ module calibration_tb;
         follow_search("reset mid-search", 0, locked);
         follow_lock("reset mid-search", locked);
 
-        // Reset again once locked
+        // Reset again once locked, or after the watched searches
         @(negedge clk);
         apply_reset("reset once locked");
         follow_search("reset once locked", 0, locked);

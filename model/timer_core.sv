@@ -22,7 +22,11 @@ module timer_core_model #(
     // the delay from the nominal crossing grows as the ramp slows.
     parameter real VTH      = 0.4,
     parameter real V_OFFSET = 0.0,
-    parameter real DELAY    = 5.0e-9
+    parameter real DELAY    = 5.0e-9,
+
+    // bias, seconds
+    // Before T_BIAS the tail current is zero, as while the bias lines are still settling after power-up.
+    parameter real T_BIAS = 0.0
 ) (
     input  logic       gate,
     input  logic       start,
@@ -43,8 +47,16 @@ module timer_core_model #(
     real     anchor_v = 0.0;
     realtime anchor_t = 0.0;
     realtime wait_ns;
+    logic    biased = T_BIAS <= 0.0;
 
     assign charging = busy ? start : gate;
+
+    // Settle the bias
+    initial
+        if (!biased) begin
+            #(T_BIAS / NS);
+            biased = 1'b1;
+        end
 
     function automatic real tail_current(input logic [5:0] code);
         return I_FIXED + I_BIT5 * code[5] + I_BIT4 * code[4] + I_BIT3 * code[3]
@@ -66,14 +78,16 @@ module timer_core_model #(
     function automatic realtime crossing_ns();
         real threshold;
         threshold = VTH + V_OFFSET;
-        if (charging && !above && threshold < VREF)
-            return (anchor_v < threshold) ? (threshold - anchor_v) / slope / NS : 0.0;
+        if (charging && !above && threshold < VREF && anchor_v >= threshold)
+            return 0.0;
+        if (charging && !above && threshold < VREF && slope > 0.0)
+            return (threshold - anchor_v) / slope / NS;
         if (!charging && above)
             return (anchor_v > threshold && threshold > 0.0) ? TAU_RESET * $ln(anchor_v / threshold) / NS : 0.0;
         return -1.0;
     endfunction
 
-    // Re-anchor the ramp at every switch or code change
+    // Re-anchor the ramp at every switch or code change, and once the bias has settled
     // The ramp starts from V_START, its straight line's value when the gate rises, which holds both
     // the switch's charge step and its opening delay.
     always begin
@@ -82,17 +96,17 @@ module timer_core_model #(
         if (charging && !was_charging)
             anchor_v = anchor_v + V_START;
         was_charging = charging;
-        slope        = tail_current(trim) / C_EFF;
+        slope        = biased ? tail_current(trim) / C_EFF : 0.0;
         wait_ns      = crossing_ns();
 
         // Wait for a change or for the threshold crossing
         fork : settle
-            @(charging or trim);
+            @(charging or trim or biased);
             if (wait_ns >= 0.0) begin
                 #(wait_ns);
                 above = charging;
             end else
-                @(charging or trim);
+                @(charging or trim or biased);
         join_any
         disable settle;
     end

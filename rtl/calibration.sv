@@ -23,6 +23,9 @@ module calibration (
     logic [2:0] trial;
     logic [2:0] phase;
     logic [2:0] bit_index;
+    logic       ends_low;
+    logic       ends_high;
+    logic       restart;
 
     // Stop the clock once locked
     // The enable is cleared by rst_n itself, so a new reset restarts the clock.
@@ -42,13 +45,19 @@ module calibration (
     assign phase     = cycle[2:0];
     assign bit_index = 3'(TRIALS - 1) - trial;
 
+    // Spot a search that ends at code 0 or 63
+    // The last trial writes bit 0 from the sample, so either end shows before the write.
+    assign ends_low  = trial == 3'(TRIALS - 1) && trim[5:1] == 5'b00000 && sample;
+    assign ends_high = trial == 3'(TRIALS - 1) && trim[5:1] == 5'b11111 && !sample;
+
     // Step through six trials of eight cycles
     always_ff @(posedge gated_clk or negedge reset_n)
         if (!reset_n) begin
-            cycle  <= '0;
-            start  <= 1'b0;
-            sample <= 1'b0;
-            trim   <= RESET_CODE;
+            cycle   <= '0;
+            start   <= 1'b0;
+            sample  <= 1'b0;
+            restart <= 1'b0;
+            trim    <= RESET_CODE;
         end else if (!done) begin
             cycle <= cycle + 6'd1;
             if (phase == 3'(START_EDGE) && trial < 3'(TRIALS))
@@ -63,6 +72,18 @@ module calibration (
                 trim[bit_index] <= ~sample;
                 if (bit_index != 3'd0)
                     trim[bit_index - 3'd1] <= 1'b1;
+
+                // Search again from the reset code when no threshold was found
+                if (ends_low || ends_high) begin
+                    trim    <= RESET_CODE;
+                    restart <= 1'b1;
+                end
+            end
+
+            // Restart two cycles after the write, so the code is steady 80 ns before START
+            if (restart && cycle == 6'(TRIALS * TRIAL_CYCLES - 1)) begin
+                cycle   <= '0;
+                restart <= 1'b0;
             end
         end
 

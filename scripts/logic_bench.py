@@ -23,6 +23,7 @@ RESET_BENCH = ROOT / "benches" / "reset_tb.sv"
 CASES = ROOT / "tests" / "cases" / "logic"
 NEAR_CODES = 2
 LAST_CODE = 63
+END_CODES = (0, LAST_CODE)
 PARAMETER_NAME = re.compile(r"[A-Z][A-Z0-9_]*")
 
 
@@ -35,6 +36,7 @@ class Case:
     name: str
     expected_code: int
     parameters: dict
+    lock_search: int | None = 1
 
 
 @dataclass
@@ -42,6 +44,7 @@ class LogicResult:
     reference_code: int
     failures: list = field(default_factory=list)
     locks: list = field(default_factory=list)
+    searches: list = field(default_factory=list)
 
 
 @dataclass
@@ -53,17 +56,34 @@ class ResetResult:
 # Cases
 
 def read_case(path):
+    """A case; lock_search is the search of the bench's first lock, or None for a case that never locks."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise BenchError(f"{path}: {error}") from None
-    extra = set(data) - {"expected_code", "parameters"}
+    extra = set(data) - {"expected_code", "locks", "lock_search", "parameters"}
     if extra:
         raise BenchError(f"{path}: unknown keys {', '.join(sorted(extra))}")
     expected = data.get("expected_code")
     if not isinstance(expected, int) or isinstance(expected, bool) or not 0 <= expected <= LAST_CODE:
         raise BenchError(f"{path}: expected_code must be a code from 0 to {LAST_CODE}")
+
+    # Check whether the case locks, and in which search
+    locks = data.get("locks", True)
+    if not isinstance(locks, bool):
+        raise BenchError(f"{path}: locks must be true or false")
+    if locks and expected in END_CODES:
+        raise BenchError(f"{path}: a case made for code {expected} never locks, so it needs locks = false")
+    if not locks and expected not in END_CODES:
+        raise BenchError(f"{path}: locks = false needs expected_code 0 or {LAST_CODE}")
+    lock_search = None
+    if locks:
+        lock_search = data.get("lock_search", 1)
+        if not isinstance(lock_search, int) or isinstance(lock_search, bool) or lock_search < 1:
+            raise BenchError(f"{path}: lock_search must be a search number from 1")
+    elif "lock_search" in data:
+        raise BenchError(f"{path}: a case that never locks has no lock_search")
     parameters = data.get("parameters")
     if not isinstance(parameters, dict) or not parameters:
         raise BenchError(f"{path}: no [parameters] table")
@@ -72,7 +92,7 @@ def read_case(path):
             raise BenchError(f"{path}: {name} is not a model parameter name")
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
             raise BenchError(f"{path}: {name} must be a finite number")
-    return Case(path.stem, expected, parameters)
+    return Case(path.stem, expected, parameters, lock_search)
 
 
 def parameter_define(parameters):
@@ -82,10 +102,29 @@ def parameter_define(parameters):
 
 
 def coverage_miss(reference_code, expected_code):
-    """A message when the reference code is not near the code that the case was made for, else None."""
+    """A message when the reference code is not near the code that the case was made for, else None.
+
+    A case made for code 0 or 63 needs that code exactly, since the logic then never locks.
+    """
+    if expected_code in END_CODES:
+        if reference_code == expected_code:
+            return None
+        return f"reference code {reference_code}, expected {expected_code}"
     if abs(reference_code - expected_code) <= NEAR_CODES:
         return None
     return f"reference code {reference_code}, expected near {expected_code}"
+
+
+def search_miss(locks, lock_search):
+    """A message when the bench's first lock did not come in the search that the case was made for, else None."""
+    first = locks[0][3] if locks else None
+    if first == lock_search:
+        return None
+    if lock_search is None:
+        return f"locked in search {first}, expected no lock"
+    if first is None:
+        return f"no lock, expected one in search {lock_search}"
+    return f"first lock in search {first}, expected in search {lock_search}"
 
 
 # Bench output
@@ -93,7 +132,8 @@ def coverage_miss(reference_code, expected_code):
 LOGIC_LINES = {
     "reference": re.compile(r"reference code (\d+), timeout (never|\d+\.\d+ ns)"),
     "fail": re.compile(r"FAIL (.+?): (\w+): (.+)"),
-    "lock": re.compile(r"(.+): locked at edge (\d+) on code (\d+)"),
+    "search": re.compile(r"(.+): search (\d+) ended at code (\d+)"),
+    "lock": re.compile(r"(.+): locked at edge (\d+) on code (\d+) in search (\d+)"),
     "no_lock": re.compile(r"(.+): no lock"),
     "count": re.compile(r"checks failed (\d+)"),
     "end": re.compile(r"end of bench"),
@@ -131,7 +171,9 @@ def classify(text, patterns):
 
 
 def parse_logic(text):
-    reference, count, failures, locks = None, None, [], []
+    """Reference code, failures, locks (phase, edge, code, search) and ended searches (phase, search, code)."""
+    reference, count, failures, locks, searches = None, None, [], [], []
+    ended = {}
     for kind, match in classify(text, LOGIC_LINES):
         if kind == "reference":
             if reference is not None:
@@ -139,8 +181,19 @@ def parse_logic(text):
             reference = int(match[1])
         elif kind == "fail":
             failures.append(f"{match[1]}: {match[2]}: {match[3]}")
+        elif kind == "search":
+            phase, search, code = match[1], int(match[2]), int(match[3])
+            if search != ended.get(phase, 0) + 1:
+                raise BenchError(f"{phase}: search {search} ended out of order")
+            if code > LAST_CODE:
+                raise BenchError(f"{phase}: search {search} ended at code {code}, which is no trim code")
+            ended[phase] = search
+            searches.append((phase, search, code))
         elif kind == "lock":
-            locks.append((match[1], int(match[2]), int(match[3])))
+            phase, search = match[1], int(match[4])
+            if search != ended.get(phase, 0):
+                raise BenchError(f"{phase}: locked in search {search} after {ended.get(phase, 0)} searches ended")
+            locks.append((phase, int(match[2]), int(match[3]), search))
         elif kind == "count":
             count = int(match[1])
     if reference is None or not 0 <= reference <= LAST_CODE:
@@ -149,7 +202,7 @@ def parse_logic(text):
         raise BenchError("no count of failed checks")
     if count != len(failures) or len(set(failures)) != len(failures):
         raise BenchError(f"the bench counted {count} failed checks but listed {len(failures)}")
-    return LogicResult(reference, failures, locks)
+    return LogicResult(reference, failures, locks, searches)
 
 
 def parse_reset(text):
@@ -241,10 +294,13 @@ def run_logic(rtl, cases_folder):
         failures = list(result.failures)
         if miss := coverage_miss(result.reference_code, case.expected_code):
             failures.append(f"case: coverage: {miss}")
+        if miss := search_miss(result.locks, case.lock_search):
+            failures.append(f"case: coverage: {miss}")
         for failure in failures:
             print(f"  FAIL {case.name}, {failure}")
-        locks = ", ".join(f"{phase} {code}" for phase, _, code in result.locks) or "none"
-        print(f"case {case.name}: reference code {result.reference_code}, expected near {case.expected_code}, "
+        locks = ", ".join(f"{phase} {code} in search {search}" for phase, _, code, search in result.locks) or "none"
+        expected = f"near {case.expected_code}" if case.lock_search else f"{case.expected_code} and no lock"
+        print(f"case {case.name}: reference code {result.reference_code}, expected {expected}, "
               f"locked codes: {locks}, {len(failures)} failed checks", flush=True)
         total += len(failures)
 

@@ -1,5 +1,6 @@
-# Threshold above the follower target, so the comparator never fires
+# Threshold above the follower target, so the comparator never fires and no search locks
 expected_code = 63
+locks = false
 
 [parameters]
 I_FIXED = 7.37e-6

@@ -1,5 +1,6 @@
-# No code fires by 200 ns, so the search pins at 63
+# No code fires by 200 ns, so every search ends at 63 and the logic repeats it without locking
 expected_code = 63
+locks = false
 
 [parameters]
 I_FIXED = 7.37e-6

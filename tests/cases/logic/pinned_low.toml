@@ -1,5 +1,6 @@
-# Every code fires early, so the search pins at 0
+# Every code fires early, so every search ends at 0 and the logic repeats it without locking
 expected_code = 0
+locks = false
 
 [parameters]
 I_FIXED = 7.37e-6

@@ -153,6 +153,13 @@ was high (the ramp was too fast), and the next bit is set in the same write, so 
 200 ns, so the timeout ends at most one LSB (128 nA, 1.1 to 1.3 % of the tail current) long. CAL_DONE
 rises about 50 cycles after the release, and the logic's clock then stops.
 
+A search that ends at code 0 (every trial fired) or code 63 (no trial fired) has found no threshold,
+for example because the bias had not settled or IREF was missing. The logic then writes the reset code
+at the last trial's edge 6 and searches again, so the code is steady for 80 ns and the ramp discharges
+for 120 ns before the next START, as between trials. CAL_DONE stays low and BUSY high until a search
+ends inside the range, which puts a lock after one repeat at edge 99. While CAL_DONE is low, you should
+treat the block as not calibrated.
+
 ## Files
 
 | Path | Content |
