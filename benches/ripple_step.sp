@@ -6,7 +6,7 @@ Timeout under 100 mV supply steps through the ramp
 * supply straight from its source, stepped in 5 ns
 vsupply vdd 0 pwl(0 {vsup} {gate_delay+step_at} {vsup} {gate_delay+step_at+5n} {vsup+step})
 
-.save v(gate) v(comp) v(vdd) v(ramp) v(vth) v(xdut.biasp) v(xdut.biasc) v(xdut.rail) v(xdut.xcomp.pbias)
+.save v(gate) v(comp) v(vdd) v(ramp) v(vth) v(xdut.biasp) v(xdut.biasc) v(xdut.rail) v(xdut.pbias)
 + v(xdut.ctail) v(xdut.tail)
 .options trtol=1
 .tran 1n 330n
@@ -89,7 +89,7 @@ foreach direction $directions
       let biasc = v(xdut.biasc)
       let rail = v(xdut.rail)
       let ctail = v(xdut.ctail)
-      let pbias = v(xdut.xcomp.pbias)
+      let pbias = v(xdut.pbias)
       let vth = v(vth)
       let tail = v(xdut.tail)
       wrdata ripple_nodes_{$direction}.txt gate comp vdd biasp biasc rail ctail pbias vth tail

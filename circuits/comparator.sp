@@ -1,5 +1,5 @@
 * Ramp threshold comparator
-.subckt comparator VDD VSS INP INN BUSY CTAIL CBIAS COMP FLAG
+.subckt comparator VDD VSS INP INN BUSY CTAIL CBIAS COMP FLAG PBIAS
 
 * The preamplifier tail (6 uA) and the load bias (1 uA) come from units in the trim array.
 
@@ -20,20 +20,21 @@ XM3 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.43
 XM4 preout mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * load bias, mirrored into a short pfet diode
+* PBIAS is a port, so that timer_core names the net and a probe of it reads the same in the extraction.
 XMB2 CBIAS CBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB3 pbias CBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB4 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pbias must follow a fast VDD step, or the gain stage's load current and the delay move with it.
+XMB3 PBIAS CBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB4 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PBIAS must follow a fast VDD step, or the gain stage's load current and the delay move with it.
 * Two 25 um2 lvt gates against XMB3's drain and the gain node's overlap cut its lag behind a 100 mV step
 * from 16 mV to under 5 mV.
-XMBC0 VDD pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2
+XMBC0 VDD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2
 
 * gain stage
 * The load is a short pfet, not a long trim unit, because a long unit pulled into triode hangs its whole
 * channel charge on the output and slows the trip by tens of nanoseconds.
 * The driver matches a mirror half and carries the same 3 uA, so it trips at the balance point over supply.
 * It is drawn as two fingers of w=0.75 beside the mirror, between the mirror's dummies.
-XMT2 gain pbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2 gain PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM5 gain preout VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * inverters to logic levels

@@ -12,12 +12,20 @@ xmirror VDD VSS IREF T5 T4 T3 T2 T1 T0 TAIL CTAIL CBIAS BIASP BIASC RAIL trim_mi
 
 * bias lines held to VDD through a supply step
 * A source unit's current follows its source-gate voltage at about 1 % a millivolt, so BIASP must follow a
-* 100 mV step in 5 ns to well under a millivolt. Against about 70 fF of sink drain and wiring, 25 lvt gates
-* of 100 um2 (about 20 pF, inverted at every corner) hold it within 0.4 % of the step.
-XCBP VDD BIASP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=25 mult=25
-* The cascode gates and the steering rail move only the units' drains, so a lag of 3 % of the step is enough.
-XCBC VDD BIASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3 mult=3
-XCRL VDD RAIL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
+* 100 mV step in 5 ns to well under a millivolt, which takes 300 times more capacitance to VDD than to VSS.
+* The sink's cascode leaves about 2 fF of drain and overlap to VSS, against about 3.4 pF of the array's own
+* unit gates. Four lvt gates of 100 um2 (about 3.2 pF) raise what the drawn wiring may add to VSS to about
+* 20 fF, and cost about 0.6 us of the 5 uA sink's slew after power-up.
+XCBP VDD BIASP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
+* Estimated wiring: BIASP runs over a VDD shield, so its wires count to VDD, all but the short stretch to the
+* sink's cascode.
+cwire_biasp BIASP VDD 200f
+cwire_biasp_sink BIASP VSS 5f
+* The cascode gates and the steering rail move only the units' drains, and lags of 24 and 7.5 mV in a 100 mV
+* step moved the timeout by under 0.1 % each. One unit each keeps them within a few millivolts and lets
+* them settle in about 1 us after power-up. BIASC's unit also holds the BIASP sink's cascode bias steady.
+XCBC VDD BIASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCRL VDD RAIL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * references held to VSS
 * They arrive through 10 kOhm, and a cut-off input device couples about 15 fF of VDD into each.
@@ -32,5 +40,5 @@ xcap RAMP VSS ramp_cap
 xswitch VDD VSS GATE START BUSY RAMP ramp_switch
 
 * threshold crossing
-xcomp VDD VSS RAMP VTH BUSY CTAIL CBIAS COMP FLAG comparator
+xcomp VDD VSS RAMP VTH BUSY CTAIL CBIAS COMP FLAG PBIAS comparator
 .ends timer_core

@@ -7,40 +7,61 @@
 XNR0 NREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
 XNR1 IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=10 mult=10
 
-* NMOS copy into the PMOS reference, 1 uA
-* BIASP moves with VDD, so the upper devices are L = 2 for a high output resistance.
-* Two units, not ten: the upper drains are most of BIASP's capacitance to VSS, which sets how far BIASP
-* lags a fast VDD step, and at 5 uA they made it lag by 4.3 % of the step. The lower devices are 2.5 %
-* wider than the diode's, so the copy gives the 8-unit reference the 128 nA LSB of a 39-unit one on 5 uA.
-XNP0 NPSINK IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.05 l=4 ad=0.5945 as=0.5945 pd=4.68 ps=4.68 m=2 mult=2
-XNP1 BIASP IREF NPSINK VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=2 mult=2
+* NMOS copy into the PMOS reference, 5 uA
+* BIASP moves with VDD, so the upper devices are L = 2 for a high output resistance. Under the cascode their
+* drains sit near 0.24 V, against 0.63 V on the diode, which copies 0.5 % less current, so the lower devices are
+* 0.5 % wider than the diode's and the LSB stays at 127 to 128 nA.
+XNP0 NPSINK IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.01 l=4 ad=0.5829 as=0.5829 pd=4.6 ps=4.6 m=10 mult=10
+XNP1 NPCAS IREF NPSINK VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=10 mult=10
+* A narrow cascode keeps the 240 um of upper drain off BIASP, which then sees about 2 fF of drain and overlap
+* to VSS, against about 7 pF to VDD in the unit gates and the core's capacitor.
+XNPK BIASP NCAS NPCAS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* NMOS copy into the cascode bias, 0.5 uA
-XNC0 NCSINK IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNC1 BIASC IREF NCSINK VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* NMOS copy into the cascode bias, 1 uA
+* Two units into two PMOS units below keep the one-unit drop and let BIASC settle within about 1 us of power-up.
+* The lvt cascode on IREF keeps the upper drains off BIASC, and their overlap off IREF, through which a VDD
+* step would move every sink's current. It leaves the copy's drain near 0.1 V, which takes 7.5 % of the
+* current, so the lower devices are 7.5 % wider.
+XNC0 NCSINK IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.15 l=4 ad=0.6235 as=0.6235 pd=4.88 ps=4.88 m=2 mult=2
+XNC1 NCCAS IREF NCSINK VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=2 mult=2
+XNCK BIASC IREF NCCAS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS copy into the steering rail, 2 uA
-XND0 NDSINK IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
-XND1 RAIL IREF NDSINK VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=4 mult=4
+* Cascoded on IREF like the BIASC copy, and for the same reasons.
+XND0 NDSINK IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.15 l=4 ad=0.6235 as=0.6235 pd=4.88 ps=4.88 m=4 mult=4
+XND1 NDCAS IREF NDSINK VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=4 mult=4
+XNDK RAIL IREF NDCAS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* PMOS reference diode, 8 units of 128 nA
-* The unit is W = 1, L = 4 at Vsg near 1.05 V. A 128 nA LSB with the 58-unit fixed branch centres the
-* extracted core's calibrated codes in the range and keeps code 0 under 7.5 uA at ff_hot (the bench's
-* 10 MOhm takes 60 nA of IREF).
-XPR0 XREF BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
-XPR1 BIASP BIASC XREF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Bias of the BIASP sink's cascode
+* A unit on BIASC feeds 0.5 uA into a replica of XNPK at a tenth of its current, standing on a long triode
+* device. XNPK's source then sits at about that device's drop, 0.22 to 0.25 V over the corners, and XNPK keeps
+* 0.25 V or more at ss_cold, where BIASP is near 0.48 V. The gate on IREF would leave the sink 0.1 V.
+* BIASC's own sink hangs on IREF alone, so no state holds every line at VDD. BIASC lags a fast VDD step by
+* about 1 %, and through this branch that adds about 0.1 % of the step to BIASP's lag at a few megahertz.
+* The triode device is one of L = 15, since the ss model rejects L = 20 at W = 0.42.
+XPK NCAS BIASC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNK1 NCAS NCAS YK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNK0 YK NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* PMOS reference diode, 39 units of 128 nA
+* The unit is W = 1, L = 4 at Vsg near 1.05 V. 39 units set a 128 nA LSB, which with the 58-unit fixed branch
+* centres the extracted core's calibrated codes in the range and keeps code 0 under 7.5 uA at ff_hot
+* (the bench's 10 MOhm takes 60 nA of IREF).
+XPR0 XREF BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=39 mult=39
+XPR1 BIASP BIASC XREF VDD sky130_fd_pr__pfet_01v8 w=19.5 l=0.5 nf=3 ad=3.77 as=3.77 pd=27.16 ps=27.16
 
 * Cascode bias
 * The upper device is driven hard and sits in triode, and its drop sets the source units' drain voltage.
-* One unit drops 0.16 to 0.21 V over the corners and temperatures. Two units left the sources 0.10 V at
-* -20 C once the cascodes were drawn wide, and the timeout then drifted 1.4 % over temperature.
-XPC0 YCAS BIASC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPC1 BIASC BIASC YCAS VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* One unit's length (two in parallel at 1 uA) drops 0.16 to 0.21 V over the corners and temperatures. Two
+* in series left the sources 0.10 V at -20 C once the cascodes were drawn wide, and the timeout then drifted
+* 1.4 % over temperature.
+XPC0 YCAS BIASC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+XPC1 BIASC BIASC YCAS VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Steering rail for the gate drivers
 * Each code write dumps a cascode gate's charge into the drivers' low rail, so the rail carries 2 uA and a 1.7 pF
 * gate capacitor of its own, and BIASC, which holds the fixed branch and the reference, never sees it.
-* Three upper units at four times the current of XPC0 set the rail about 40 mV below BIASC, which leaves the
+* Three upper units at twice the current of XPC0's two set the rail about 40 mV below BIASC, which leaves the
 * steered source units 0.19 V or more and keeps them saturated while a write lifts the rail.
 XPS0 YRAIL RAIL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3
 XPS1 RAIL RAIL YRAIL VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16

@@ -17,6 +17,10 @@ RESET_FRACTION = 0.05
 TIMEOUT_S = 200e-9
 NOISE_DENSE_TOP_HZ = 100e6
 NOISE_POINTS_PER_DECADE = 2000
+STARTUP_LEVEL_V = 1.62
+STARTUP_ERROR_AT_S = 5e-6
+STARTUP_STILL_S = 5e-6
+STARTUP_BANDS_V = {"biasp": 0.1e-3, "biasc": 5e-3, "rail": 5e-3, "pbias": 5e-3}
 
 
 class BadInput(Exception):
@@ -267,6 +271,58 @@ def step_changes(folder):
     }
 
 
+def last_exit(time, values, final, band, start):
+    """Time after which values stay within band of final from start on, interpolated at the band's edge."""
+    outside = [index for index, moment in enumerate(time) if moment >= start and abs(values[index] - final) > band]
+    if not outside:
+        return start
+    index = outside[-1]
+    if index + 1 == len(time):
+        return time[-1]
+    before, after = abs(values[index] - final) - band, abs(values[index + 1] - final) - band
+    return time[index] + (time[index + 1] - time[index]) * before / (before - after)
+
+
+def value_at(time, values, moment):
+    for index in range(1, len(time)):
+        if time[index] >= moment:
+            share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise BadInput(f"no sample at {moment:g} s")
+
+
+def startup(folder):
+    """Settling of VDD less each bias line after the supply ramp, from VDD's 1.62 V crossing.
+
+    Each line's final value is its last sample. A line that moves by more than a quarter of its band over
+    the window's last STARTUP_STILL_S has not stopped, and counts as never settling (the window's end).
+    Errors are signed: VDD less the line at 5 us after the crossing, less its final value.
+    """
+    table = read_table(Path(folder) / "startup.txt")
+    time, supply = column(table, "time"), column(table, "vdd")
+    if supply[-1] < STARTUP_LEVEL_V - 1e-3:
+        raise BadInput(f"VDD ends at {supply[-1]:g} V, below {STARTUP_LEVEL_V:g} V")
+    origin = crossing(time, supply, min(STARTUP_LEVEL_V, supply[-1]) - 1e-6, time[0], time[-1])
+    if origin is None:
+        raise BadInput(f"VDD never rises through {STARTUP_LEVEL_V:g} V")
+    if time[-1] - origin < STARTUP_ERROR_AT_S + STARTUP_STILL_S:
+        raise BadInput(f"the window ends {(time[-1] - origin) * 1e6:g} us after the crossing, too short")
+
+    figures, window_us = {}, (time[-1] - origin) * 1e6
+    for name, band in STARTUP_BANDS_V.items():
+        line = [high - low for high, low in zip(supply, column(table, name))]
+        final = line[-1]
+        still = max(abs(value - final) for moment, value in zip(time, line) if moment >= time[-1] - STARTUP_STILL_S)
+        if still > band / 4:
+            settle_us = window_us
+        else:
+            settle_us = (last_exit(time, line, final, band, origin) - origin) * 1e6
+        figures[f"{name}_settle_us"] = settle_us
+        figures[f"{name}_error_mv"] = (value_at(time, line, origin + STARTUP_ERROR_AT_S) - final) * 1e3
+    figures["settle_us"] = max(figures[f"{name}_settle_us"] for name in STARTUP_BANDS_V)
+    return figures
+
+
 def window_charge_rms(frequency, density, window=TIMEOUT_S):
     """RMS charge that a current noise density (A per root Hz, one-sided) puts on a capacitor in a window.
 
@@ -328,7 +384,7 @@ def noise(folder, vth):
 
 def main(argv):
     if len(argv) != 2:
-        raise BadInput("usage: measure.py watchdog|ramp|recovery|trim|loop|untrimmed|supply|drift|noise|ripple_step FOLDER")
+        raise BadInput("usage: measure.py watchdog|ramp|recovery|trim|loop|untrimmed|supply|drift|noise|ripple_step|startup FOLDER")
     bench, folder = argv
     if bench == "watchdog":
         figures = list(watchdog(folder, environment("SIGNOFF_VDD"), environment("SIGNOFF_FCLK")).items())
@@ -346,6 +402,8 @@ def main(argv):
         figures = list(noise(folder, environment("SIGNOFF_VTH")).items())
     elif bench == "ripple_step":
         figures = list(step_changes(folder).items())
+    elif bench == "startup":
+        figures = list(startup(folder).items())
     elif bench in ("supply", "drift"):
         figures = list(spread(folder).items())
     else:

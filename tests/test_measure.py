@@ -378,3 +378,107 @@ def test_step_change_needs_both_clock_readings_in_order(tmp_path, end):
     (tmp_path / "run.log").write_text(text)
     with pytest.raises(measure.BadInput):
         measure.step_changes(tmp_path)
+
+
+# Start-up bench
+
+STARTUP_NAMES = ("biasp", "biasc", "rail", "pbias")
+STARTUP_FINALS = {"biasp": 1.06, "biasc": 1.2, "rail": 1.25, "pbias": 1.1}
+STARTUP_BANDS = {"biasp": 0.1e-3, "biasc": 5e-3, "rail": 5e-3, "pbias": 5e-3}
+
+
+def exit_us(end_us, band, start=0.5, crossing_us=0.18):
+    """When a deviation falling linearly from start volts at 0 to zero at end_us leaves band, from the crossing."""
+    return end_us * (1 - band / start) - crossing_us
+
+
+def startup_table(folder, tails, supply=VDD, end=20.2e-6):
+    """VDD ramped in 0.2 us; each line is VDD less its final value less a deviation through (time, volts) points."""
+    times = [index * 10 * NS for index in range(round(end / (10 * NS)) + 1)]
+    vdd = sample([(0, 0.0), (0.2e-6, supply), (end, supply)], times)
+    columns = []
+    for name in STARTUP_NAMES:
+        deviation = sample(tails.get(name, [(0, 0.5), (0.3e-6, 0.0), (end, 0.0)]), times)
+        columns.append([high - STARTUP_FINALS[name] - offset for high, offset in zip(vdd, deviation)])
+    write_table(folder / "startup.txt", ["time", "vdd", *STARTUP_NAMES], zip(times, vdd, *columns))
+    return folder
+
+
+def test_startup_known_answer(tmp_path):
+    # VDD crosses 1.62 V at 0.18 us. BIASP leaves its 0.1 mV band at 2.18 - 1.68 * 0.1 / 50 us, and RAIL its
+    # 5 mV band at 10.18 - 10 * 5 / 20 us, and is 10 mV high at 5 us after the crossing.
+    tails = {"biasp": [(0, -0.9), (0.5e-6, -0.05), (2.18e-6, 0.0), (30e-6, 0.0)],
+             "rail": [(0, 0.5), (0.18e-6, 0.02), (10.18e-6, 0.0), (30e-6, 0.0)]}
+    figures = measure.startup(startup_table(tmp_path, tails))
+    assert figures["biasp_settle_us"] == pytest.approx(2.18 - 1.68 * 0.1 / 50 - 0.18, abs=1e-4)
+    assert figures["rail_settle_us"] == pytest.approx(7.5, abs=1e-4)
+    assert figures["settle_us"] == pytest.approx(7.5, abs=1e-4)
+    assert figures["rail_error_mv"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["biasp_error_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["biasc_settle_us"] == pytest.approx(exit_us(0.3, 5e-3), abs=1e-4)
+
+
+def test_startup_error_is_signed(tmp_path):
+    # BIASP still above its final value reads as VDD less BIASP short of its final value
+    tails = {"biasp": [(0, -0.9), (0.18e-6, -0.004), (10.18e-6, 0.0), (30e-6, 0.0)]}
+    figures = measure.startup(startup_table(tmp_path, tails))
+    assert figures["biasp_error_mv"] == pytest.approx(-2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("last", STARTUP_NAMES)
+def test_startup_takes_whichever_line_is_last(tmp_path, last):
+    tails = {name: [(0, 0.5), (1.18e-6, 0.0), (30e-6, 0.0)] for name in STARTUP_NAMES}
+    tails[last] = [(0, 0.5), (4.18e-6, 0.0), (30e-6, 0.0)]
+    figures = measure.startup(startup_table(tmp_path, tails))
+    assert figures["settle_us"] == pytest.approx(figures[f"{last}_settle_us"])
+    assert figures["settle_us"] == pytest.approx(exit_us(4.18, STARTUP_BANDS[last]), abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [("biasp", "pbias"), ("pbias", "biasp"), ("biasc", "rail"), ("rail", "biasc")])
+def test_startup_unequal_lines_in_either_order(tmp_path, first, second):
+    tails = {first: [(0, 0.5), (1.18e-6, 0.0), (30e-6, 0.0)], second: [(0, 0.5), (3.18e-6, 0.0), (30e-6, 0.0)]}
+    figures = measure.startup(startup_table(tmp_path, tails))
+    assert figures["settle_us"] == pytest.approx(exit_us(3.18, STARTUP_BANDS[second]), abs=1e-4)
+    assert figures[f"{first}_settle_us"] == pytest.approx(exit_us(1.18, STARTUP_BANDS[first]), abs=1e-4)
+
+
+def test_startup_bands_differ_by_line(tmp_path):
+    # 0.3 mV left until 4.18 us is outside BIASP's 0.1 mV band but inside the others' 5 mV
+    step = [(0, 0.5), (0.3e-6, 0.0003), (4.18e-6, 0.0003), (4.19e-6, 0.0), (30e-6, 0.0)]
+    figures = measure.startup(startup_table(tmp_path, {"biasp": step, "biasc": step}))
+    assert figures["biasp_settle_us"] == pytest.approx(4.0 + 2 / 3 * 0.01, abs=1e-3)
+    assert figures["biasc_settle_us"] < 0.2
+
+
+@pytest.mark.parametrize("name, start", [("biasp", 0.004), ("pbias", 0.02)])
+def test_startup_line_that_never_settles_prints_the_window(tmp_path, name, start):
+    # A quarter of the line's start value drifts off over the last 5 us, several times its band
+    drift = [(0, 0.5), (0.3e-6, start), (20.2e-6, 0.0)]
+    figures = measure.startup(startup_table(tmp_path, {name: drift}))
+    assert figures["settle_us"] == pytest.approx(20.02, abs=1e-6)
+    assert figures[f"{name}_settle_us"] == pytest.approx(20.02, abs=1e-6)
+
+
+def test_startup_at_the_lowest_supply_counts_from_the_ramp_end(tmp_path):
+    tails = {"biasp": [(0, 0.5), (1.2e-6, 0.0), (30e-6, 0.0)]}
+    figures = measure.startup(startup_table(tmp_path, tails, supply=1.62))
+    assert figures["biasp_settle_us"] == pytest.approx(exit_us(1.2, 0.1e-3, crossing_us=0.2), abs=1e-4)
+
+
+@pytest.mark.parametrize("change", [{"supply": 1.5}, {"end": 8e-6}])
+def test_startup_needs_the_supply_and_a_long_window(tmp_path, change):
+    with pytest.raises(measure.BadInput):
+        measure.startup(startup_table(tmp_path, {}, **change))
+
+
+def test_startup_missing_or_garbled_input_fails(tmp_path):
+    with pytest.raises(measure.BadInput):
+        measure.startup(tmp_path)
+    write_table(tmp_path / "startup.txt", ["time", "vdd", "biasp"], [(0, 0, 0), (1e-9, 1, 1), (2e-9, 1.8, 1)])
+    with pytest.raises(measure.BadInput):
+        measure.startup(tmp_path)
+    (tmp_path / "startup.txt").write_text("time vdd biasp biasc rail pbias\n0 0 0 0 0 0\n1e-9 1.8 x 0 0 0\n")
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), "startup", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "error" in result.stderr
