@@ -17,8 +17,11 @@ RESET_FRACTION = 0.05
 TIMEOUT_S = 200e-9
 NOISE_DENSE_TOP_HZ = 100e6
 NOISE_POINTS_PER_DECADE = 2000
-POWERUP_LEVEL_V = 1.62
-POWERUP_TOLERANCE_V = 1e-3
+SUPPLY_LOW_V = 1.62
+SUPPLY_TOLERANCE_V = 1e-3
+STARTUP_ERROR_AT_S = 5e-6
+STARTUP_STILL_S = 5e-6
+STARTUP_BANDS_V = {"biasp": 0.1e-3, "biasc": 5e-3, "rail": 5e-3, "pbias": 5e-3}
 
 
 class BadInput(Exception):
@@ -152,6 +155,16 @@ def printed(log, name):
 
 # Bench reductions
 
+def supply_crossing(time, supply):
+    """Moment VDD first rises through 1.62 V, or through its end value where the slow corner ramps to 1.62 V exactly."""
+    if supply[-1] < SUPPLY_LOW_V - SUPPLY_TOLERANCE_V:
+        raise BadInput(f"VDD ends at {supply[-1]:g} V, below {SUPPLY_LOW_V:g} V")
+    moment = crossing(time, supply, min(SUPPLY_LOW_V, supply[-1]) - 1e-6, time[0], time[-1])
+    if moment is None:
+        raise BadInput(f"VDD never rises through {SUPPLY_LOW_V:g} V")
+    return moment
+
+
 def reset_release(table, half):
     """Moments of RST_N's release and of CAL_DONE's first rise after it (None if it never rises)."""
     time = column(table, "time")
@@ -194,19 +207,14 @@ def watchdog(folder, vdd, fclk):
     return figures
 
 
-def powerup(folder, fclk, first_level=POWERUP_LEVEL_V):
-    """Lock and stuck-gate timeout after a supply ramp, and the time from VDD's first_level crossing to the release."""
+def powerup(folder, fclk):
+    """Lock and stuck-gate timeout after a supply ramp, and the time from VDD's 1.62 V crossing to the release."""
     table = read_table(Path(folder) / "powerup.txt")
     time, vdd, gate, flag = (column(table, name) for name in ("time", "vdd", "gate", "flag"))
-    # Take the crossing 1 mV low, because at the slow corner VDD ramps to 1.62 V exactly
-    level = first_level - POWERUP_TOLERANCE_V
-    settled = vdd[-1]
-    if settled < level:
-        raise BadInput(f"VDD ends at {settled:g} V, below {first_level:g} V")
-    half = settled / 2
-    powered = crossing(time, vdd, level, time[0], time[-1])
+    powered = supply_crossing(time, vdd)
+    half = vdd[-1] / 2
     release, locked = reset_release(table, half)
-    if powered is None or powered > release:
+    if powered > release:
         raise BadInput("RST_N is released before VDD reaches its lowest level")
 
     rises = edges(time, gate, half)
@@ -310,6 +318,54 @@ def step_changes(folder):
     }
 
 
+def last_exit(time, values, final, band, start):
+    """Time after which values stay within band of final from start on, interpolated at the band's edge."""
+    outside = [index for index, moment in enumerate(time) if moment >= start and abs(values[index] - final) > band]
+    if not outside:
+        return start
+    index = outside[-1]
+    if index + 1 == len(time):
+        return time[-1]
+    before, after = abs(values[index] - final) - band, abs(values[index + 1] - final) - band
+    return time[index] + (time[index + 1] - time[index]) * before / (before - after)
+
+
+def value_at(time, values, moment):
+    for index in range(1, len(time)):
+        if time[index] >= moment:
+            share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    raise BadInput(f"no sample at {moment:g} s")
+
+
+def startup(folder):
+    """Settling of VDD less each bias line after the supply ramp, from VDD's 1.62 V crossing.
+
+    Each line's final value is its last sample. A line that moves by more than a quarter of its band over
+    the window's last STARTUP_STILL_S has not stopped, and counts as never settling (the window's end).
+    Errors are signed: VDD less the line at 5 us after the crossing, less its final value.
+    """
+    table = read_table(Path(folder) / "startup.txt")
+    time, supply = column(table, "time"), column(table, "vdd")
+    origin = supply_crossing(time, supply)
+    if time[-1] - origin < STARTUP_ERROR_AT_S + STARTUP_STILL_S:
+        raise BadInput(f"the window ends {(time[-1] - origin) * 1e6:g} us after the crossing, too short")
+
+    figures, window_us = {}, (time[-1] - origin) * 1e6
+    for name, band in STARTUP_BANDS_V.items():
+        line = [high - low for high, low in zip(supply, column(table, name))]
+        final = line[-1]
+        still = max(abs(value - final) for moment, value in zip(time, line) if moment >= time[-1] - STARTUP_STILL_S)
+        if still > band / 4:
+            settle_us = window_us
+        else:
+            settle_us = (last_exit(time, line, final, band, origin) - origin) * 1e6
+        figures[f"{name}_settle_us"] = settle_us
+        figures[f"{name}_error_mv"] = (value_at(time, line, origin + STARTUP_ERROR_AT_S) - final) * 1e3
+    figures["settle_us"] = max(figures[f"{name}_settle_us"] for name in STARTUP_BANDS_V)
+    return figures
+
+
 def window_charge_rms(frequency, density, window=TIMEOUT_S):
     """RMS charge that a current noise density (A per root Hz, one-sided) puts on a capacitor in a window.
 
@@ -371,7 +427,7 @@ def noise(folder, vth):
 
 def main(argv):
     if len(argv) != 2:
-        raise BadInput("usage: measure.py watchdog|powerup|ramp|recovery|trim|loop|untrimmed|supply|drift|noise|ripple_step FOLDER")
+        raise BadInput("usage: measure.py watchdog|powerup|ramp|recovery|trim|loop|untrimmed|supply|drift|noise|ripple_step|startup FOLDER")
     bench, folder = argv
     if bench == "watchdog":
         figures = list(watchdog(folder, environment("SIGNOFF_VDD"), environment("SIGNOFF_FCLK")).items())
@@ -391,6 +447,8 @@ def main(argv):
         figures = list(noise(folder, environment("SIGNOFF_VTH")).items())
     elif bench == "ripple_step":
         figures = list(step_changes(folder).items())
+    elif bench == "startup":
+        figures = list(startup(folder).items())
     elif bench in ("supply", "drift"):
         figures = list(spread(folder).items())
     else:
