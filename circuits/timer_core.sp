@@ -12,9 +12,10 @@ xmirror VDD VSS IREF T5 T4 T3 T2 T1 T0 TAIL CTAIL CBIAS BIASP BIASC RAIL trim_mi
 
 * bias lines held to VDD through a supply step
 * A source unit's current follows its source-gate voltage at about 1 % a millivolt, so BIASP must follow a
-* 100 mV step in 5 ns to well under a millivolt. Against about 70 fF of sink drain and wiring, 25 lvt gates
-* of 100 um2 (about 20 pF, inverted at every corner) hold it within 0.4 % of the step.
-XCBP VDD BIASP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=25 mult=25
+* 100 mV step in 5 ns to well under a millivolt, with 300 times more capacitance to VDD than to VSS.
+* The sink's narrow cascode and an n-well under BIASP's wiring leave it about 5.5 fF to VSS in the extraction,
+* beside the array's own gates (about 6 pF) and five lvt gates of 100 um2 (about 4 pF) to VDD.
+XCBP VDD BIASP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=5 mult=5
 * The cascode gates and the steering rail move only the units' drains, so a lag of 3 % of the step is enough.
 XCBC VDD BIASC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3 mult=3
 XCRL VDD RAIL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4

@@ -7,13 +7,17 @@
 XNR0 NREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
 XNR1 IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=10 mult=10
 
-* NMOS copy into the PMOS reference, 1 uA
+* NMOS copy into the PMOS reference, 5 uA
 * BIASP moves with VDD, so the upper devices are L = 2 for a high output resistance.
-* Two units, not ten: the upper drains are most of BIASP's capacitance to VSS, which sets how far BIASP
-* lags a fast VDD step, and at 5 uA they made it lag by 4.3 % of the step. The lower devices are 2.5 %
-* wider than the diode's, so the copy gives the 8-unit reference the 128 nA LSB of a 39-unit one on 5 uA.
-XNP0 NPSINK IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.05 l=4 ad=0.5945 as=0.5945 pd=4.68 ps=4.68 m=2 mult=2
-XNP1 BIASP IREF NPSINK VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=2 mult=2
+XNP0 NPSINK IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
+XNP1 NPCAS IREF NPSINK VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=10 mult=10
+
+* Sink cascode
+* The upper drains above are wide, about 70 fF of junction, and on BIASP they were most of its capacitance to
+* VSS, which sets how far BIASP lags a fast VDD step. This narrow device keeps them off BIASP once its gate has
+* a bias that holds it in saturation. Until then the gate is tied to VDD, so the device is a closed switch and
+* the sink's current is as it was without it. On IREF it sat in triode and cut the tail current by a fifth.
+XNP2 BIASP VDD NPCAS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * NMOS copy into the cascode bias, 0.5 uA
 XNC0 NCSINK IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -23,12 +27,12 @@ XNC1 BIASC IREF NCSINK VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=4
 XND0 NDSINK IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 XND1 RAIL IREF NDSINK VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=4 mult=4
 
-* PMOS reference diode, 8 units of 128 nA
-* The unit is W = 1, L = 4 at Vsg near 1.05 V. A 128 nA LSB with the 58-unit fixed branch centres the
-* extracted core's calibrated codes in the range and keeps code 0 under 7.5 uA at ff_hot (the bench's
-* 10 MOhm takes 60 nA of IREF).
-XPR0 XREF BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
-XPR1 BIASP BIASC XREF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS reference diode, 39 units of 127 nA
+* The unit is W = 1, L = 4 at Vsg near 1.05 V. 39 units set a 127 nA LSB, which with the 58-unit fixed branch
+* centres the extracted core's calibrated codes in the range and keeps code 0 under 7.5 uA at ff_hot
+* (the bench's 10 MOhm takes 60 nA of IREF).
+XPR0 XREF BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=39 mult=39
+XPR1 BIASP BIASC XREF VDD sky130_fd_pr__pfet_01v8 w=19.5 l=0.5 nf=3 ad=3.77 as=3.77 pd=27.16 ps=27.16
 
 * Cascode bias
 * The upper device is driven hard and sits in triode, and its drop sets the source units' drain voltage.

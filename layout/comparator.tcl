@@ -17,7 +17,11 @@ namespace eval comparator {
     variable cap_w 5
     variable cap_l 5
 
+    # Fingers of the pbias capacitor
+    variable cap_fingers 2
+
     # Room added at the left of both rows for the pbias capacitor, which sits left of the pair's dummy
+    # It holds two fingers at most. The core places the comparator and the capacitors above it by this room.
     variable cap_room 2.1
 
     # Spacing between neighbouring devices' outer contacts, and the channel's track pitch
@@ -245,7 +249,7 @@ namespace eval comparator {
     }
 
     proc draw {} {
-        foreach name {cell pair_w pair_l mirror_w mirror_l load_w load_l bias_w bias_l logic_p_w logic_n_w cap_w cap_l cap_room gap sub_bottom sub_top well_bottom well_top nmos_edge pmos_edge pmos_top ring_left ring_right pad_left width height} {
+        foreach name {cell pair_w pair_l mirror_w mirror_l load_w load_l bias_w bias_l logic_p_w logic_n_w cap_w cap_l cap_fingers cap_room gap sub_bottom sub_top well_bottom well_top nmos_edge pmos_edge pmos_top ring_left ring_right pad_left width height} {
             variable $name
         }
         floorplan
@@ -306,12 +310,17 @@ namespace eval comparator {
 
         # pbias capacitor XMBC0 left of the pair's dummy, gates to the pbias track
         # Its 5 um diffusion stands 1 um above the row, which the ring above still clears.
-        set cap_x [expr {$pair_dummy_left_x - ([span $pair_l 1] + [span $cap_l 2]) / 2.0 - $gap}]
-        device pbias_cap pfet_01v8_lvt $cap_w $cap_l 2 p $cap_x $pmos_edge
-        lassign [gates $cap_x $cap_l 2] cg1 cg2
-        strap p [expr {$cg1 - $cap_l / 2.0}] [expr {$cg2 + $cap_l / 2.0}]
-        foreach terminal [terminals $cap_x $cap_l 2] {to_ring p $terminal $cap_w}
-        stub $cg2 [gate_contact p $cg2] pbias
+        set pbias_columns {}
+        if {$cap_fingers > 0} {
+            set cap_x [expr {$pair_dummy_left_x - ([span $pair_l 1] + [span $cap_l $cap_fingers]) / 2.0 - $gap}]
+            device pbias_cap pfet_01v8_lvt $cap_w $cap_l $cap_fingers p $cap_x $pmos_edge
+            set cap_gates [gates $cap_x $cap_l $cap_fingers]
+            set cap_gate [lindex $cap_gates end]
+            strap p [expr {[lindex $cap_gates 0] - $cap_l / 2.0}] [expr {$cap_gate + $cap_l / 2.0}]
+            foreach terminal [terminals $cap_x $cap_l $cap_fingers] {to_ring p $terminal $cap_w}
+            stub $cap_gate [gate_contact p $cap_gate] pbias
+            lappend pbias_columns $cap_gate
+        }
 
         # Load bias diode XMB4 right of the three XMT2 fingers
         device load pfet_01v8 $load_w $load_l 4 p $load_x $pmos_edge
@@ -397,7 +406,7 @@ namespace eval comparator {
         track ctail 0.16 $p1 $p3
         track inp 1.35 $inp_left $inp_right
         track cbias 0.16 $b0
-        track pbias $cg2 $b2 $t4
+        track pbias {*}$pbias_columns $b2 $t4
         track mirror $p0 $m0 $p4
         track preout $p2 $m2 $d1
         track gain $d0 $t0 $d2 $t2 $gain_gate

@@ -5,26 +5,12 @@ source layout/shapes.tcl
 namespace eval supply_caps {
     namespace import ::shapes::*
 
-    # Each cell's wells from the bottom, with the well's supply and its rows of two fingers, left finger first
-    # BIASP has the lower well of supply_caps, nearest the channel that feeds the trunks, and the well
-    # of supply_caps_right, which the core sets beside it. A dummy finger fills each well's odd place,
-    # its gate tied to the supply strip beside it.
-    variable cells {
-        supply_caps {
-            VDD {
-                {BIASP BIASP} {BIASP BIASP} {BIASP BIASP} {BIASP BIASP}
-                {BIASP BIASP} {BIASP BIASP} {BIASP BIASP} {BIASP dummy}
-            }
-            VDD {
-                {BIASC BIASC} {dummy BIASC} {RAIL RAIL} {RAIL RAIL}
-            }
-        }
-        supply_caps_right {
-            VDD {
-                {BIASP BIASP} {BIASP BIASP} {BIASP BIASP} {BIASP BIASP} {BIASP BIASP}
-            }
-        }
-    }
+    # Capacitor units of 100 um2 on each bias line
+    variable units
+    array set units {BIASP 5 BIASC 3 RAIL 4}
+
+    # BIASP units beyond this count go to supply_caps_right, which the core sets beside supply_caps
+    variable left_limit 16
 
     # Generator geometry of a w = 10, l = 10 array, two fingers a row, from its boundary's lower left corner
     variable size 10
@@ -35,6 +21,7 @@ namespace eval supply_caps {
     variable ring_x {0 21.72}
     variable strip_x {-10.29 10.29}
     variable finger_gap 0.33
+    variable well_edge 0.265
 
     # Space between the wells' boundaries, which leaves the wells themselves 1.37 um apart
     variable well_gap 1.9
@@ -48,8 +35,40 @@ namespace eval supply_caps {
     variable pin_low -1.4
 }
 
+# Rows of two fingers for the given nets and unit counts, in order
+# A dummy finger fills a net's odd place, on the side away from the net's trunk, with its gate
+# tied to the supply strip beside it.
+proc supply_caps::rows {args} {
+    variable trunk_x
+    set rows {}
+    foreach {net count} $args {
+        for {set remaining $count} {$remaining >= 2} {incr remaining -2} {
+            lappend rows [list $net $net]
+        }
+        if {$count % 2} {
+            lappend rows [expr {$trunk_x($net) < 0 ? [list $net dummy] : [list dummy $net]}]
+        }
+    }
+    return $rows
+}
+
+# Each cell's wells from the bottom, with the well's supply and its rows, left finger first
+# BIASP has the lower well of supply_caps, nearest the channel that feeds the trunks.
+proc supply_caps::plan {} {
+    variable units
+    variable left_limit
+    set left [expr {min($units(BIASP), $left_limit)}]
+    set cells [dict create]
+    foreach {cell rows} [list \
+            supply_caps [rows BIASP $left] \
+            supply_caps [rows BIASC $units(BIASC) RAIL $units(RAIL)] \
+            supply_caps_right [rows BIASP [expr {$units(BIASP) - $left}]]] {
+        if {[llength $rows]} { dict lappend cells $cell VDD $rows }
+    }
+    return $cells
+}
+
 proc supply_caps::draw {} {
-    variable cells
     variable size
     variable centre
     variable row_pitch
@@ -58,12 +77,13 @@ proc supply_caps::draw {} {
     variable ring_x
     variable strip_x
     variable finger_gap
+    variable well_edge
     variable well_gap
     variable trunk_x
     variable pin_low
 
     set index 0
-    foreach {cell wells} $cells {
+    dict for {cell wells} [plan] {
         cellname create $cell
         load $cell
 
@@ -102,9 +122,16 @@ proc supply_caps::draw {} {
                 }
                 incr row
             }
-            set base [expr {$base + [llength $rows] * $row_pitch + $frame + $well_gap}]
+            set top [expr {$base + [llength $rows] * $row_pitch + $frame}]
+            set base [expr {$top + $well_gap}]
             incr index
         }
+
+        # Fill the gaps between the wells and the strip under the pins with n-well
+        # The gate trunks cross these on their way to the pins, and over bare substrate they would
+        # count to VSS, against the ripple ratio.
+        lassign $ring_x left right
+        rect nwell [expr {$left - $well_edge}] $pin_low [expr {$right + $well_edge}] [expr {$top + $well_edge}]
 
         # Run each supply's spine from its lowest row to its highest, with a via2 at each row
         dict for {net ys} $reach {

@@ -259,16 +259,29 @@ proc timer_core::draw {} {
     set index 0
     foreach net {BIASP BIASC RAIL} {
         lassign [pin xmirror/$net] pad_x pad_y
-        lassign [pin xcaps/$net] trunk_x trunk_y
+        via2 $pad_x $pad_y
+        tag $net $pad_x $pad_y 0
         set riser [expr {$mirror_right + 0.6 + 0.8 * $index}]
         set lane [expr {$comp_top + 2.15 - 0.8 * $index}]
+        incr index
+        if {$::supply_caps::units($net) == 0} continue
+        lassign [pin xcaps/$net] trunk_x trunk_y
         foreach {xa ya xb yb} [list $pad_x $pad_y $riser $pad_y  $riser $pad_y $riser $lane \
                                    $riser $lane $trunk_x $lane  $trunk_x $lane $trunk_x $trunk_y] {
             segment m2 $xa $ya $xb $yb 0.4
         }
-        via2 $pad_x $pad_y
-        tag $net $pad_x $pad_y 0
-        incr index
+    }
+
+    # Shield BIASP's riser, lane and trunk with n-well, joined to the array's well and the capacitors' wells
+    # BIASP must hold 300 times more capacitance to VDD than to VSS, and over bare substrate these wires
+    # would count to VSS. The well stays left of the comparator and fills the gap beside the capacitors.
+    if {$::supply_caps::units(BIASP) > 0} {
+        lassign [pin xmirror/BIASP] - pad_y
+        lassign [pin xcaps/BIASP] trunk_x
+        lassign [area xcaps/BIASP] - pin_low
+        lassign [bounds xcaps] caps_left - - caps_top
+        rect nwell [expr {$mirror_right - 0.5}] [expr {$pad_y - 0.9}] [expr {$trunk_x + 1.0}] [expr {$pin_low + 0.5}]
+        rect nwell [expr {$mirror_right - 0.5}] $pin_low [expr {$caps_left + 0.5}] $caps_top
     }
 
     # Stack the threshold capacitors over the comparator's right end, and join their plates
@@ -289,28 +302,30 @@ proc timer_core::draw {} {
     }
 
     # Place the rest of BIASP's capacitor over the threshold capacitors, against the core's right edge
-    load supply_caps_right
-    select top cell
-    lassign [microns [box values]] x1 y1 x2 y2
-    load timer_core
-    lassign [bounds xcth2] - - - cap_top
-    place supply_caps_right xcaps_right [expr {$right_edge - ($x2 - $x1)}] [expr {$cap_top + 4.0}]
+    if {$::supply_caps::units(BIASP) > $::supply_caps::left_limit} {
+        load supply_caps_right
+        select top cell
+        lassign [microns [box values]] x1 y1 x2 y2
+        load timer_core
+        lassign [bounds xcth2] - - - cap_top
+        place supply_caps_right xcaps_right [expr {$right_edge - ($x2 - $x1)}] [expr {$cap_top + 4.0}]
 
-    # Join the BIASP trunks at the right cell's pin
-    # BIASP passes under the left cell's supply spine on metal2, and over its BIASC and RAIL trunks on metal3.
-    lassign [pin xcaps/BIASP] left_x
-    lassign [pin xcaps/BIASC] biasc_x
-    lassign [pin xcaps_right/BIASP] right_x link_y
-    set turn [expr {$biasc_x - 2.0}]
-    segment m2 $left_x $link_y $turn $link_y 0.4
-    via2 $turn $link_y
-    run $wire $turn $link_y $right_x $link_y
-    via2 $right_x $link_y
+        # Join the BIASP trunks at the right cell's pin
+        # BIASP passes under the left cell's supply spine on metal2, and over its BIASC and RAIL trunks on metal3.
+        lassign [pin xcaps/BIASP] left_x
+        lassign [pin xcaps/BIASC] biasc_x
+        lassign [pin xcaps_right/BIASP] right_x link_y
+        set turn [expr {$biasc_x - 2.0}]
+        segment m2 $left_x $link_y $turn $link_y 0.4
+        via2 $turn $link_y
+        run $wire $turn $link_y $right_x $link_y
+        via2 $right_x $link_y
 
-    # Join the right cell's VDD spine to the left one's across the left cell
-    lassign [pin xcaps/VDD] left_x
-    lassign [pin xcaps_right/VDD] right_x spine_y
-    run $strap $left_x $spine_y $right_x $spine_y
+        # Join the right cell's VDD spine to the left one's across the left cell
+        lassign [pin xcaps/VDD] left_x
+        lassign [pin xcaps_right/VDD] right_x spine_y
+        run $strap $left_x $spine_y $right_x $spine_y
+    }
 
     # VTH up into the lower unit's top plate
     lassign [pin xcomp/INN] vth_x vth_y

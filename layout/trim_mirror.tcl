@@ -4,7 +4,7 @@
 namespace eval trim_mirror {
     # Declare every namespace variable first, so that none falls through to a global of the same name
     variable name
-    foreach name {saved_units branches centre_net array_columns array_rows bias_source_units rail_source_units rail_cascode_units rail_cap_units bias_cascode_units cascode_unit_width finger_limit bit unit_pitch unit_height track_pitch track_width trunk_pitch trunk_width device_gap row_gap pad_size array_tracks geometry map unit half_x half_y array_entries most y entries nets x net lower_rows plans group kind left_nets right_nets trunks main_left main_width item plan cell_width connections strap group_gap band_slots previous wells band_base baseline width x0 top cell_height well bottom pads slot tail_x ys tx index x1 y1 x2 y2} {
+    foreach name {saved_units branches centre_net array_columns array_rows bias_source_units rail_source_units rail_cascode_units rail_cap_units bias_cascode_units sink_cascode sink_cascode_gate cascode_unit_width finger_limit bit unit_pitch unit_height track_pitch track_width trunk_pitch trunk_width device_gap row_gap pad_size shield_left geometry map unit half_x half_y array_entries most y entries nets x net interleaved pattern k lower_rows plans group kind left_nets right_nets trunks main_left main_width item plan cell_width connections strap group_gap band_slots previous wells band_base baseline width x0 top cell_height well bottom pads slot tail_x ys tx index x1 y1 x2 y2} {
         variable $name
     }
 
@@ -13,7 +13,7 @@ namespace eval trim_mirror {
 
     # Source array branches, one line each: branch, drain net, units, matching class
     set branches {
-        {reference XREF  8 precise}
+        {reference XREF 39 precise}
         {fixed     XF   58 precise}
         {bit5      X5   32 precise}
         {bit4      X4   16 precise}
@@ -35,6 +35,11 @@ namespace eval trim_mirror {
     set rail_cap_units 2
     set bias_cascode_units 5
 
+    # Cascode between the reference sink and BIASP: finger width, length and fingers, and its gate's net
+    # The gate is tied to VDD for now, which leaves the sink's current as it was without the cascode.
+    set sink_cascode {2 0.5 2}
+    set sink_cascode_gate VDD
+
     # Cascode width per source unit, and the widest finger (um)
     set cascode_unit_width 0.5
     set finger_limit 8.0
@@ -49,10 +54,6 @@ namespace eval trim_mirror {
     set device_gap 0.4
     set row_gap 0.3
     set pad_size 1.2
-
-    # Least metal1 tracks under an array row
-    # Seven, one more than the branch table needs, so that the core keeps its 275 um outline and its VDD pin.
-    set array_tracks 7
 
     # Convert between um and Magic's internal units
     proc I {um} { expr {int(round($um * 200.0))} }
@@ -168,7 +169,8 @@ namespace eval trim_mirror {
     proc device {model w l nf} {
         variable geometry
         set kind [string index $model 0]
-        set cell [string map {. p} trim_mirror_${kind}_w${w}_l${l}_nf${nf}]
+        set flavour [expr {[string match *_lvt $model] ? "lvt" : ""}]
+        set cell [string map {. p} trim_mirror_${kind}${flavour}_w${w}_l${l}_nf${nf}]
         if {[dict exists $geometry $cell]} { return $cell }
         set made [magic::gencell_makecell sky130::sky130_fd_pr__${model} w $w l $l nf $nf \
             guard 0 topc 1 botc 0 full_metal 0 viasrc 0 viadrn 0 viagate 0]
@@ -198,7 +200,7 @@ namespace eval trim_mirror {
     # A row holds devices on one baseline (the bottom of their diffusion). Gate nets run on metal1
     # tracks at and above the gate pads, source and drain nets on tracks below, and a tap strip under
     # the last track carries the row's supply. Each entry is: cell, gate net ("" for a dummy), one
-    # net for each contact column, and optionally a drop (um) of the device below the baseline.
+    # net for each contact column.
     proc row_plan {kind entries {tracks 0}} {
         variable geometry; variable device_gap; variable track_pitch
         set x 0.0
@@ -209,16 +211,15 @@ namespace eval trim_mirror {
         set top 0.0
         set supply [expr {$kind eq "p" ? "VDD" : "VSS"}]
         foreach entry $entries {
-            lassign $entry cell gate nets drop
-            if {$drop eq ""} { set drop 0.0 }
+            lassign $entry cell gate nets
             set info [dict get $geometry $cell]
             lassign [dict get $info diff] dx1 dy1 dx2 dy2
             lassign [dict get $info pad] px1 py1 px2 py2
             set ox [expr {$x - $dx1}]
-            set oy [expr {-$dy1 - $drop}]
+            set oy [expr {-$dy1}]
             lappend placed [list $cell $gate $nets $ox $oy]
-            set pad_top [expr {max($pad_top, ($py1 + $py2) / 2.0 + $oy)}]
-            set top [expr {max($top, $py2 + $oy + 0.165)}]
+            set pad_top [expr {max($pad_top, ($py1 + $py2) / 2.0 - $dy1)}]
+            set top [expr {max($top, $py2 - $dy1 + 0.165)}]
             if {$gate ne "" && [lsearch $gate_nets $gate] < 0} { lappend gate_nets $gate }
             foreach net $nets {
                 if {$gate ne "" && $net ne $supply && [lsearch $drain_nets $net] < 0} { lappend drain_nets $net }
@@ -332,10 +333,10 @@ namespace eval trim_mirror {
         }
     }
 
-    proc fingers {model w l nf gate source drain {drop 0.0}} {
+    proc fingers {model w l nf gate source drain} {
         set nets {}
         for {set k 0} {$k <= $nf} {incr k} { lappend nets [expr {$k % 2 ? $drain : $source}] }
-        return [list [list [device $model $w $l $nf] $gate $nets $drop]]
+        return [list [list [device $model $w $l $nf] $gate $nets]]
     }
 
     proc singles {count model w l gate source drain} {
@@ -378,26 +379,31 @@ namespace eval trim_mirror {
         lappend array_entries $entries
     }
 
+    # Reference diode and its NMOS copy, drains interleaved
+    set interleaved {}
+    set pattern {NREF NPSINK NPSINK NREF NREF NPSINK NPSINK NREF NREF NPSINK}
+    for {set k 0} {$k <= 20} {incr k} {
+        lappend interleaved [expr {$k % 2 ? [lindex $pattern [expr {$k / 2}]] : "VSS"}]
+    }
+
     # Rows under the array, bottom to top, by well
-    # The reference diode and its NMOS copy share a centroid. The copy's lower devices are wider than
-    # the diode's, so they are a device of their own between five diode fingers on either side, and
-    # the row starts and ends on a diode drain. The copy sits 0.05 um low to line its gate pads up
-    # with the diode's, because a taller row would move the core's outline and pins.
     # The TAIL cascodes come first, next to the TAIL pad, to keep that node light. The bias
     # generators and the rail capacitor share the row, which leaves the upper well to the array.
+    # The reference cascode comes last, beside the right trunks, so that BIASP's track is short and
+    # lies far below VSS's.
     set lower_rows [list \
         lower_well p [concat \
             [cascode [branch_units XF] 0.5 BIASC XF TAIL] \
             {*}[lmap bit {5 4 3 2 1 0} {cascode [branch_units X$bit] 0.5 GT$bit X$bit TAIL}] \
             {*}[lmap bit {5 4 3 2 1 0} {cascode [branch_units X$bit] 0.5 GV$bit X$bit VSS}] \
-            [cascode [branch_units XREF] 0.5 BIASC XREF BIASP] \
             [cascode [branch_units XCT] 0.25 BIASC XCT CTAIL] \
             [cascode [branch_units XCB] 0.25 BIASC XCB CBIAS] \
             [fingers pfet_01v8 1 4 $bias_source_units BIASC VDD YCAS] \
             [cascode $bias_cascode_units 0.5 BIASC YCAS BIASC] \
             [fingers pfet_01v8 1 4 $rail_source_units RAIL VDD YRAIL] \
             [cascode $rail_cascode_units 0.5 RAIL YRAIL RAIL] \
-            [fingers pfet_01v8 10 10 $rail_cap_units RAIL VDD VDD]] \
+            [fingers pfet_01v8 10 10 $rail_cap_units RAIL VDD VDD] \
+            [cascode [branch_units XREF] 0.5 BIASC XREF BIASP]] \
         port_band - {} \
         substrate n [concat {*}[lmap bit {5 4 3 2 1 0} {concat \
             [singles 1 nfet_01v8 0.42 0.15 T$bit RAIL GT$bit] \
@@ -405,15 +411,13 @@ namespace eval trim_mirror {
         substrate n [concat \
             [fingers nfet_01v8 2 4 4 IREF VSS NDSINK] \
             [fingers nfet_01v8 2 4 1 IREF VSS NCSINK]] \
-        substrate n [concat \
-            [fingers nfet_01v8 2 4 5 IREF NREF VSS] \
-            [fingers nfet_01v8 2.05 4 2 IREF VSS NPSINK 0.05] \
-            [fingers nfet_01v8 2 4 5 IREF VSS NREF]] \
+        substrate n [list [list [device nfet_01v8 2 4 20] IREF $interleaved]] \
         substrate n [concat \
             [fingers nfet_01v8 24 2 10 IREF NREF IREF] \
-            [fingers nfet_01v8 24 2 2 IREF NPSINK BIASP] \
+            [fingers nfet_01v8 24 2 10 IREF NPSINK NPCAS] \
             [fingers nfet_01v8 24 2 1 IREF NCSINK BIASC] \
-            [fingers nfet_01v8 24 2 4 IREF NDSINK RAIL]] \
+            [fingers nfet_01v8 24 2 4 IREF NDSINK RAIL] \
+            [fingers nfet_01v8_lvt {*}$sink_cascode NCAS NPCAS BIASP]] \
         upper_well p [concat {*}[lmap bit {5 4 3 2 1 0} {concat \
             [singles 1 pfet_01v8 0.42 0.15 T$bit VDD GT$bit] \
             [singles 1 pfet_01v8 0.42 0.15 GT$bit VDD GV$bit]}]]]
@@ -427,7 +431,7 @@ namespace eval trim_mirror {
         lappend plans [list $group [row_plan $kind $entries]]
     }
     foreach entries $array_entries {
-        lappend plans [list upper_well [row_plan p $entries [expr {max($most, $array_tracks)}]]]
+        lappend plans [list upper_well [row_plan p $entries $most]]
     }
 
     # Trunks, left and right of the rows
@@ -436,6 +440,7 @@ namespace eval trim_mirror {
     set trunks [dict create]
     set x [expr {$pad_size + 0.8}]
     foreach net $left_nets { dict set trunks $net $x; set x [expr {$x + $trunk_pitch}] }
+    dict set trunks NCAS [dict get $trunks $sink_cascode_gate]
     set main_left [expr {$x + 1.0}]
     set main_width 0.0
     foreach item $plans {
@@ -469,6 +474,11 @@ namespace eval trim_mirror {
 
         # Start the cascode row at the left trunks, beside TAIL
         if {$group eq "lower_well"} { set x0 $main_left }
+
+        # Set the sink row against the right trunks, to keep BIASP's track from its cascode short
+        if {"BIASP" in [dict get $plan drains] && [dict get $plan kind] eq "n"} {
+            set x0 [expr {$main_left + $main_width - $width}]
+        }
         row_draw $plan $x0 $baseline
         set top [expr {$baseline + [dict get $plan above]}]
         if {[dict get $plan kind] eq "p"} {
@@ -477,13 +487,22 @@ namespace eval trim_mirror {
         set y [expr {$top + $row_gap}]
         set previous $group
     }
-    set cell_height [expr {$y + 1.0 + $strap}]
+
+    # Keep the VDD strap 0.18 um over the top well, which holds the core's 275 um outline
+    set cell_height [expr {$y + 0.18 + $strap}]
 
     # N-wells of the PMOS groups
     foreach well $wells {
         lassign $well bottom top
         paint_rect nwell [expr {$main_left - 0.8}] [expr {$bottom - 0.3}] [expr {$main_left + $main_width + 0.8}] [expr {$top + 0.3}]
     }
+
+    # Shield the bias trunks right of the array with n-well, joined to the array's wells
+    # Over bare substrate BIASP's trunk would count to VSS, and BIASP must hold 300 times more
+    # capacitance to VDD than to VSS. The shield stops short of CTAIL and CBIAS.
+    set shield_left [expr {$main_left + $main_width + 0.8}]
+    paint_rect nwell $shield_left [expr {[lindex $wells 0 0] - 0.3}] \
+        [expr {[dict get $trunks RAIL] + 0.65}] [expr {[lindex $wells end 1] + 0.3}]
 
     # Edge pads, each joined to its trunk by a metal1 stub in the port band
     proc edge_pad {net side slot} {
@@ -506,6 +525,11 @@ namespace eval trim_mirror {
 
     # Keep the bias lines' pads at the top of the band, nearest their capacitors above the comparator
     foreach {net slot} {CTAIL 0 CBIAS 1 RAIL 4 BIASC 5 BIASP 6} { dict set pads $net [edge_pad $net right $slot] }
+
+    # Widen the shield to the cell's edge above CTAIL and CBIAS, under the bias lines' pads
+    # The core's shield joins it there, and the wider well keeps BIASP's fringe off the substrate.
+    lassign [dict get $pads RAIL] - y1
+    paint_rect nwell $shield_left [expr {$y1 - 0.3}] $cell_width [expr {[lindex $wells end 1] + 0.3}]
 
     # Supply straps and the TAIL pad
     set tail_x [dict get $trunks TAIL]

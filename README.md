@@ -34,8 +34,8 @@ array also supplies the comparator's tail and bias currents (CTAIL, CBIAS).
 The switching regulator beside the watchdog steps VDD by up to 100 mV in a few nanoseconds while a
 ramp runs. Every line that sets a PMOS gate against VDD (the array's BIASP, its cascode bias BIASC, the
 steering rail RAIL and the comparator's pbias) carries lvt MOS capacitors to VDD, so it follows such a
-step, and the NMOS sink that feeds BIASP is kept small. VREF and VTH, which arrive through 10 kOhm,
-have MIM capacitors to VSS inside the core.
+step, and a narrow cascode keeps the wide drains of BIASP's NMOS sink off BIASP. VREF and VTH, which
+arrive through 10 kOhm, have MIM capacitors to VSS inside the core.
 
 ## Results
 
@@ -94,13 +94,14 @@ estimate from `.noise` and the main curves.
 
 ![timer_core layout](doc/plots/timer_core.png)
 
-timer_core measures 172 x 275 um (47,372 um2). The trim array (left) holds 188 identical source units
+timer_core measures 172 x 275 um (47,372 um2). The trim array (left) holds 219 identical source units
 placed common-centroid about the array's centre with a ring of dummies, and the branch cascodes below
 them. The OTA pair sits common-centroid with dummies in its own n-well on TAIL, the comparator's pair
 and mirror are interleaved with dummies, and the four MIM units form a 2 x 2 block with their top
-plates on RAMP. The supply-ripple capacitors fill the strip right of the array: 25 MOS units of
-10 x 10 um on BIASP in two wells, 3 on BIASC and 4 on RAIL, and two MIM units on VTH above the
-comparator. The VREF MIM unit sits below the follower. `make layout` writes `build/layout/timer_core.gds` and its LEF, and `make picture` redraws
+plates on RAMP. The supply-ripple capacitors sit in the strip right of the array: 5 MOS units of
+10 x 10 um on BIASP, 3 on BIASC and 4 on RAIL in one n-well, and two MIM units on VTH above the
+comparator. BIASP's wiring outside the device wells runs over n-well tied to VDD, apart from a short
+stub at its sink cascode's drain, so that its capacitance counts to VDD. The VREF MIM unit sits below the follower. `make layout` writes `build/layout/timer_core.gds` and its LEF, and `make picture` redraws
 the picture above from that GDS.
 
 ## Getting started
