@@ -6,7 +6,8 @@ model files and by calculation. A second set of cases was raised later against t
 specification. Each row below gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it. Status says whether that test or run exists yet.
 Rows 21 and 22 came later, from the model bench's fits and from the supply ripple runs, and row 23
-from the review of the supply ripple fix.
+from the review of the supply ripple fix. Rows 24 to 30 came from power-up runs of the extracted core
+after that fix and from the review of the start-up plan that followed.
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +208,8 @@ from the review of the supply ripple fix.
        VDD. BIASC, RAIL and the comparator's pbias get MOS capacitors to VDD too, and VREF and VTH MIM
        units to VSS. A 100 mV step now moves the timeout by at most 0.72 % (ss_cold), and every ripple
        run flags the stuck pulse between 196.3 ns and 202.1 ns (sign-off run and ``make ripple`` of
-       commit d8feb56).
+       commit d8feb56). The start-up fix of row 24 later replaced the 1 uA sink and 21 of the 25
+       capacitors with a cascoded 5 uA sink.
      - row ripple_step at every corner; fault bias_to_vss; ``make ripple`` and ``doc/ripple.md``
      - run
    * - 23
@@ -222,4 +224,66 @@ from the review of the supply ripple fix.
        change beside the timeout's, 0.20 to 0.39 ns over the corners against 0.5 ns budgeted (sign-off
        run of commit d8feb56).
      - row ripple_step at every corner, with ripple_step.delay_change_ns; ``make ripple``
+     - run
+   * - 24
+     - VDD ramped from 0 in 2 us and RST_N released 0.5 us later: every corner calibrated to code 63,
+       CAL_DONE rose, and a stuck gate was not flagged within 400 ns. About 20 pF of ripple capacitance
+       on BIASP was slewed by a 1 uA sink and settled with a time constant near 1.3 us.
+     - breaks the function at a start-up that releases reset soon after the supply
+     - A start-up time t_START of 5 us from VDD's 1.62 V crossing, stated in the datasheet. BIASP's
+       capacitance to VSS is cut by a narrow cascode at its sink's drain and an n-well shield under
+       its wiring, so the 5 uA sink and the 39-unit reference are back with four MOS units on BIASP.
+     - rows powerup_lock and powerup_flag (power-up bench at every corner); row startup_settle
+     - run
+   * - 25
+     - The cut to 8 reference units on a 1 uA sink raised the calibrated code's sigma over 20 samples
+       from 1.71 to 3.23 at ss_cold and from 1.50 to 2.60 at ff_hot.
+     - costs trim-range margin
+     - The 39-unit reference on 5 uA is back (row 24).
+     - rows code_sigma_ss_cold and code_sigma_ff_hot, at most 2.0 codes
+     - run
+   * - 26
+     - A search whose ramps never fire ends at code 63, and one whose ramps all fire at code 0, and
+       CAL_DONE rose as if it had locked, so nothing told the user that the timer was miscalibrated.
+     - a silent failure of the watchdog
+     - A search that ends at code 0 or 63 is repeated from the reset code, and CAL_DONE stays low until
+       one ends inside the range (``rtl/calibration.sv``).
+     - row logic_bench: cases no_crossing and pinned_high (COMP never fires), pinned_low (COMP always
+       fires) and late_bias (a first search fails, the second locks at edge 99); fault no_repeat;
+       the power-up bench
+     - run
+   * - 27
+     - BIASP's reference diode conducts only once BIASC is about 1 V below VDD, and BIASC was pulled
+       down by 0.5 uA through about 2.7 pF, so the chain would take about 6 us. While the comparator's
+       pbias is still high the MSB trial reads as fired and the code is capped at 31, inside the range.
+     - blocks t_START
+     - Start-up is budgeted as a chain. BIASC carries 1 uA through one MOS unit, RAIL 2 uA through
+       one, and the 300-to-1 ratio is held on BIASP alone. The start-up bench prints each line's
+       settling time and its error 5 us after the crossing.
+     - row startup_settle at every corner; row ripple_step
+     - run
+   * - 28
+     - t_START was counted from VDD reaching 1.62 V in one place and from the end of a 2 us ramp in
+       another, which at ff_hot lets a user release reset 0.36 us sooner than benched.
+     - the power-up row passes in a case that the datasheet does not describe
+     - One definition, from VDD's 1.62 V crossing, and both benches ramp VDD in 0.2 us, the fastest that
+       the datasheet allows. The power-up bench prints release_us, the benched t_START.
+     - start-up and power-up benches
+     - run
+   * - 29
+     - An open VDD shield under BIASP would give back only about 10 fF, so a fault built on it is not
+       caught, and bias_to_vss edited 25 capacitor units that the fix removes.
+     - blocks the faults check
+     - The fault no_sink_cascode leaves the narrow cascode out in the schematic and the layout script
+       alike, and bias_to_vss is recut against the four units that remain.
+     - faults no_sink_cascode and bias_to_vss, both on row ripple_step
+     - run
+   * - 30
+     - A power-up bench with a second, steady run would simulate about 12 us, about 16 minutes a
+       corner, past the 10 minutes a whole-circuit run has, and with the off-time benches CI would pass
+       30 minutes.
+     - blocks the power-up rows on time-out; risks the CI aim
+     - The power-up bench has no second run. It starts its clock 190 ns before the release, holds its
+       stuck pulse within 195 to 205 ns, and has 12 minutes of its own.
+     - the CI time that ``.ci/run`` prints
      - run

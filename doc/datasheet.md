@@ -24,8 +24,8 @@ corner, once the search has run.
 | VTH | input | 0.4 V | comparator threshold, from a reference with up to 10 kOhm of source resistance |
 | IREF | input | 5 uA | reference current, sourced into an NMOS diode that sits near 0.63 V |
 | CLK | input | 25 MHz | calibration clock. The block stops it internally once locked |
-| RST_N | input | VDD logic | asynchronous reset, released synchronously. Calibration runs after its release |
-| CAL_DONE | output | VDD logic | high once the code is locked |
+| RST_N | input | VDD logic | asynchronous reset, released synchronously. Calibration runs after its release, which must come at least t_START after VDD rises through 1.62 V |
+| CAL_DONE | output | VDD logic | high once a search has locked a code inside 1 to 62. Low while a search that ended at code 0 or 63 is repeated |
 | TRIM5 to TRIM0 | output | VDD logic | trim code in use, for readback |
 
 ## Operating conditions
@@ -44,9 +44,26 @@ The timeout scales with VTH over IREF and with the clock period, because the cal
 ramp to take five clock periods to reach VTH. Keep VREF at least 0.25 V above VTH, so that the ramp
 is still slewing when it crosses the threshold.
 
+## Power-up and reset
+
+Hold RST_N low from power-up. The bias lines of the trim array and the comparator start from IREF
+alone and settle while RST_N is low, so release RST_N, with CLK running, no sooner than t_START after
+VDD rises through 1.62 V:
+
+| Parameter | Conditions | Min | Unit |
+|---|---|---|---|
+| t_START, VDD's 1.62 V crossing to RST_N's release | VDD from 0 V to 1.62 V to 1.98 V in 0.2 us or slower | 5 | us |
+| VDD ramp, 0 V to the operating supply | | 0.2 | us |
+
+The references (VREF, VTH, IREF) must be present from the start of that interval. If VDD falls below
+1.62 V while the block runs, assert RST_N and release it again t_START after VDD has come back through
+1.62 V, because the bias lines and the code can't be trusted after a brown-out. A release during the
+calibration restarts it from the reset code. Only the 0.2 us ramp from 0 V has been simulated. Slower
+ramps, and brown-outs, have not been benched.
+
 ## Calibration
 
-Hold RST_N low while the supply and the references settle, then release it with CLK running. The logic
+Release RST_N with CLK running, once the supply and the references have settled. The logic
 synchronises the release in two clock cycles and then runs six trials, MSB first, starting from code
 32. Each trial takes eight cycles:
 
@@ -69,7 +86,15 @@ edge 8. The search keeps the largest code whose ramp has not fired by 200 ns, so
 at most one LSB (about 1.3 % of the tail current) above 200 ns.
 
 CAL_DONE rises 51 cycles after the release and the logic's clock stops. BUSY is high from reset until
-CAL_DONE, and while it is high GATE is ignored and FLAG is held low. To calibrate again, for example
+CAL_DONE, and while it is high GATE is ignored and FLAG is held low.
+
+A search that ends at code 0 (every trial fired) or at code 63 (no trial fired) has found no threshold,
+for example because RST_N was released before the bias had settled, IREF is missing or the part lies
+outside the trim range. The logic then writes the reset code and searches again, with the same 80 ns
+of steady code and discharge before the next START, and CAL_DONE stays low until a search ends inside
+1 to 62. A lock after one repeat comes 99 cycles after the release. While CAL_DONE is low the block is
+not calibrated and FLAG is held low, so your system must not rely on the watchdog then, and a CAL_DONE
+still low well after 51 cycles points at a missing reference or a part outside its range. To calibrate again, for example
 after a large change of temperature, pulse RST_N low. Trim code 0 gives the lowest current and the
 longest timeout.
 

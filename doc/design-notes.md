@@ -264,3 +264,58 @@ that margin and code 0 under 7.5 uA at ff_hot. The sink's two lower devices are 
 against the diode's 2 um, which copies 1.027 times a fifth of IREF and gives back the 128 nA LSB with
 the 58-unit fixed branch. The upper devices keep 24 um, since their drains are on BIASP. The untrimmed
 timeout at ss_cold is 224.9 ns again (commit d8feb56).
+
+## Calibrated to code 63 after a power-up
+
+With VDD ramped from 0 in 0.2 us and RST_N released 5 us after VDD's 1.62 V crossing, the extracted
+core of commit c29d4aa calibrated to code 63 at tt: no trial's ramp fired, CAL_DONE rose after 50.3
+cycles as usual, and a stuck gate after CAL_DONE was not flagged within 400 ns (power-up bench,
+`signoff sim signoff/watchdog.toml powerup --corner tt --samples 0`, on that core). The supply-ripple
+fix had hung about 20 pF of MOS gate between VDD and BIASP and fed BIASP from a 1 uA sink, so BIASP
+rode up with VDD, the source units were cut off, and the sink needed microseconds to slew BIASP down
+before the reference diode could settle it. On the schematic of that core the start-up bench found
+VDD - BIASP still 0.39 to 0.42 V short of its final value 5 us after the crossing at every corner.
+
+The fix cuts BIASP's capacitance to VSS instead of adding capacitance to VDD. A narrow cascode (w = 2,
+l = 0.5) now sits between BIASP and the sink's 240 um of upper drain, so BIASP sees about 2 fF of
+drain and overlap to VSS, and the layout runs BIASP's wiring over n-well tied to VDD. The 5 uA sink of
+ten units and the 39-unit reference are back, and four lvt MOS units (about 3.4 pF) remain on BIASP
+beside the array's own gates. The cascode's gate comes from a unit on BIASC feeding a replica of it
+at a tenth of its current on a long triode device, which sets the sink's drain near 0.23 V at every
+corner. Every line now starts from IREF alone (IREF to BIASC to the cascode bias to BIASP, and IREF to
+RAIL), so no state holds them all at VDD.
+
+Gating the cascode from IREF was tried first, in a scratch deck and in a first layout: with the gate at
+0.63 V the sink's drain sat at 0.07 to 0.16 V and the sink lost 5 % of its current (4.70 against 4.94
+uA at tt), and in the whole array the tail current at code 0 fell from 7.44 to 4.4 to 5.9 uA.
+
+## Start-up held back by BIASC
+
+The first cut of the fix settled in 5.3 to 5.9 us on the schematic (start-up bench at the three
+corners), because the cascode's gate bias comes from BIASC, which its 0.5 uA sink slewed into about
+2.7 pF. BIASC now carries 1 uA through two units in place of one and a single lvt capacitor unit, and
+RAIL keeps its 2 uA with a single unit, which brought every line within its band 1.73 to 1.80 us after
+the crossing. The long triode device of the cascode bias was first L = 20 at W = 0.42 um, which the ss
+model rejects in its parameter check, so it is L = 15.
+
+## Supply step through the NMOS sinks' drains
+
+With the fix in place the ripple step bench first gave 0.87 % at tt on the schematic, against 0.48 %
+before. An AC run of BIASP's lag behind VDD peaked at 1.1 % of the step near 3 MHz. The wide drains of
+the BIASC and RAIL sinks coupled 0.84 % of a VDD step into IREF, which moves every sink's current, and
+with four times less capacitance on BIASP that current change now showed. BIASC's own lag of 4.5 %
+also moved the cascode bias's current and so the charge on the sink's drain. Both sinks now have an lvt
+cascode gated on IREF, which keeps their drains off IREF and off the lines, and the bench gave 0.48 %
+at tt, 0.58 % at ss_cold and 0.40 % at ff_hot on the schematic. The cascodes leave the copies' drains
+near 0.1 V and take 7.5 % of their current, so their lower devices are 7.5 % wider. A separate PMOS
+diode line on IREF for the cascode bias was tried too, and gave 0.20 to 0.36 uA over the corners and
+left the sink's drain at 0.19 V at ss_cold, so the bias stayed on BIASC.
+
+## LSB and array capacitance under the sink cascode
+
+Under the cascode the sink's upper drains sit near 0.24 V in place of the diode's 0.63 V, and the LSB
+fell to 126.95 nA at ff_hot and 127.17 nA at ss_cold. The sink's lower devices are 0.5 % wider
+(w = 2.01 um), which gives 127.6 to 127.9 nA. The array's own unit gates turned out to hold about
+3.4 pF on BIASP, not the 6 to 7 pF estimated, so with no MOS capacitor of its own BIASP could take only
+about 10 fF of wiring to VSS before the 300-to-1 ratio failed. Four lvt units raise that to about
+20 fF, at a cost of about 0.6 us of start-up.
