@@ -17,10 +17,6 @@ xmirror VDD VSS IREF T5 T4 T3 T2 T1 T0 TAIL CTAIL CBIAS BIASP BIASC RAIL trim_mi
 * unit gates. Four lvt gates of 100 um2 (about 3.2 pF) raise what the drawn wiring may add to VSS to about
 * 20 fF, and cost about 0.6 us of the 5 uA sink's slew after power-up.
 XCBP VDD BIASP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4
-* Estimated wiring: BIASP runs over a VDD shield, so its wires count to VDD, all but the short stretch to the
-* sink's cascode.
-cwire_biasp BIASP VDD 200f
-cwire_biasp_sink BIASP VSS 5f
 * The cascode gates and the steering rail move only the units' drains, and lags of 24 and 7.5 mV in a 100 mV
 * step moved the timeout by under 0.1 % each. One unit each keeps them within a few millivolts and lets
 * them settle in about 1 us after power-up. BIASC's unit also holds the BIASP sink's cascode bias steady.

@@ -450,6 +450,11 @@ namespace eval comparator {
             set y [track_y $net]
             port_pad $name $pad_left [expr {$y - 0.5}] [expr {$pad_left + 1.0}] [expr {$y + 0.5}]
         }
+
+        # Name PBIAS on its own track between the bias mirror and the load, for the core's label
+        set pbias_x [expr {($b2 + $t4) / 2.0}]
+        set y [track_y pbias]
+        port_pad PBIAS [expr {$pbias_x - 0.3}] [expr {$y - 0.15}] [expr {$pbias_x + 0.3}] [expr {$y + 0.15}]
         select clear
     }
 }

@@ -7,7 +7,7 @@ namespace eval supply_caps {
 
     # Capacitor units of 100 um2 on each bias line
     variable units
-    array set units {BIASP 5 BIASC 3 RAIL 4}
+    array set units {BIASP 4 BIASC 1 RAIL 1}
 
     # BIASP units beyond this count go to supply_caps_right, which the core sets beside supply_caps
     variable left_limit 16
@@ -59,11 +59,11 @@ proc supply_caps::plan {} {
     variable left_limit
     set left [expr {min($units(BIASP), $left_limit)}]
     set cells [dict create]
-    foreach {cell rows} [list \
-            supply_caps [rows BIASP $left] \
-            supply_caps [rows BIASC $units(BIASC) RAIL $units(RAIL)] \
-            supply_caps_right [rows BIASP [expr {$units(BIASP) - $left}]]] {
-        if {[llength $rows]} { dict lappend cells $cell VDD $rows }
+    foreach {cell supply rows} [list \
+            supply_caps VDD [rows BIASP $left] \
+            supply_caps VDD [rows BIASC $units(BIASC) RAIL $units(RAIL)] \
+            supply_caps_right VDD [rows BIASP [expr {$units(BIASP) - $left}]]] {
+        if {[llength $rows]} { dict lappend cells $cell $supply $rows }
     }
     return $cells
 }

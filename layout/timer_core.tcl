@@ -272,6 +272,12 @@ proc timer_core::draw {} {
         }
     }
 
+    # Name the comparator's load bias in the top cell, for the benches' probes
+    lassign [area xcomp/PBIAS] x1 y1 x2 y2
+    rect m2 $x1 $y1 $x2 $y2
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label PBIAS c metal2
+
     # Shield BIASP's riser, lane and trunk with n-well, joined to the array's well and the capacitors' wells
     # BIASP must hold 300 times more capacitance to VDD than to VSS, and over bare substrate these wires
     # would count to VSS. The well stays left of the comparator and fills the gap beside the capacitors.

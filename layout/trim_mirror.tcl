@@ -4,7 +4,7 @@
 namespace eval trim_mirror {
     # Declare every namespace variable first, so that none falls through to a global of the same name
     variable name
-    foreach name {saved_units branches centre_net array_columns array_rows bias_source_units rail_source_units rail_cascode_units rail_cap_units bias_cascode_units sink_cascode sink_cascode_gate cascode_unit_width finger_limit bit unit_pitch unit_height track_pitch track_width trunk_pitch trunk_width device_gap row_gap pad_size shield_left geometry map unit half_x half_y array_entries most y entries nets x net interleaved pattern k lower_rows plans group kind left_nets right_nets trunks main_left main_width item plan cell_width connections strap group_gap band_slots previous wells band_base baseline width x0 top cell_height well bottom pads slot tail_x ys tx index x1 y1 x2 y2} {
+    foreach name {saved_units branches centre_net array_columns array_rows bias_source_units rail_source_units rail_cascode_units rail_cap_units bias_cascode_units copy_width cascode_unit_width finger_limit bit unit_pitch unit_height track_pitch track_width trunk_pitch trunk_width device_gap row_gap pad_size shield_left geometry map unit half_x half_y array_entries most y entries nets x net interleaved lower_rows plans group kind left_nets right_nets gap_nets nf trunks main_left main_width item plan cell_width connections strap group_gap band_slots previous wells band_base baseline width x0 top cell_height well bottom pads slot tail_x ys tx index x1 y1 x2 y2} {
         variable $name
     }
 
@@ -29,16 +29,14 @@ namespace eval trim_mirror {
     set array_rows 15
 
     # Bias devices that may still be retuned
-    set bias_source_units 1
+    set bias_source_units 2
     set rail_source_units 3
     set rail_cascode_units 20
     set rail_cap_units 2
-    set bias_cascode_units 5
+    set bias_cascode_units 10
 
-    # Cascode between the reference sink and BIASP: finger width, length and fingers, and its gate's net
-    # The gate is tied to VDD for now, which leaves the sink's current as it was without the cascode.
-    set sink_cascode {2 0.5 2}
-    set sink_cascode_gate VDD
+    # Lower widths of the NMOS copies, which differ from the diode's to make up for their drain voltages (um)
+    set copy_width {NPSINK 2.01 NCSINK 2.15 NDSINK 2.15}
 
     # Cascode width per source unit, and the widest finger (um)
     set cascode_unit_width 0.5
@@ -196,17 +194,27 @@ namespace eval trim_mirror {
         return $cell
     }
 
+    # Side of a net's trunk, or "" for a net that stays within its row
+    proc side {net} {
+        variable left_nets; variable right_nets; variable gap_nets
+        if {$net in $left_nets} { return left }
+        if {$net in [concat $gap_nets $right_nets]} { return right }
+        return ""
+    }
+
     # Rows
     # A row holds devices on one baseline (the bottom of their diffusion). Gate nets run on metal1
     # tracks at and above the gate pads, source and drain nets on tracks below, and a tap strip under
     # the last track carries the row's supply. Each entry is: cell, gate net ("" for a dummy), one
-    # net for each contact column.
-    proc row_plan {kind entries {tracks 0}} {
+    # net for each contact column. A style of "n shared" or "p shared" lets nets share a track.
+    proc row_plan {style entries {tracks 0}} {
         variable geometry; variable device_gap; variable track_pitch
+        lassign $style kind sharing
         set x 0.0
         set placed {}
         set gate_nets {}
         set drain_nets {}
+        set spans [dict create]
         set pad_top 0.0
         set top 0.0
         set supply [expr {$kind eq "p" ? "VDD" : "VSS"}]
@@ -221,12 +229,40 @@ namespace eval trim_mirror {
             set pad_top [expr {max($pad_top, ($py1 + $py2) / 2.0 - $dy1)}]
             set top [expr {max($top, $py2 - $dy1 + 0.165)}]
             if {$gate ne "" && [lsearch $gate_nets $gate] < 0} { lappend gate_nets $gate }
-            foreach net $nets {
-                if {$gate ne "" && $net ne $supply && [lsearch $drain_nets $net] < 0} { lappend drain_nets $net }
+            foreach net $nets column [dict get $info columns] {
+                if {$gate eq "" || $net eq $supply} continue
+                if {[lsearch $drain_nets $net] < 0} { lappend drain_nets $net }
+                dict lappend spans $net [expr {$ox + $column}]
             }
             set x [expr {$x + $dx2 - $dx1 + $device_gap}]
         }
-        set count [expr {max($tracks, [llength $drain_nets])}]
+
+        # Give each source and drain net a track, nearest the devices first
+        # In a shared row, nets whose spans out to their trunks lie at least 0.6 um apart take one
+        # track, which leaves their metal1 ends 0.2 um apart.
+        set order {}
+        foreach net $drain_nets {
+            set low [tcl::mathfunc::min {*}[dict get $spans $net]]
+            set high [tcl::mathfunc::max {*}[dict get $spans $net]]
+            switch [side $net] {
+                left { set low -1e9 }
+                right { set high 1e9 }
+            }
+            lappend order [list $net $low $high]
+        }
+        if {$sharing eq "shared"} { set order [lsort -real -index 1 $order] }
+        set slots [dict create]
+        set ends {}
+        foreach span $order {
+            lassign $span net low high
+            set k [llength $ends]
+            if {$sharing eq "shared"} {
+                for {set k 0} {$k < [llength $ends] && [lindex $ends $k] + 0.6 > $low} {incr k} {}
+            }
+            if {$k == [llength $ends]} { lappend ends $high } else { lset ends $k $high }
+            dict set slots $net $k
+        }
+        set count [expr {max($tracks, [llength $ends])}]
         set tap [expr {-0.35 - $track_pitch * $count - 0.1}]
         set top [expr {max($top, $pad_top + $track_pitch * max(0, [llength $gate_nets] - 1) + 0.15)}]
 
@@ -236,7 +272,7 @@ namespace eval trim_mirror {
             lappend taps [expr {$top + 0.5}]
             set top [expr {$top + 0.705}]
         }
-        return [dict create kind $kind placed $placed gates $gate_nets drains $drain_nets \
+        return [dict create kind $kind placed $placed gates $gate_nets drains $drain_nets slots $slots \
             gate_y $pad_top tap $tap taps $taps width [expr {$x - $device_gap}] \
             below [expr {-$tap + 0.205}] above $top supply $supply]
     }
@@ -246,8 +282,7 @@ namespace eval trim_mirror {
         if {$side eq "gate"} {
             return [expr {[dict get $plan gate_y] + $track_pitch * [lsearch [dict get $plan gates] $net]}]
         }
-        set k [lsearch [dict get $plan drains] $net]
-        if {$k >= 0} { return [expr {-0.35 - $track_pitch * $k}] }
+        if {[dict exists $plan slots $net]} { return [expr {-0.35 - $track_pitch * [dict get $plan slots $net]}] }
         return [dict get $plan tap]
     }
 
@@ -379,18 +414,35 @@ namespace eval trim_mirror {
         lappend array_entries $entries
     }
 
-    # Reference diode and its NMOS copy, drains interleaved
+    # Give the ring's lower right unit to the bias of the BIASP sink's cascode, nearest that sink
+    # It is a unit like its neighbours, so the array's edge is unchanged.
+    lset array_entries 0 end [list $unit BIASC {VDD NCAS}]
+
+    # Reference diode and its NMOS copy, fingers ABBA about the row's centre
+    # The copy is wider than the diode, so each run of fingers is a device of its own, and a run of
+    # two shares its drain.
     set interleaved {}
-    set pattern {NREF NPSINK NPSINK NREF NREF NPSINK NPSINK NREF NREF NPSINK}
-    for {set k 0} {$k <= 20} {incr k} {
-        lappend interleaved [expr {$k % 2 ? [lindex $pattern [expr {$k / 2}]] : "VSS"}]
+    foreach {net nf} {NREF 1 NPSINK 2 NREF 2 NPSINK 2 NREF 2 NPSINK 2 NREF 2 NPSINK 2 NREF 2 NPSINK 2 NREF 1} {
+        set width [expr {$net eq "NREF" ? 2 : [dict get $copy_width NPSINK]}]
+        if {$nf == 1 && [llength $interleaved]} {
+            lappend interleaved {*}[fingers nfet_01v8 $width 4 1 IREF $net VSS]
+        } else {
+            lappend interleaved {*}[fingers nfet_01v8 $width 4 $nf IREF VSS $net]
+        }
     }
+
+    # Trunks, left and right of the rows
+    # NCAS takes the free pitch between the rows and the right trunks, so it widens nothing.
+    set left_nets {VDD IREF T5 T4 T3 T2 T1 T0 NREF NPSINK GT5 GT4 GT3 GT2 GT1 GT0 X0 X1 X2 X3 X4 X5 XF XREF TAIL}
+    set right_nets {XCT XCB BIASP BIASC RAIL GV5 GV4 GV3 GV2 GV1 GV0 NCSINK NDSINK CTAIL CBIAS VSS}
+    set gap_nets {NCAS}
 
     # Rows under the array, bottom to top, by well
     # The TAIL cascodes come first, next to the TAIL pad, to keep that node light. The bias
     # generators and the rail capacitor share the row, which leaves the upper well to the array.
     # The reference cascode comes last, beside the right trunks, so that BIASP's track is short and
-    # lies far below VSS's.
+    # lies far below VSS's. In the sink row each copy's cascode follows its upper devices, and BIASP's
+    # comes last for the same reason, because that stub is BIASP's only wire over bare substrate.
     set lower_rows [list \
         lower_well p [concat \
             [cascode [branch_units XF] 0.5 BIASC XF TAIL] \
@@ -409,15 +461,19 @@ namespace eval trim_mirror {
             [singles 1 nfet_01v8 0.42 0.15 T$bit RAIL GT$bit] \
             [singles 1 nfet_01v8 0.42 0.15 GT$bit RAIL GV$bit]}]] \
         substrate n [concat \
-            [fingers nfet_01v8 2 4 4 IREF VSS NDSINK] \
-            [fingers nfet_01v8 2 4 1 IREF VSS NCSINK]] \
-        substrate n [list [list [device nfet_01v8 2 4 20] IREF $interleaved]] \
-        substrate n [concat \
+            [fingers nfet_01v8 [dict get $copy_width NDSINK] 4 4 IREF VSS NDSINK] \
+            [fingers nfet_01v8 [dict get $copy_width NCSINK] 4 2 IREF VSS NCSINK]] \
+        substrate n $interleaved \
+        substrate {n shared} [concat \
             [fingers nfet_01v8 24 2 10 IREF NREF IREF] \
+            [fingers nfet_01v8 24 2 2 IREF NCSINK NCCAS] \
+            [fingers nfet_01v8_lvt 2 0.5 1 IREF NCCAS BIASC] \
+            [fingers nfet_01v8 24 2 4 IREF NDSINK NDCAS] \
+            [fingers nfet_01v8_lvt 4 0.5 1 IREF NDCAS RAIL] \
+            [fingers nfet_01v8 0.42 15 1 NCAS VSS YK] \
+            [fingers nfet_01v8 0.42 1 1 NCAS YK NCAS] \
             [fingers nfet_01v8 24 2 10 IREF NPSINK NPCAS] \
-            [fingers nfet_01v8 24 2 1 IREF NCSINK BIASC] \
-            [fingers nfet_01v8 24 2 4 IREF NDSINK RAIL] \
-            [fingers nfet_01v8_lvt {*}$sink_cascode NCAS NPCAS BIASP]] \
+            [fingers nfet_01v8 2 0.5 1 NCAS NPCAS BIASP]] \
         upper_well p [concat {*}[lmap bit {5 4 3 2 1 0} {concat \
             [singles 1 pfet_01v8 0.42 0.15 T$bit VDD GT$bit] \
             [singles 1 pfet_01v8 0.42 0.15 GT$bit VDD GV$bit]}]]]
@@ -434,19 +490,17 @@ namespace eval trim_mirror {
         lappend plans [list upper_well [row_plan p $entries $most]]
     }
 
-    # Trunks, left and right of the rows
-    set left_nets {VDD IREF T5 T4 T3 T2 T1 T0 NREF NPSINK GT5 GT4 GT3 GT2 GT1 GT0 X0 X1 X2 X3 X4 X5 XF XREF TAIL}
-    set right_nets {XCT XCB BIASP BIASC RAIL GV5 GV4 GV3 GV2 GV1 GV0 NCSINK NDSINK CTAIL CBIAS VSS}
+    # Place the trunks
     set trunks [dict create]
     set x [expr {$pad_size + 0.8}]
     foreach net $left_nets { dict set trunks $net $x; set x [expr {$x + $trunk_pitch}] }
-    dict set trunks NCAS [dict get $trunks $sink_cascode_gate]
     set main_left [expr {$x + 1.0}]
     set main_width 0.0
     foreach item $plans {
         lassign $item group plan
         if {$group ne "port_band"} { set main_width [expr {max($main_width, [dict get $plan width])}] }
     }
+    dict set trunks NCAS [expr {$main_left + $main_width + $trunk_pitch}]
     set x [expr {$main_left + $main_width + 1.0}]
     foreach net $right_nets { dict set trunks $net $x; set x [expr {$x + $trunk_pitch}] }
     set cell_width [expr {$x + 0.8 + $pad_size}]

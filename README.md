@@ -94,15 +94,19 @@ estimate from `.noise` and the main curves.
 
 ![timer_core layout](doc/plots/timer_core.png)
 
-timer_core measures 172 x 275 um (47,372 um2). The trim array (left) holds 219 identical source units
-placed common-centroid about the array's centre with a ring of dummies, and the branch cascodes below
-them. The OTA pair sits common-centroid with dummies in its own n-well on TAIL, the comparator's pair
+timer_core measures 172 x 274.6 um (47,241 um2). The trim array (left) holds 219 identical source
+units placed common-centroid about the array's centre with a ring of dummies, and the branch cascodes
+below them. The ring's lower right unit feeds the bias of BIASP's sink cascode. Under the array, the
+fingers of the NMOS reference diode and of its copy into BIASP alternate in pairs about the row's
+centre. The OTA pair sits common-centroid with dummies in its own n-well on TAIL, the comparator's pair
 and mirror are interleaved with dummies, and the four MIM units form a 2 x 2 block with their top
-plates on RAMP. The supply-ripple capacitors sit in the strip right of the array: 5 MOS units of
-10 x 10 um on BIASP, 3 on BIASC and 4 on RAIL in one n-well, and two MIM units on VTH above the
-comparator. BIASP's wiring outside the device wells runs over n-well tied to VDD, apart from a short
-stub at its sink cascode's drain, so that its capacitance counts to VDD. The VREF MIM unit sits below the follower. `make layout` writes `build/layout/timer_core.gds` and its LEF, and `make picture` redraws
-the picture above from that GDS.
+plates on RAMP. The supply-ripple capacitors sit in the strip right of the array: 4 MOS units of
+10 x 10 um on BIASP and one each on BIASC and RAIL, in n-well tied to VDD, and two MIM units on VTH
+above the comparator. BIASP's wiring outside the device wells runs over n-well tied to VDD, apart from
+a short stub at its sink cascode's drain, so that its capacitance counts to VDD. In the extraction
+BIASP has about 6 fF to VSS and the nets tied to it, against 3.3 pF to VDD in its wiring and its four
+units, besides the array's own gates. The VREF MIM unit sits below the follower. `make layout` writes
+`build/layout/timer_core.gds` and its LEF, and `make picture` redraws the picture above from that GDS.
 
 ## Getting started
 
@@ -195,7 +199,7 @@ treat the block as not calibrated.
 | Supply ripple: step bench at every corner and whole-circuit ripple record at three corners and four phases | done, row met; `doc/ripple.md` |
 | Crossing runs and mismatch record at ss_cold and ff_hot | done on the core before the ripple capacitors, recorded in `doc/`; not rerun since |
 | Synthesised logic in the transistor benches | done |
-| Planted faults | weak switch, swapped pair, short MSB, early sample and bias to VSS |
+| Planted faults | weak switch, swapped pair, short MSB, early sample, no repeat, bias to VSS and no sink cascode |
 | Real-number model and its bench | done |
 | Logic bench, reset test and flow | done |
 | Datasheet | done, `doc/datasheet.md` |
