@@ -18,7 +18,7 @@ CROSSINGS = [
     ("ff_hot_high_rc_1v62", "ff_hot_high_rc", "vdd=1.62",
      "fast transistors against slow resistors and capacitors, 85 C, at the low supply 1.62 V"),
 ]
-BENCHES = ["recovery", "trim", "loop", "ramp", "untrimmed", "supply"]
+BENCHES = ["recovery", "trim", "loop", "ramp", "untrimmed", "supply", "startup"]
 
 # The supply bench sweeps 1.62 V to 1.98 V itself, so it runs only where the supply is not moved.
 OWN_SUPPLY = {"supply"}

@@ -144,8 +144,8 @@ that everything that failed is on the pending list.
 | VTH | input | 0.4 V | comparator threshold |
 | IREF | input | 5 uA | reference current into an NMOS diode near 0.63 V |
 | CLK | input | 25 MHz | calibration clock, stopped inside the block once locked |
-| RST_N | input | VDD logic | asynchronous reset, released synchronously, then calibration runs |
-| CAL_DONE | output | VDD logic | high once the code is locked |
+| RST_N | input | VDD logic | asynchronous reset, released synchronously, then calibration runs; release at least t_START (5 us) after VDD rises through 1.62 V |
+| CAL_DONE | output | VDD logic | high once a search locks a code inside 1 to 62; low while a search that ended at code 0 or 63 is repeated |
 | TRIM5 to TRIM0 | output | VDD logic | trim code in use |
 
 ## Calibration
