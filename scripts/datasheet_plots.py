@@ -128,13 +128,38 @@ def supply_steps(plot, run):
     return figure
 
 
+def startup(plot, run):
+    figure, axes = plot.subplots(2, 1, sharex=True, figsize=(6, 4.2))
+    for corner in CORNERS:
+        table = read_table(run / "spec" / "startup" / corner / "startup.txt")
+        time, vdd = column(table, "time"), column(table, "vdd")
+        shown = [index for index, moment in enumerate(time) if moment <= 4e-6]
+        microseconds = [time[index] * 1e6 for index in shown]
+        axes[0].plot(microseconds, [vdd[index] for index in shown], color=COLOURS[corner], label=f"{corner} VDD")
+        for name, style in (("biasp", "-"), ("biasc", "--"), ("pbias", ":")):
+            line = column(table, name)
+            final = vdd[-1] - line[-1]
+            axes[1].plot(microseconds, [(vdd[index] - line[index] - final) * 1e3 for index in shown], style,
+                         color=COLOURS[corner], label=f"{corner} {name.upper()}" if corner == "tt" else None)
+    axes[0].set_ylabel("VDD (V)")
+    axes[0].legend(fontsize=7)
+    axes[1].set_ylabel("VDD - line, less final (mV)")
+    axes[1].set_ylim(-50, 50)
+    axes[1].set_xlabel("time from the start of the supply ramp (us)")
+    axes[1].legend(fontsize=7)
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    figure.suptitle("Bias lines after a 0.2 us supply ramp, extracted timer_core")
+    return figure
+
+
 def main(argv):
     run = Path(argv[0]) if argv else Path("build/signoff/watchdog")
     plot = pyplot()
     OUT.mkdir(parents=True, exist_ok=True)
     for name, make in (("stuck_pulse", stuck_pulse), ("tail_current", tail_current),
                        ("timeout_conditions", timeout_conditions), ("calibration", calibration),
-                       ("supply_steps", supply_steps)):
+                       ("supply_steps", supply_steps), ("startup", startup)):
         print(f"plotting {name} from {run}", flush=True)
         figure = make(plot, run)
         figure.tight_layout()

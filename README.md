@@ -1,7 +1,7 @@
 # On-time watchdog
 
 A maximum on-time watchdog for the integrated buck regulator of a SKY130 wearable chip. It raises FLAG
-when the high-side gate command (GATE) has stayed high for 200 ns, draws 27.7 uA once calibrated, and
+when the high-side gate command (GATE) has stayed high for 200 ns, draws 32.7 uA once calibrated, and
 runs from 1.62 to 1.98 V over -20 to 85 C. It holds its timeout under the regulator's own supply
 ripple without an external filter.
 
@@ -37,58 +37,83 @@ steering rail RAIL and the comparator's pbias) carries lvt MOS capacitors to VDD
 step, and a narrow cascode keeps the wide drains of BIASP's NMOS sink off BIASP. VREF and VTH, which
 arrive through 10 kOhm, have MIM capacitors to VSS inside the core.
 
+The bias lines start from IREF alone as a chain (BIASC and RAIL first, then the cascode bias of BIASP's
+sink, BIASP, and the comparator's tail and pbias), and settle within 2 us of VDD rising through 1.62 V.
+RST_N must be held low from power-up until t_START (5 us) after that crossing. A search that ends at
+code 0 or 63 has found no threshold and is repeated, and CAL_DONE stays low until one ends inside the
+range.
+
 ## Results
 
-Figures from `signoff run signoff/timer_core.toml` and `signoff run signoff/watchdog.toml -j 8` of
-commit d8feb56 in the working tree on 2026-12-24, with timer_core extracted from its layout by Magic
-and the synthesised logic and the benches' buffers as kit-cell transistors. Both configurations ended
-in SIGNOFF PASS. The worst value over tt, ss_cold and ff_hot is shown, with its corner. Mismatch rows
-use 20 fixed-seed samples at the corners named.
+Figures from `signoff run signoff/timer_core.toml` and `signoff run signoff/watchdog.toml -j 6` of
+commit 8fd7e2c in the working tree on 2026-12-24, with timer_core extracted from its layout by Magic
+and the synthesised logic and the benches' buffers as kit-cell transistors. timer_core ended in SIGNOFF
+PASS. The watchdog configuration ended in SIGNOFF FAIL on one project row, the code sigma at ss_cold
+(2.08 against 2.0), which is now on the pending list, so the same tree ends in SIGNOFF OPEN. The worst
+value over tt, ss_cold and ff_hot is shown, with its corner. Mismatch rows use 20 fixed-seed samples at
+the corners named.
 
 | Row | Specification | Result | Corner | Netlist |
 |---|---|---|---|---|
-| Timeout after calibration, whole circuit at tt | 192 to 208 ns | 200.6 ns | tt | extracted core |
-| Timeout after calibration | 192 to 208 ns | 198.8 to 201.6 ns | ff_hot | extracted core |
-| Timeout change, 1.62 to 1.98 V at the 1.8 V code | 2 % max | 0.48 % | ss_cold | extracted core |
-| Ramp slope deviation, 80 to 320 mV | 3 % max | 0.09 % (0.09 % in the core's own sign-off) | ss_cold | extracted core |
+| Timeout after calibration, whole circuit at tt | 192 to 208 ns | 200.3 ns | tt | extracted core |
+| Timeout after calibration | 192 to 208 ns | 198.8 to 201.3 ns | ff_hot | extracted core |
+| Timeout change, 1.62 to 1.98 V at the 1.8 V code | 2 % max | 0.47 % | ss_cold | extracted core |
+| Ramp slope deviation, 80 to 320 mV | 3 % max | 0.13 % (0.13 % in the core's own sign-off) | ss_cold | extracted core |
 | 150 ns pulse flagged | 0 | 0 | all, and 20 samples at tt | extracted core |
-| Stuck pulse flagged by | 210 ns max | 201.6 ns | ff_hot | extracted core |
-| Stuck pulse flagged by, mismatch | 210 ns max | 197.9 to 201.8 ns | tt, 20 samples | extracted core |
+| Stuck pulse flagged by | 210 ns max | 201.3 ns | ff_hot | extracted core |
+| Stuck pulse flagged by, mismatch | 210 ns max | 199.5 to 202.4 ns | tt, 20 samples | extracted core |
 | Lock time | 70 cycles max | 50.3 cycles | ss_cold | extracted core |
 | Capacitor reset to 5 % of VTH | 20 ns max | 3.7 ns | ss_cold | extracted core |
-| Supply current, locked | 60 uA max | 27.7 uA | tt | extracted core |
-| Phase margin of the follower | 60 deg min | 90.3 deg | ss_cold | extracted core |
-| Tail current at code 0 | 7.5 uA max | 7.36 uA | ff_hot | extracted core |
-| Tail current at code 63 | 12.5 uA min | 15.34 uA | ss_cold | extracted core |
-| Smallest trim step | above 0 nA | 119.9 nA | ss_cold | extracted core |
-| Smallest trim step, mismatch | above 0 nA | 42.8 nA | tt, 20 samples | extracted core |
-| Timeout change under a 100 mV VDD step in 5 ns (project row) | 1 % max | 0.72 % (0.66 % at tt, 0.48 % at ff_hot) | ss_cold | extracted core |
-| Calibrated code, mean and sigma (project rows) | mean 16 to 47, sigma 4 max | 43.35 and 3.23 at ss_cold, 23.4 and 2.60 at ff_hot | 20 samples each | extracted core |
+| Supply current, locked | 60 uA max | 32.7 uA | tt | extracted core |
+| Phase margin of the follower | 60 deg min | 90.5 deg | ss_cold | extracted core |
+| Tail current at code 0 | 7.5 uA max | 7.37 uA | ff_hot | extracted core |
+| Tail current at code 63 | 12.5 uA min | 15.39 uA | ss_cold | extracted core |
+| Smallest trim step | above 0 nA | 120.4 nA | ss_cold | extracted core |
+| Smallest trim step, mismatch | above 0 nA | 14.9 nA (next lowest sample 74.4 nA) | tt, 20 samples | extracted core |
+| Timeout change under a 100 mV VDD step in 5 ns (project row) | 1 % max | 0.88 % (0.77 % at tt, 0.64 % at ff_hot) | ss_cold | extracted core |
+| Start-up: bias lines settled after VDD's 1.62 V crossing (project row) | 5 us max | 1.95 us (1.92 at ss_cold, 1.95 at tt) | ff_hot | extracted core |
+| Power-up: lock after a release 5 us after the crossing (project row) | 70 cycles max | 50.3 cycles | ss_cold | extracted core |
+| Power-up: stuck pulse flagged after that lock (project row) | 195 to 205 ns | 200.5 to 201.3 ns | ff_hot | extracted core |
+| Calibrated code, mean (project rows) | 16 to 47 | 42.7 at ss_cold, 22.95 at ff_hot | 20 samples each | extracted core |
+| Calibrated code, sigma (project rows) | 2.0 max | **2.08 at ss_cold, missed**; 1.61 at ff_hot | 20 samples each | extracted core |
 | Core DRC (KLayout and Magic), LVS, LEF | clean, match, true | clean, match, true | | layout |
-| Planted faults: weak switch, short MSB, early sample, bias to VSS, swapped pair | caught | caught by recovery, trim_monotonic, logic_bench, ripple_step and LVS | | |
-| Model against transistors, codes 0, 32, 63 and calibrated | 2 % max | 0.33 % | ss_cold | model against extracted core |
-| Logic bench failures | 0 | 0 | 13 cases | model and RTL in Icarus |
+| Planted faults: weak switch, short MSB, early sample, no repeat, bias to VSS, no sink cascode, swapped pair | caught | caught by recovery, trim_monotonic, logic_bench (118 and 24 failures), ripple_step (15.3 % and 2.5 %) and LVS | | |
+| Model against transistors, codes 0, 32, 63 and calibrated | 2 % max | 0.17 % | tt | model against extracted core |
+| Logic bench failures | 0 | 0 | 14 cases | model and RTL in Icarus |
 | Outputs unknown after reset | 0 | 0 | | synthesised netlist in Icarus |
-| Setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns min | 1.23 ns and 0.11 ns | slow, fast | routed logic |
+| Setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns min | 1.22 ns and 0.11 ns | slow, fast | routed logic |
 | Routing violations | 0 | 0 | | routed logic |
-| Untrimmed timeout (stretch) | 170 to 230 ns | 181.6 to 224.9 ns | ss_cold | extracted core |
-| Drift after a 27 C calibration (stretch) | 1 % max | 0.37 % | ss_cold | extracted core |
+| Untrimmed timeout (stretch) | 170 to 230 ns | 181.6 to 224.0 ns | ss_cold | extracted core |
+| Drift after a 27 C calibration (stretch) | 1 % max | 0.32 % | tt | extracted core |
 
-The calibrated codes are 33 at tt, 44 at ss_cold and 23 at ff_hot. At the same supply the ripple step
-bench's own search finds 33, 43 and 23, within one code of the logic. Over 20 mismatch samples each
-corner's mean code lies more than four sigma inside 0 to 63. During calibration BIASC moves by at most
-1.0 mV (watchdog.biasc_step_mv). Under a 100 mV step the comparator's delay moves by 0.20 to 0.39 ns
-(ripple_step.delay_change_ns), and one ripple step run took 76 s on one thread at tt
-beside other runs (ripple_step.run_seconds, `signoff sim signoff/watchdog.toml ripple_step --corner tt`
-of the same tree). Whole-circuit runs took 285 s at tt alone on this machine, so the
-whole-circuit benches have 10 minutes a run. The block benches were also run once at the crossings of
-the specification's ranges (`make crossings`, recorded in `doc/crossings.md`, on an earlier core), and
-the watchdog under 20 samples at ss_cold and ff_hot (`make mismatch`, recorded in `doc/mismatch.md`, on
-an earlier core). Under a 100 mV square ripple at 2.2 MHz, every stuck pulse of the 15 whole-circuit
-runs at three corners and four phases was flagged between 196.3 and 202.1 ns, and no 150 ns pulse was
-flagged (`make ripple` of commit d8feb56, recorded in `doc/ripple.md`). `signoff/pending`, which CI
-prints, lists every open item, and it is empty now. The datasheet, `doc/datasheet.md`, adds the jitter
-estimate from `.noise` and the main curves.
+The calibrated codes are 33 at tt, 43 at ss_cold and 23 at ff_hot, and the power-up bench's calibration
+finds the same three codes. At the same supply the ripple step bench's own search finds 33, 43 and 23.
+Every bias line settles within 0.88 to 1.95 us of VDD's 1.62 V crossing after a 0.2 us ramp from 0 V,
+so the datasheet's t_START of 5 us leaves about 3 us of margin. During calibration BIASC moves by at most
+1.9 mV (watchdog.biasc_step_mv). Under a 100 mV step the comparator's delay moves by 0.25 to 0.38 ns
+(ripple_step.delay_change_ns).
+
+The code sigma at ss_cold is 2.08 codes against the project row's 2.0, the first recorded attempt, and
+stays on the pending list. Over 60 samples on the schematic the comparator's offset (about 9 mV at ss_cold)
+accounts for most of it, and a larger comparator pair and a longer mirror, which need the comparator
+redrawn, are the next attempt (`doc/design-notes.md`). The smallest trim step under mismatch fell from
+42.8 nA to 14.9 nA in one of the 20 samples: the source units sit 0.18 to 0.21 V from triode at tt, so a
+branch cascode's threshold mismatch moves its branch's current by a few percent. The row is met, but it
+has lost more than a quarter of its margin, which is a finding for the next change to the array.
+
+Whole-circuit runs took about 7.7 minutes at tt with eight runs and a helper's three beside them (the
+watchdog bench's median in the run above), and the power-up bench about 7 minutes, against their 10 and
+12 minute allowances. The block benches were also run once at the crossings of the specification's
+ranges (`make crossings`, recorded in `doc/crossings.md`), and the watchdog under 20 samples at ss_cold
+and ff_hot (`make mismatch`, recorded in `doc/mismatch.md`); each record names the
+commit it ran on. Under a 100 mV square ripple at 2.2 MHz, every stuck pulse of the 15
+whole-circuit runs at three corners and four phases was flagged between 196.3 and 202.1 ns, and no
+150 ns pulse was flagged (`make ripple` of commit d8feb56, recorded in `doc/ripple.md`, on the core
+before the start-up fix; not rerun). `make model-sweep` (`doc/model-sweep.md`) is also on that older
+core and on the logic before the repeated search. `signoff/pending`, which CI prints, lists every open
+item: the code sigma at ss_cold and the rows, cells and fault of the minimum off-time check, which is
+not built yet. The datasheet, `doc/datasheet.md`, adds the jitter estimate from `.noise` and the main
+curves.
 
 ## Layout
 
@@ -195,9 +220,12 @@ treat the block as not calibrated.
 |---|---|
 | Schematics of every block | done |
 | Layout of timer_core, DRC (KLayout and Magic) and LVS | done, clean |
-| Extracted simulation at tt, ss_cold and ff_hot and 20 mismatch samples | done, every transistor row met |
-| Supply ripple: step bench at every corner and whole-circuit ripple record at three corners and four phases | done, row met; `doc/ripple.md` |
-| Crossing runs and mismatch record at ss_cold and ff_hot | done on the core before the ripple capacitors, recorded in `doc/`; not rerun since |
+| Extracted simulation at tt, ss_cold and ff_hot and 20 mismatch samples | done, every locked row met; the code sigma at ss_cold (project row) missed at 2.08 |
+| Start-up bench and power-up bench at every corner | done, rows met (sign-off run of commit 8fd7e2c) |
+| Repeated search after a search that ends at code 0 or 63 | done, logic bench cases and the no-repeat fault |
+| Supply ripple: step bench at every corner and whole-circuit ripple record at three corners and four phases | step bench done, row met; ripple record on the core before the start-up fix, `doc/ripple.md` |
+| Crossing runs and mismatch record at ss_cold and ff_hot | see `doc/crossings.md` and `doc/mismatch.md` for the commit each ran on |
+| Minimum off-time check (off_mirror, off_cap, off_timer, OFF_SHORT) | not built; its rows and cells are on the pending list |
 | Synthesised logic in the transistor benches | done |
 | Planted faults | weak switch, swapped pair, short MSB, early sample, no repeat, bias to VSS and no sink cascode |
 | Real-number model and its bench | done |

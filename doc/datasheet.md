@@ -2,8 +2,9 @@
 
 The on-time watchdog raises FLAG when the high-side gate command of a buck regulator (GATE) has stayed
 high for 200 ns. It is built for the integrated buck regulator of a SKY130 wearable chip, draws about
-28 uA once calibrated, and runs from 1.62 V to 1.98 V over -20 C to 85 C. It can share VDD with the
-regulator it guards, ripple included, without a filter.
+33 uA once calibrated, and runs from 1.62 V to 1.98 V over -20 C to 85 C. It can share VDD with the
+regulator it guards, ripple included, without a filter. Hold RST_N low for t_START (5 us) after VDD
+rises through 1.62 V.
 
 While GATE is low, an NMOS switch holds a 5 pF MIM capacitor at ground. When GATE rises the switch
 opens, and an OTA follower to VREF slews the capacitor upward at its whole tail current. A comparator
@@ -61,6 +62,16 @@ The references (VREF, VTH, IREF) must be present from the start of that interval
 calibration restarts it from the reset code. Only the 0.2 us ramp from 0 V has been simulated. Slower
 ramps, and brown-outs, have not been benched.
 
+The lines settle as a chain. BIASC and RAIL are pulled down first by their IREF copies, then the
+cascode bias of BIASP's sink, BIASP itself, and the comparator's tail and pbias. The start-up bench
+(timer_core alone, code 32, BUSY high) finds every line inside its band 1.92 to 1.95 us after the 1.62 V
+crossing: VDD - BIASP within 0.1 mV of its final value, and BIASC, RAIL and pbias within 5 mV. The
+power-up bench (the whole watchdog) releases RST_N 5.0 us after the crossing and then locks in 50.3
+cycles on the same codes as a steady supply (33, 43 and 23), and flags a stuck gate after 200.5 to
+201.3 ns (sign-off run of commit 8fd7e2c).
+
+![Bias lines after power-up](plots/startup.png)
+
 ## Calibration
 
 Release RST_N with CLK running, once the supply and the references have settled. The logic
@@ -104,12 +115,13 @@ longest timeout.
 
 Figures come from the runs named in the last column:
 
-- sign-off: `signoff run` of signoff/timer_core.toml and signoff/watchdog.toml on commit d8feb56 on
+- sign-off: `signoff run` of signoff/timer_core.toml and signoff/watchdog.toml on commit 8fd7e2c on
   2026-12-24, at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, slow resistors and capacitors) and ff_hot
   (1.98 V, 85 C, fast resistors and capacitors). Mismatch figures use 20 fixed-seed samples at tt.
-- ripple: `make ripple` on commit d8feb56, recorded in `doc/ripple.md`.
+- ripple: `make ripple` on commit d8feb56, recorded in `doc/ripple.md`, on the core before the start-up
+  fix (1 uA BIASP sink, 25 capacitor units) and not rerun.
 - noise: `signoff sim signoff/watchdog.toml noise --corner CORNER --samples 0` at the three corners,
-  on commit ce5531a, before the supply-ripple capacitors and the smaller BIASP reference. The sign-off
+  on commit ce5531a, before the supply-ripple capacitors and the start-up fix. The sign-off
   leaves this bench out, because no row uses it, and it was not rerun.
 - mismatch: `make mismatch` on commit ce5531a, 20 fixed-seed samples at ss_cold and at ff_hot,
   recorded in `doc/mismatch.md`, also before those changes and not rerun.
@@ -119,35 +131,39 @@ testbench's drivers as kit-cell transistors. Model means the real-number SystemV
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source, run |
 |---|---|---|---|---|---|---|
-| Timeout after calibration | stuck GATE, corners | 198.8 | 200.6 | 201.6 | ns | extracted, sign-off |
-| Timeout after calibration | 20 samples at tt | 197.9 | | 201.8 | ns | extracted, sign-off |
+| Timeout after calibration | stuck GATE, corners | 198.8 | 200.3 | 201.3 | ns | extracted, sign-off |
+| Timeout after calibration | 20 samples at tt | 199.5 | | 202.4 | ns | extracted, sign-off |
 | Timeout after calibration | 20 samples each at ss_cold and ff_hot | 198.5 | | 203.9 | ns | extracted, mismatch |
-| Timeout change over supply | 1.62 V to 1.98 V at the 1.8 V code | 0.20 | 0.47 | 0.48 | % | extracted, sign-off |
-| Timeout change under a supply step | 100 mV in 5 ns, anywhere in the ramp | 0.48 | 0.66 | 0.72 | % | extracted, sign-off |
-| Comparator delay change under a supply step | same steps | 0.20 | 0.28 | 0.39 | ns | extracted, sign-off |
+| Timeout change over supply | 1.62 V to 1.98 V at the 1.8 V code | 0.20 | | 0.47 | % | extracted, sign-off |
+| Timeout change under a supply step | 100 mV in 5 ns, anywhere in the ramp | 0.64 | 0.77 | 0.88 | % | extracted, sign-off |
+| Comparator delay change under a supply step | same steps | 0.25 | 0.25 | 0.38 | ns | extracted, sign-off |
 | Timeout under supply ripple | 100 mV square at 2.2 MHz, 5 ns edges, four phases, corners | 196.3 | | 202.1 | ns | extracted, ripple |
-| Timeout drift | -20 C to 85 C at the 27 C code | 0.14 | 0.32 | 0.37 | % | extracted, sign-off |
-| Untrimmed timeout | reset code 32 | 181.6 | 201.8 | 224.9 | ns | extracted, sign-off |
+| Timeout drift | -20 C to 85 C at the 27 C code | 0.14 | 0.32 | 0.32 | % | extracted, sign-off |
+| Untrimmed timeout | reset code 32 | 181.6 | | 224.0 | ns | extracted, sign-off |
 | Flags on a 150 ns GATE pulse | corners and 20 samples at tt | | 0 | 0 | flags | extracted, sign-off |
-| Ramp slope deviation | 80 mV to 320 mV, codes 0 and 63 | 0.04 | | 0.09 | % | extracted, sign-off |
-| RAMP reset time | to 5 % of VTH after GATE falls | 2.5 | 2.8 | 3.7 | ns | extracted, sign-off |
+| Ramp slope deviation | 80 mV to 320 mV, codes 0 and 63 | 0.04 | | 0.13 | % | extracted, sign-off |
+| RAMP reset time | to 5 % of VTH after GATE falls | 2.5 | | 3.7 | ns | extracted, sign-off |
 | Lock time | RST_N release to CAL_DONE | 50.3 | 50.3 | 50.3 | cycles | extracted, sign-off |
-| Calibrated code | corners | 23 | 33 | 44 | | extracted, sign-off |
-| Calibrated code, mean and sigma | 20 samples at ss_cold | | 43.35, 3.23 | | | extracted, sign-off |
-| Calibrated code, mean and sigma | 20 samples at ff_hot | | 23.4, 2.60 | | | extracted, sign-off |
-| Tail current | code 0 | 7.31 | 7.34 | 7.36 | uA | extracted, sign-off |
-| Tail current | code 63 | 15.34 | 15.38 | 15.39 | uA | extracted, sign-off |
-| Trim step | smallest over the codes, corners | 119.9 | 122.2 | 123.6 | nA | extracted, sign-off |
-| Trim step | smallest over the codes, 20 samples at tt | 42.8 | | | nA | extracted, sign-off |
-| LSB current | code 1 less code 0 (model bench) | 128.2 | 128.4 | 128.7 | nA | extracted, sign-off |
-| Effective ramp capacitance | codes 16 and 48 (model bench) | 4.86 | 5.44 | 6.07 | pF | extracted, sign-off |
+| Calibrated code | corners | 23 | 33 | 43 | | extracted, sign-off |
+| Calibrated code, mean and sigma | 20 samples at ss_cold | | 42.7, 2.08 | | | extracted, sign-off |
+| Calibrated code, mean and sigma | 20 samples at ff_hot | | 22.95, 1.61 | | | extracted, sign-off |
+| Tail current | code 0 | 7.33 | 7.35 | 7.37 | uA | extracted, sign-off |
+| Tail current | code 63 | 15.39 | 15.40 | 15.41 | uA | extracted, sign-off |
+| Trim step | smallest over the codes, corners | 120.4 | | 123.7 | nA | extracted, sign-off |
+| Trim step | smallest over the codes, 20 samples at tt | 14.9 | | | nA | extracted, sign-off |
+| LSB current | code 1 less code 0 (model bench) | 128.3 | 128.5 | 129.0 | nA | extracted, sign-off |
+| Effective ramp capacitance | codes 16 and 48 (model bench) | 4.86 | 5.45 | 6.07 | pF | extracted, sign-off |
 | Comparator delay on the ramp | from the VTH crossing, at the corner's own code (ripple step bench) | 11.4 | 11.4 | 11.6 | ns | extracted, sign-off |
-| Phase margin of the follower | codes 0 and 63 | 90.3 | 90.9 | 92.5 | deg | extracted, sign-off |
-| Supply current | tt, locked, GATE low | | 27.7 | | uA | extracted, sign-off |
+| Phase margin of the follower | codes 0 and 63 | 90.5 | | 92.5 | deg | extracted, sign-off |
+| Supply current | tt, locked, GATE low | | 32.7 | | uA | extracted, sign-off |
+| Bias settling after power-up | 0.2 us ramp from 0 V, from VDD's 1.62 V crossing | 1.92 | 1.95 | 1.95 | us | extracted, sign-off (start-up bench) |
+| Lock after power-up | RST_N released 5 us after the crossing | 50.3 | 50.3 | 50.3 | cycles | extracted, sign-off (power-up bench) |
+| Timeout after power-up | stuck GATE after that lock, corners | 200.5 | 200.5 | 201.3 | ns | extracted, sign-off (power-up bench) |
 | Timeout jitter, estimate | rms, 1 kHz to 10 GHz, reset code | 137 | 137 | 177 | ps | extracted, noise |
-| Model against transistors | codes 0, 32, 63 and the calibrated code | 0.07 | 0.07 | 0.33 | % | model and extracted, sign-off |
-| Lock time of the logic | around the model, 13 cases | 51 | 51 | 51 | cycles | model, sign-off (logic bench) |
-| Setup slack of the routed logic | slow and fast Liberty, 5 % derate | 1.23 | | | ns | routed logic, sign-off |
+| Model against transistors | codes 0, 32, 63 and the calibrated code | | 0.17 | 0.17 | % | model and extracted, sign-off |
+| Lock time of the logic | around the model, 10 cases that lock in one search | 51 | 51 | 51 | cycles | model, sign-off (logic bench) |
+| Lock time of the logic after one repeat | around the model, late bias case | 99 | 99 | 99 | cycles | model, sign-off (logic bench) |
+| Setup slack of the routed logic | slow and fast Liberty, 5 % derate | 1.22 | | | ns | routed logic, sign-off |
 | Hold slack of the routed logic | slow and fast Liberty, 5 % derate | 0.11 | | | ns | routed logic, sign-off |
 
 Typical is the tt value. Min and max are taken over the three corners, or over the samples named.
@@ -194,9 +210,11 @@ The regulator that the watchdog guards switches beside it, so VDD carries a ripp
 nanoseconds, and those edges land while a ramp runs. Each PMOS source unit of the trim array sets its
 current from its source-gate voltage, so the gate line BIASP must follow VDD through a fast step, or
 the ramp current jumps by about 1 % for each millivolt of lag. BIASP, the cascode bias BIASC, the
-steering rail RAIL and the comparator's pbias therefore carry lvt MOS capacitors to VDD (about 20 pF
-on BIASP), the NMOS sink that feeds BIASP carries only 1 uA, and VREF and VTH have MIM capacitors to
-VSS inside the core. You can supply the watchdog from the regulator's own VDD, with no filter.
+steering rail RAIL and the comparator's pbias therefore carry lvt MOS capacitors to VDD, and VREF and
+VTH have MIM capacitors to VSS inside the core. BIASP's capacitance to VSS is kept to about 6 fF in the
+extraction, against about 3.3 pF of wiring and MOS units to VDD besides the array's own gates: a narrow
+cascode keeps the wide drains of its 5 uA NMOS sink off BIASP, and its wiring runs over n-well tied to
+VDD. You can supply the watchdog from the regulator's own VDD, with no filter.
 
 The ripple step bench runs a stuck pulse at the code of its own search, once on a steady supply and
 once for each 100 mV step of VDD in 5 ns, at 0, 50, 100 and 150 ns into the ramp and every 5 ns from
@@ -205,17 +223,18 @@ once for each 100 mV step of VDD in 5 ns, at 0, 50, 100 and 150 ns into the ramp
 
 | Corner | Code | Steady timeout (ns) | Largest change | Comparator delay change (ns) |
 |---|---|---|---|---|
-| tt | 33 | 200.2 | 0.66 % | 0.28 |
-| ss_cold | 43 | 201.2 | 0.72 % | 0.20 |
-| ff_hot | 23 | 200.9 | 0.48 % | 0.39 |
+| tt | 33 | 200.1 | 0.77 % | 0.25 |
+| ss_cold | 43 | 200.8 | 0.88 % | 0.26 |
+| ff_hot | 23 | 201.0 | 0.64 % | 0.38 |
 
-A step early in the ramp moves the timeout most, because the remaining lag of BIASP acts for the rest
-of the ramp. Before the capacitors were added, the same bench gave 2.96 %, 3.32 % and 2.62 %.
+These figures come from the sign-off run. Before the ripple capacitors were added, the same bench gave
+2.96 %, 3.32 % and 2.62 %, and with the narrow cascode left out of the present core it gives 1.9 to
+2.5 % (the no_sink_cascode fault in the same run).
 
 ![Timeout under a supply step](plots/supply_steps.png)
 
-The whole watchdog was also run under a 100 mV square ripple at 2.2 MHz with 5 ns edges, from reset
-onward, so the calibration runs under the ripple too, at four phases of the ripple at each corner. The
+The whole watchdog was also run under a 100 mV square ripple at 2.2 MHz with 5 ns edges, on the core
+before the start-up fix (the ripple record), from reset onward, so the calibration runs under the ripple too, at four phases of the ripple at each corner. The
 ripple runs from 1.75 V to 1.85 V at tt, from 1.62 V to 1.72 V at ss_cold and from 1.88 V to 1.98 V at
 ff_hot. Every stuck pulse was flagged between 196.3 ns and 202.1 ns, and no 150 ns pulse was flagged.
 At ss_cold and ff_hot one phase of the ripple moved the calibrated code by one, which accounts for most
@@ -225,8 +244,9 @@ of the 1.4 % and 1.5 % that those runs differ from a steady supply.
 
 ![timer_core layout](plots/timer_core.png)
 
-timer_core measures 172 um by 275 um. The trim array holds 188 identical source units in a
+timer_core measures 172 um by 274.6 um. The trim array holds 219 identical source units in a
 common-centroid pattern with dummies, the OTA and comparator pairs are interleaved with dummies, and
 the four MIM units form a 2 x 2 block with their top plates on RAMP. The supply-ripple MOS capacitors
-fill the strip right of the array, with the VTH MIM units above the comparator and the VREF unit
-below the follower.
+sit in the strip right of the array (four on BIASP, one each on BIASC and RAIL), with the VTH MIM units
+above the comparator and the VREF unit below the follower. BIASP's wiring outside the device wells runs
+over n-well tied to VDD.

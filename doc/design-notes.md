@@ -319,3 +319,30 @@ fell to 126.95 nA at ff_hot and 127.17 nA at ss_cold. The sink's lower devices a
 3.4 pF on BIASP, not the 6 to 7 pF estimated, so with no MOS capacitor of its own BIASP could take only
 about 10 fF of wiring to VSS before the 300-to-1 ratio failed. Four lvt units raise that to about
 20 fF, at a cost of about 0.6 us of start-up.
+
+## Layout: BIASP's wiring beside a VSS track
+
+With the first n-well shield under BIASP's riser, lane and trunk, the extraction still gave 9.7 fF from
+BIASP to VSS. An extraction with the substrate taps removed showed 5.6 fF of that as coupling to VSS
+metal: BIASP's track from the reference cascode ran 72 um beside the VSS track of the lower-well row,
+two tracks apart. The reference cascode now sits at that row's right end, beside the trunks, and the
+shield reaches the cell's edge and the gap beside the capacitors. BIASP then has about 4.7 fF of wiring
+and 1.5 fF of the cascode's drain junction and overlap to VSS and the nets tied to it, against 3.3 pF
+of wiring and MOS units to VDD (Magic extraction of timer_core summed by hand, junctions from an
+operating point at tt).
+
+## Layout: estimated wire loads left in the schematic
+
+Once the wiring was drawn, LVS failed on the two estimated wire capacitors on BIASP, which a drawn
+cell's schematic can't hold. They are removed from circuits/timer_core.sp, and the extraction carries
+that wiring.
+
+## Code spread and trim steps on the extracted core
+
+The sign-off run of commit 8fd7e2c gave a code sigma of 2.08 at ss_cold against the project row's
+2.0, and 1.61 at ff_hot, over 20 samples on the extracted core. The smallest trim step under mismatch
+fell to 14.9 nA in one of its 20 samples (the next lowest was 74.4 nA). In that sample every bit
+carried a few percent more or less than its binary share (bit 5 at 3.89 uA against bit 4 at 2.00 uA),
+far more than the units' own mismatch. An operating point of that sample showed the source units 0.18
+to 0.21 V from VDD to their drains at tt, close to triode, so a branch cascode's threshold mismatch
+moves its branch's current. Both rows are open for the next change to the array and comparator.
