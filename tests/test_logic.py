@@ -352,12 +352,17 @@ def test_bench_passes_the_logic_on_one_case(tmp_path):
     assert figure_lines(done.stdout, "failures") == ["failures = 0"]
 
 
+def run_slipped(tmp_path, line, slip, text=None):
+    """Run one case on a copy of the RTL with one line changed."""
+    source = logic_bench.RTL.read_text()
+    assert line in source
+    copy = tmp_path / "calibration.sv"
+    copy.write_text(source.replace(line, slip))
+    return run_case(tmp_path, copy, text)
+
+
 def test_bench_catches_an_early_sample(tmp_path):
-    text = logic_bench.RTL.read_text()
-    assert "localparam int SAMPLE_EDGE = 5;" in text
-    early = tmp_path / "calibration.sv"
-    early.write_text(text.replace("localparam int SAMPLE_EDGE = 5;", "localparam int SAMPLE_EDGE = 4;"))
-    done = run_case(tmp_path, early)
+    done = run_slipped(tmp_path, "localparam int SAMPLE_EDGE = 5;", "localparam int SAMPLE_EDGE = 4;")
     assert done.returncode == 0, done.stderr
     assert "reset once locked: final_code" in done.stdout
     assert "reset once locked: start_window" in done.stdout
@@ -382,11 +387,8 @@ def test_bench_passes_a_search_that_never_locks(tmp_path):
 
 
 def test_bench_catches_a_lock_at_code_63(tmp_path):
-    text = logic_bench.RTL.read_text()
-    assert "if (ends_low || ends_high) begin" in text
-    no_repeat = tmp_path / "calibration.sv"
-    no_repeat.write_text(text.replace("if (ends_low || ends_high) begin", "if (ends_low) begin"))
-    done = run_case(tmp_path, no_repeat, (logic_bench.CASES / "pinned_high.toml").read_text())
+    done = run_slipped(tmp_path, "if (ends_low || ends_high) begin", "if (ends_low) begin",
+                       (logic_bench.CASES / "pinned_high.toml").read_text())
     assert done.returncode == 0, done.stderr
     assert "reset mid-search: trim_write" in done.stdout
     assert "reset mid-search: lock" in done.stdout

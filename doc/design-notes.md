@@ -346,3 +346,17 @@ carried a few percent more or less than its binary share (bit 5 at 3.89 uA again
 far more than the units' own mismatch. An operating point of that sample showed the source units 0.18
 to 0.21 V from VDD to their drains at tt, close to triode, so a branch cascode's threshold mismatch
 moves its branch's current. Both rows are open for the next change to the array and comparator.
+
+The code's spread was then taken apart on the schematic with a scratch bench outside the project,
+which timed the ramp at a fixed code, measured the comparator's static offset on a slow ramp and read
+each device's threshold draw, with signoff's seeds (its code matched the supply bench's in 20 of 20
+samples at both corners). Over 60 samples at ss_cold the code sigma was 2.41, of which the comparator's
+offset (9.3 mV, 2.07 codes, the pair and the mirror about equal) and the tail current (1.47 %, 1.38
+codes, mostly the NMOS copy into the BIASP reference and the reference diode) were nearly all. A pair
+of W = 16, L = 1 and a mirror of L = 4 halved the offset and gave 1.99 at ss_cold and 1.64 at ff_hot on
+seeds 1 to 20 (1.78 and 1.36 over 60 samples), at 1.5 ns more comparator delay, 0.83 ns of delay shift
+under a supply step near the decision against 0.5 ns budgeted, and 0.68 % of slope error at ff_hot.
+Doubling the NMOS copy's lower devices (W = 4, L = 8) brought 60 samples to 1.43 at ss_cold. Neither
+change is in the circuit yet, since both need the comparator and the array redrawn. The scratch bench
+also showed that the trim bench does not share the supply bench's mismatch draws, because its fixture
+instantiates the comparator's loads before the core, and ngspice draws mismatch in instance order.
