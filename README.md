@@ -104,9 +104,10 @@ has lost more than a quarter of its margin, which is a finding for the next chan
 Whole-circuit runs took about 7.7 minutes at tt with eight runs and a helper's three beside them (the
 watchdog bench's median in the run above), and the power-up bench about 7 minutes, against their 10 and
 12 minute allowances. The block benches were also run once at the crossings of the specification's
-ranges (`make crossings`, recorded in `doc/crossings.md`), and the watchdog under 20 samples at ss_cold
-and ff_hot (`make mismatch`, recorded in `doc/mismatch.md`); each record names the
-commit it ran on. Under a 100 mV square ripple at 2.2 MHz, every stuck pulse of the 15
+ranges (`make crossings` of commit bc6c673, recorded in `doc/crossings.md`, every row met at every
+crossing, the start-up bench included). The watchdog under 20 samples at ss_cold and ff_hot (`make
+mismatch`, recorded in `doc/mismatch.md`) is still on the core of commit ce5531a: a rerun on this core
+was started and stopped before it finished, so that the fresh-clone CI run could have the machine. Under a 100 mV square ripple at 2.2 MHz, every stuck pulse of the 15
 whole-circuit runs at three corners and four phases was flagged between 196.3 and 202.1 ns, and no
 150 ns pulse was flagged (`make ripple` of commit d8feb56, recorded in `doc/ripple.md`, on the core
 before the start-up fix; not rerun). `make model-sweep` (`doc/model-sweep.md`) is also on that older
@@ -224,7 +225,8 @@ treat the block as not calibrated.
 | Start-up bench and power-up bench at every corner | done, rows met (sign-off run of commit 8fd7e2c) |
 | Repeated search after a search that ends at code 0 or 63 | done, logic bench cases and the no-repeat fault |
 | Supply ripple: step bench at every corner and whole-circuit ripple record at three corners and four phases | step bench done, row met; ripple record on the core before the start-up fix, `doc/ripple.md` |
-| Crossing runs and mismatch record at ss_cold and ff_hot | see `doc/crossings.md` and `doc/mismatch.md` for the commit each ran on |
+| Crossing runs at the specification's crossings | done on commit bc6c673, `doc/crossings.md` |
+| Mismatch record of the watchdog at ss_cold and ff_hot | on the core of commit ce5531a, `doc/mismatch.md`; not rerun on the start-up fix |
 | Minimum off-time check (off_mirror, off_cap, off_timer, OFF_SHORT) | not built; its rows and cells are on the pending list |
 | Synthesised logic in the transistor benches | done |
 | Planted faults | weak switch, swapped pair, short MSB, early sample, no repeat, bias to VSS and no sink cascode |
