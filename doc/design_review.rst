@@ -241,7 +241,7 @@ after that fix and from the review of the start-up plan that followed.
      - costs trim-range margin
      - The 39-unit reference on 5 uA is back (row 24).
      - rows code_sigma_ss_cold and code_sigma_ff_hot, at most 2.0 codes
-     - run
+     - run. 1.61 at ff_hot; 2.08 at ss_cold, missed and pending (sign-off run of commit 8fd7e2c)
    * - 26
      - A search whose ramps never fire ends at code 63, and one whose ramps all fire at code 0, and
        CAL_DONE rose as if it had locked, so nothing told the user that the timer was miscalibrated.
