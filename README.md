@@ -101,9 +101,13 @@ redrawn, are the next attempt (`doc/design-notes.md`). The smallest trim step un
 branch cascode's threshold mismatch moves its branch's current by a few percent. The row is met, but it
 has lost more than a quarter of its margin, which is a finding for the next change to the array.
 
-Whole-circuit runs took about 7.7 minutes at tt with eight runs and a helper's three beside them (the
-watchdog bench's median in the run above), and the power-up bench about 7 minutes, against their 10 and
-12 minute allowances. The block benches were also run once at the crossings of the specification's
+A fresh-clone run of `.ci/run` on commit da76ecc, with nothing else on the machine, passed in 2142 s,
+over the 30-minute aim: 313 tests passed, timer_core ended in SIGNOFF PASS and the watchdog in SIGNOFF
+OPEN with the pending list above, and the watchdog configuration's rows took 1879 s and its faults 218
+s. Its longest whole-circuit run took 442 s (a watchdog sample at tt, eight runs at once) and the
+power-up bench 281 to 329 s, against 10 and 12 minutes allowed. The new benches added three
+whole-circuit runs, so a project row must still move to a recorded make target (the code rows' 40
+supply-bench samples are the largest) to bring CI back under 30 minutes. The block benches were also run once at the crossings of the specification's
 ranges (`make crossings` of commit bc6c673, recorded in `doc/crossings.md`, every row met at every
 crossing, the start-up bench included). The watchdog under 20 samples at ss_cold and ff_hot (`make
 mismatch`, recorded in `doc/mismatch.md`) is still on the core of commit ce5531a: a rerun on this core
