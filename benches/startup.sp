@@ -4,14 +4,8 @@ Bias lines after a fast supply ramp, logic in reset
 * supply ramped from 0 in 0.2 us
 vsupply vdd 0 pwl(0 0 0.2u {vdd})
 
-* references as in the timer fixture
-vvref vref_source 0 {vref}
-rvref vref_source vref 10k
-vvth vth_source 0 {vth}
-rvth vth_source vth 10k
-iiref 0 iref {iref}
-rsource iref 0 10meg
-csource iref 0 1p
+* references
+.include references.sp
 
 * logic outputs as during reset: code 32, START low, BUSY high, through kit buffers on the ramping supply
 xbit5 vdd 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_1

@@ -1,13 +1,7 @@
 * Timer core fixture
 * references
 * Each deck drives vdd from its own vsupply.
-vvref vref_source 0 {vref}
-rvref vref_source vref 10k
-vvth vth_source 0 {vth}
-rvth vth_source vth 10k
-iiref 0 iref {iref}
-rsource iref 0 10meg
-csource iref 0 1p
+.include references.sp
 
 * trim code through kit buffers
 vbit5 bit5 0 {vsup*(floor(code/32)-2*floor(code/64))}

@@ -208,7 +208,7 @@ treat the block as not calibrated.
 | `benches/calibration_tb.sv`, `benches/reset_tb.sv`, `scripts/logic_bench.py` | the logic's self-checking bench and reset test, with cases in `tests/cases/logic/`, tested by `tests/test_logic.py` |
 | `flows/calibration/`, `scripts/flow.py` | the logic's stock OpenROAD flow and the command that prints its routed slack and violations, tested by `tests/test_flow.py` |
 | `scripts/synth.tcl`, `scripts/netlist.tcl` | synthesis to kit cells and the SPICE netlist in the kit's port order (written to `build/logic/`) |
-| `benches/` | ngspice decks, one a bench, with three shared fixtures |
+| `benches/` | ngspice decks, one a bench, with three shared fixtures and the references that the timer fixture and the start-up bench share |
 | `scripts/measure.py` | waveform reductions that the benches call, tested by `tests/test_measure.py` |
 | `scripts/crossings.py`, `scripts/mismatch.py`, `scripts/ripple.py` | the crossing runs, the mismatch record and the supply ripple runs (`flows/crossings.toml` and `flows/ripple.toml` add their corners), tested by `tests/test_mismatch.py` and `tests/test_ripple.py` |
 | `scripts/datasheet_plots.py` | the datasheet's curves, from a sign-off run |
