@@ -10,11 +10,8 @@ iprobe 0 out dc 0 ac 0
 
 .control
 * Keep the loop counters in a plot of their own
-op
-set first = $curplot
 setplot new
 set store = $curplot
-let vhigh = {$first}.v(vdd)
 set wr_singlescale
 set wr_vecnames
 let pass = 0
@@ -24,12 +21,7 @@ while pass < 2
   * Set code 0, then code 63
   if pass = 1
     set loop_file = loop1.txt
-    alter vb5 dc = $&vhigh
-    alter vb4 dc = $&vhigh
-    alter vb3 dc = $&vhigh
-    alter vb2 dc = $&vhigh
-    alter vb1 dc = $&vhigh
-    alter vb0 dc = $&vhigh
+    alter vcode dc = 63
   end
 
   * Inject voltage, then current

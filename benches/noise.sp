@@ -10,9 +10,7 @@ hsense sense 0 vsense 1
 
 .control
 * Run at the reset code 32
-op
-let vhigh = v(vdd)
-alter vb5 dc = $&vhigh
+alter vcode dc = 32
 
 * Find the comparator's trip point, coarse then fine
 dc vhold 0.36 0.44 2m

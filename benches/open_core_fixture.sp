@@ -11,13 +11,16 @@ iiref 0 iref {iref}
 rirefs iref 0 10meg
 cirefs iref 0 1p
 
-* Trim bits through kit buffers
-vb5 in5 0 dc 0
-vb4 in4 0 dc 0
-vb3 in3 0 dc 0
-vb2 in2 0 dc 0
-vb1 in1 0 dc 0
-vb0 in0 0 dc 0
+* Trim code from one source, split into bits for the kit buffers
+* The trim bench sweeps vcode in DC, so that each code starts from the last one's solution.
+vcode code 0 dc 0
+bb5 in5 0 v = {vdd}*(floor(v(code)/32+0.015625) - 2*floor(v(code)/64+0.0078125))
+bb4 in4 0 v = {vdd}*(floor(v(code)/16+0.03125) - 2*floor(v(code)/32+0.015625))
+bb3 in3 0 v = {vdd}*(floor(v(code)/8+0.0625) - 2*floor(v(code)/16+0.03125))
+bb2 in2 0 v = {vdd}*(floor(v(code)/4+0.125) - 2*floor(v(code)/8+0.0625))
+bb1 in1 0 v = {vdd}*(floor(v(code)/2+0.25) - 2*floor(v(code)/4+0.125))
+bb0 in0 0 v = {vdd}*(floor(v(code)/1+0.5) - 2*floor(v(code)/2+0.25))
+
 xbuf5 in5 0 0 vdd vdd t5 sky130_fd_sc_hd__buf_1
 xbuf4 in4 0 0 vdd vdd t4 sky130_fd_sc_hd__buf_1
 xbuf3 in3 0 0 vdd vdd t3 sky130_fd_sc_hd__buf_1

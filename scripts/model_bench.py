@@ -231,11 +231,11 @@ op
 let current_ua = i(vout)*1e6
 print current_ua
 foreach bit {' '.join(map(str, BITS))}
-  alter vb$bit dc = {vdd}
+  let weight = 2^$bit
+  alter vcode dc = $&weight
   op
   let current_ua = i(vout)*1e6
   print current_ua
-  alter vb$bit dc = 0
 end
 .endc
 .end
