@@ -62,7 +62,7 @@ bench: logic layout
 crossings: logic layout
 	python3 scripts/crossings.py $(JOBS)
 
-# Watchdog at ss_cold and ff_hot under mismatch, outside CI
+# Watchdog at ss_cold and ff_hot under mismatch, and the calibrated code's rows, outside CI
 mismatch: logic layout
 	python3 scripts/mismatch.py
 
