@@ -1,15 +1,7 @@
 * Open core fixture
 * supply and references
 vdd vdd 0 {vdd}
-vvref vrefsrc 0 {vref}
-rvref vrefsrc vref 10k
-vvth vthsrc 0 {vth}
-rvth vthsrc vth 10k
-
-* Reference current with the source's own impedance
-iiref 0 iref {iref}
-rirefs iref 0 10meg
-cirefs iref 0 1p
+.include references.sp
 
 * Trim code from one source, split into bits for the kit buffers
 * The trim bench sweeps vcode in DC, so that each code starts from the last one's solution.

@@ -3,13 +3,7 @@
 * Each deck drives vdd from its own vsupply. The bench's own drivers and loads run from a supply of their
 * own, so vsupply carries the watchdog alone.
 vbench bench 0 {vdd}
-vvref vref_source 0 {vref}
-rvref vref_source vref 10k
-vvth vth_source 0 {vth}
-rvth vth_source vth 10k
-iiref 0 iref {iref}
-rsource iref 0 10meg
-csource iref 0 1p
+.include references.sp
 
 * clock, reset and gate with 1 ns edges through kit buffers
 vclk clk_source 0 pulse(0 {vdd} {clock_at} 1n 1n {0.5/fclk-1n} {1/fclk})
