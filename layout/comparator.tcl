@@ -7,7 +7,9 @@ namespace eval comparator {
     variable pair_w 4
     variable pair_l 1
     variable mirror_w 0.75
-    variable mirror_l 1
+    variable mirror_l 4
+    variable driver_w 0.75
+    variable driver_l 1
     variable load_w 1
     variable load_l 1
     variable bias_w 1
@@ -20,8 +22,9 @@ namespace eval comparator {
     # Fingers of the pbias capacitor
     variable cap_fingers 2
 
-    # Room added at the left of both rows for the pbias capacitor, which sits left of the pair's dummy
+    # Room added at the left of the nfet row under the pbias capacitor, which sits left of the pair's dummy
     # It holds two fingers at most. The core places the comparator and the capacitors above it by this room.
+    # The bias row's two risers pass up through it.
     variable cap_room 2.1
 
     # Spacing between neighbouring devices' outer contacts, and the channel's track pitch
@@ -29,13 +32,16 @@ namespace eval comparator {
     variable pitch 0.6
 
     # Channel tracks by net, 1 at the top
-    # Keep preout on the lowest track, so the driver's gate stub stays short beside its drains.
+    # Keep preout on the lowest track, so the driver's gate stub stays short beside its drain.
     variable lane
     array set lane {ctail 1 flag 1 inp 2 sharp 2 cbias 3 pbias 3 busy 3 mirror 4 compb 4 gain 5 comp 5 preout 6}
     variable lanes 6
 
     # Rows and outline, set by floorplan
-    variable sub_bottom 0.5
+    # The load bias mirror has a row of its own under the nfet row, sharing its tap ring's lower edge.
+    variable bias_bottom 0.5
+    variable bias_edge
+    variable sub_bottom
     variable sub_top
     variable well_bottom
     variable well_top
@@ -107,6 +113,19 @@ namespace eval comparator {
         return $x
     }
 
+    # Diffusion edge of a row and the ring lines on either side
+    # Row b is the load bias mirror's row under the nfet row. A pfet row's diffusion edge is its lower one.
+    proc lines {row} {
+        foreach name {pmos_edge nmos_edge bias_edge well_bottom well_top sub_bottom sub_top bias_bottom} {
+            variable $name
+        }
+        switch $row {
+            p {return [list $pmos_edge $well_bottom $well_top]}
+            n {return [list $nmos_edge $sub_bottom $sub_top]}
+            b {return [list $bias_edge $bias_bottom $sub_bottom]}
+        }
+    }
+
     # Generate a kit device with its diffusion edge at edge
     # A pfet row has its gate contacts below the diffusion and an nfet row above, and the generator
     # centres the cell on that lopsided outline, so the origin sits off the diffusion centre.
@@ -114,7 +133,7 @@ namespace eval comparator {
         variable cell
         switch $row {
             p {set contacts {topc 0 botc 1}; set y [expr {$edge + $w / 2.0 - 0.18}]}
-            n {set contacts {topc 1 botc 0}; set y [expr {$edge - $w / 2.0 + 0.155}]}
+            n - b {set contacts {topc 1 botc 0}; set y [expr {$edge - $w / 2.0 + 0.155}]}
             both {set contacts {topc 1 botc 1}; set y [expr {$edge + $w / 2.0}]}
         }
         box values 0 0 0 0
@@ -149,58 +168,48 @@ namespace eval comparator {
 
     # Join gate contacts in local interconnect
     proc strap {row x1 x2} {
-        variable pmos_edge
-        variable nmos_edge
+        set edge [lindex [lines $row] 0]
         if {$row eq "p"} {
-            rect li $x1 [expr {$pmos_edge - 0.535}] $x2 [expr {$pmos_edge - 0.235}]
+            rect li $x1 [expr {$edge - 0.535}] $x2 [expr {$edge - 0.235}]
         } else {
-            rect li $x1 [expr {$nmos_edge + 0.19}] $x2 [expr {$nmos_edge + 0.535}]
+            rect li $x1 [expr {$edge + 0.19}] $x2 [expr {$edge + 0.535}]
         }
     }
 
     # Contact a gate strap to metal1
     proc gate_contact {row x} {
-        variable pmos_edge
-        variable nmos_edge
-        set y [expr {$row eq "p" ? $pmos_edge - 0.45 : $nmos_edge + 0.45}]
+        set edge [lindex [lines $row] 0]
+        set y [expr {$row eq "p" ? $edge - 0.45 : $edge + 0.45}]
         mcon $x $y
         return $y
     }
 
     # Tie a source to the row's ring
     proc to_ring {row x w} {
-        variable pmos_edge
-        variable nmos_edge
-        variable well_top
-        variable sub_bottom
+        lassign [lines $row] edge below above
         if {$row eq "p"} {
-            vwire li $x [expr {$pmos_edge + $w}] [expr {$well_top - 0.07}] 0.17
+            vwire li $x [expr {$edge + $w}] [expr {$above - 0.07}] 0.17
         } else {
-            vwire li $x [expr {$nmos_edge - $w}] [expr {$sub_bottom + 0.07}] 0.17
+            vwire li $x [expr {$edge - $w}] [expr {$below + 0.07}] 0.17
         }
     }
 
     # Join a gate strap to its drain
     proc diode {row x} {
-        variable pmos_edge
-        variable nmos_edge
-        set edge [expr {$row eq "p" ? $pmos_edge : $nmos_edge}]
-        set strap_y [expr {$row eq "p" ? $pmos_edge - 0.3 : $nmos_edge + 0.3}]
+        set edge [lindex [lines $row] 0]
+        set strap_y [expr {$row eq "p" ? $edge - 0.3 : $edge + 0.3}]
         vwire li $x $strap_y $edge 0.17
     }
 
     # Draw a dummy with every terminal on the row's supply
     proc dummy {name model w l row x} {
-        variable pmos_edge
-        variable nmos_edge
-        variable well_bottom
-        variable sub_top
-        device $name $model $w $l 1 $row $x [expr {$row eq "p" ? $pmos_edge : $nmos_edge}]
+        lassign [lines $row] edge below above
+        device $name $model $w $l 1 $row $x $edge
         foreach terminal [terminals $x $l 1] {to_ring $row $terminal $w}
         if {$row eq "p"} {
-            rect li [expr {$x - 0.085}] [expr {$well_bottom + 0.05}] [expr {$x + 0.085}] [expr {$pmos_edge - 0.235}]
+            rect li [expr {$x - 0.085}] [expr {$below + 0.05}] [expr {$x + 0.085}] [expr {$edge - 0.235}]
         } else {
-            rect li [expr {$x - 0.085}] [expr {$nmos_edge + 0.19}] [expr {$x + 0.085}] [expr {$sub_top - 0.05}]
+            rect li [expr {$x - 0.085}] [expr {$edge + 0.19}] [expr {$x + 0.085}] [expr {$above - 0.05}]
         }
     }
 
@@ -236,10 +245,12 @@ namespace eval comparator {
 
     # Set the rows' heights from the widest fingers and the track count
     proc floorplan {} {
-        foreach name {pair_w mirror_w load_w bias_w logic_p_w logic_n_w lanes pitch sub_bottom sub_top well_bottom well_top nmos_edge pmos_edge pmos_top height} {
+        foreach name {pair_w mirror_w driver_w load_w bias_w logic_p_w logic_n_w lanes pitch bias_bottom bias_edge sub_bottom sub_top well_bottom well_top nmos_edge pmos_edge pmos_top height} {
             variable $name
         }
-        set nmos_edge [expr {$sub_bottom + 0.5 + max($mirror_w, $bias_w, $logic_n_w)}]
+        set bias_edge [expr {$bias_bottom + 0.5 + $bias_w}]
+        set sub_bottom [expr {$bias_edge + 0.85}]
+        set nmos_edge [expr {$sub_bottom + 0.5 + max($mirror_w, $driver_w, $logic_n_w)}]
         set sub_top [expr {$nmos_edge + 0.85}]
         set well_bottom [expr {$sub_top + 0.45 + ($lanes - 1) * $pitch + 0.35}]
         set pmos_edge [expr {$well_bottom + 0.85}]
@@ -249,30 +260,33 @@ namespace eval comparator {
     }
 
     proc draw {} {
-        foreach name {cell pair_w pair_l mirror_w mirror_l load_w load_l bias_w bias_l logic_p_w logic_n_w cap_w cap_l cap_fingers cap_room gap sub_bottom sub_top well_bottom well_top nmos_edge pmos_edge pmos_top ring_left ring_right pad_left width height} {
+        foreach name {cell pair_w pair_l mirror_w mirror_l driver_w driver_l load_w load_l bias_w bias_l logic_p_w logic_n_w cap_w cap_l cap_fingers cap_room gap bias_bottom bias_edge sub_bottom sub_top well_bottom well_top nmos_edge pmos_edge pmos_top ring_left ring_right pad_left width height} {
             variable $name
         }
         floorplan
         cellname create $cell
         load $cell
 
-        # Place the nfet row: load bias mirror, then the mirror with the gain stage driver between its dummies
+        # Place the nfet row: the mirror and the gain stage driver between the mirror's dummies
         set nmos [expr {$ring_left + 0.7 + $cap_room}]
-        set bias_dummy_left_x [next nmos $bias_l 1]
-        set bias_x [next nmos $bias_l 2]
-        set bias_dummy_right_x [next nmos $bias_l 1]
         set mirror_dummy_left_x [next nmos $mirror_l 1]
         set mirror_x [next nmos $mirror_l 4]
-        set driver_x [next nmos $mirror_l 2]
+        set driver_x [next nmos $driver_l 1]
         set mirror_dummy_right_x [next nmos $mirror_l 1]
 
-        # Place the pfet row: the pair over the mirror, then the load beside the driver
-        # Shift the pair left by one and a half pitches, so that its drain stubs fall between the mirror's.
-        set pair_x [expr {$mirror_x - 1.5 * ($pair_l + 0.29)}]
-        set pair_dummy_left_x [expr {$pair_x - ([span $pair_l 4] + [span $pair_l 1]) / 2.0 - $gap}]
-        set pmos [expr {$pair_x + [span $pair_l 4] / 2.0 + $gap}]
+        # Place the pfet row: the pair over the mirror, then the load
+        # Set the pair's left preout drain over the mirror's, so that both take one stub.
+        set pair_x [expr {$mirror_x + 2 * ($pair_l + 0.29)}]
+        set pair_dummy_left_x [expr {$pair_x - ([span $pair_l 8] + [span $pair_l 1]) / 2.0 - $gap}]
+        set pmos [expr {$pair_x + [span $pair_l 8] / 2.0 + $gap}]
         set pair_dummy_right_x [next pmos $pair_l 1]
         set load_x [next pmos $load_l 4]
+
+        # Place the bias row from the left
+        set bias [expr {$ring_left + 0.7}]
+        set bias_dummy_left_x [next bias $bias_l 1]
+        set bias_x [next bias $bias_l 2]
+        set bias_dummy_right_x [next bias $bias_l 1]
 
         # Start the logic after the longer row
         set logic_left [expr {max($nmos, $pmos) + 0.05}]
@@ -280,33 +294,33 @@ namespace eval comparator {
         set pad_left [expr {$ring_right + 0.6}]
         set width [expr {$ring_right + 1.8}]
 
-        # Input pair, ABBA with XM1 outside
-        device pair pfet_01v8_lvt $pair_w $pair_l 4 both $pair_x $pmos_edge
-        lassign [terminals $pair_x $pair_l 4] p0 p1 p2 p3 p4
-        lassign [gates $pair_x $pair_l 4] g1 g2 g3 g4
+        # Input pair, ABBA twice with XM1 outside
+        device pair pfet_01v8_lvt $pair_w $pair_l 8 both $pair_x $pmos_edge
+        lassign [terminals $pair_x $pair_l 8] p0 p1 p2 p3 p4 p5 p6 p7 p8
+        lassign [gates $pair_x $pair_l 8] g1 g2 g3 g4 g5 g6 g7 g8
         dummy pair_dummy_left pfet_01v8_lvt $pair_w $pair_l p $pair_dummy_left_x
         dummy pair_dummy_right pfet_01v8_lvt $pair_w $pair_l p $pair_dummy_right_x
-        stub $p0 $pmos_edge mirror
-        stub $p4 $pmos_edge mirror
-        stub $p1 $pmos_edge ctail
-        stub $p3 $pmos_edge ctail
-        stub $p2 $pmos_edge preout
+        foreach x [list $p0 $p4 $p8] {stub $x $pmos_edge mirror}
+        foreach x [list $p1 $p3 $p5 $p7] {stub $x $pmos_edge ctail}
+        foreach x [list $p2 $p6] {stub $x $pmos_edge preout}
 
-        # INP from the outer fingers' lower contacts
+        # INP from the XM1 fingers' lower contacts, at both ends and between the middle two
         set half_l [expr {$pair_l / 2.0}]
         set inp_left [expr {$p0 - 0.42}]
-        set inp_right [expr {$p4 + 0.42}]
+        set inp_right [expr {$p8 + 0.42}]
         strap p [expr {$inp_left - 0.085}] [expr {$g1 + $half_l}]
-        strap p [expr {$g4 - $half_l}] [expr {$inp_right + 0.085}]
-        stub $inp_left [gate_contact p $inp_left] inp
-        stub $inp_right [gate_contact p $inp_right] inp
+        strap p [expr {$g4 - $half_l}] [expr {$g5 + $half_l}]
+        strap p [expr {$g8 - $half_l}] [expr {$inp_right + 0.085}]
+        foreach x [list $inp_left $g4 $inp_right] {stub $x [gate_contact p $x] inp}
 
-        # INN from the inner fingers' upper contacts
+        # INN from the XM2 fingers' upper contacts
         set inn_y [expr {$pmos_top + 0.85}]
-        rect li [expr {$g2 - $half_l}] [expr {$pmos_top + 0.235}] [expr {$g3 + $half_l}] [expr {$pmos_top + 0.535}]
-        mcon $p2 [expr {$pmos_top + 0.45}]
-        vwire m1 $p2 [expr {$pmos_top + 0.45}] $inn_y
-        via1 $p2 $inn_y
+        foreach {x first second} [list $p2 $g2 $g3 $p6 $g6 $g7] {
+            rect li [expr {$first - $half_l}] [expr {$pmos_top + 0.235}] [expr {$second + $half_l}] [expr {$pmos_top + 0.535}]
+            mcon $x [expr {$pmos_top + 0.45}]
+            vwire m1 $x [expr {$pmos_top + 0.45}] $inn_y
+            via1 $x $inn_y
+        }
 
         # pbias capacitor XMBC0 left of the pair's dummy, gates to the pbias track
         # Its 5 um diffusion stands 1 um above the row, which the ring above still clears.
@@ -347,28 +361,34 @@ namespace eval comparator {
         dummy mirror_dummy_left nfet_01v8_lvt $mirror_w $mirror_l n $mirror_dummy_left_x
         dummy mirror_dummy_right nfet_01v8_lvt $mirror_w $mirror_l n $mirror_dummy_right_x
 
-        # Gain stage driver beside the mirror
-        # Its drains sit under the load's, so each pair of stubs shares one via on the gain track.
-        device driver nfet_01v8_lvt $mirror_w $mirror_l 2 n $driver_x $nmos_edge
-        lassign [terminals $driver_x $mirror_l 2] d0 d1 d2
-        lassign [gates $driver_x $mirror_l 2] dg1 dg2
-        strap n [expr {$dg1 - $mirror_l / 2.0}] [expr {$dg2 + $mirror_l / 2.0}]
-        to_ring n $d1 $mirror_w
+        # Gain stage driver, drain on the mirror's side
+        device driver nfet_01v8_lvt $driver_w $driver_l 1 n $driver_x $nmos_edge
+        lassign [terminals $driver_x $driver_l 1] d0 d1
+        strap n [expr {$driver_x - $driver_l / 2.0}] [expr {$driver_x + $driver_l / 2.0}]
+        to_ring n $d1 $driver_w
         stub $d0 $nmos_edge gain
-        stub $d2 $nmos_edge gain
-        stub $d1 [gate_contact n $d1] preout
+        stub $driver_x [gate_contact n $driver_x] preout
 
         # Load bias mirror, XMB2 left of XMB3
-        device bias nfet_01v8 $bias_w $bias_l 2 n $bias_x $nmos_edge
+        device bias nfet_01v8 $bias_w $bias_l 2 b $bias_x $bias_edge
         lassign [terminals $bias_x $bias_l 2] b0 b1 b2
         lassign [gates $bias_x $bias_l 2] bg1 bg2
-        strap n [expr {$b0 - 0.085}] [expr {$bg2 + $bias_l / 2.0}]
-        diode n $b0
-        to_ring n $b1 $bias_w
-        stub $b0 $nmos_edge cbias
-        stub $b2 $nmos_edge pbias
-        dummy bias_dummy_left nfet_01v8 $bias_w $bias_l n $bias_dummy_left_x
-        dummy bias_dummy_right nfet_01v8 $bias_w $bias_l n $bias_dummy_right_x
+        strap b [expr {$b0 - 0.085}] [expr {$bg2 + $bias_l / 2.0}]
+        diode b $b0
+        to_ring b $b1 $bias_w
+        dummy bias_dummy_left nfet_01v8 $bias_w $bias_l b $bias_dummy_left_x
+        dummy bias_dummy_right nfet_01v8 $bias_w $bias_l b $bias_dummy_right_x
+
+        # CBIAS and PBIAS up through the room left of the nfet row
+        # PBIAS jogs above CBIAS, so that neither crosses the other.
+        set cbias_x [expr {$ring_left + 0.6}]
+        set pbias_x [expr {$ring_left + 1.8}]
+        foreach {net x terminal rise} [list cbias $cbias_x $b0 0.35 pbias $pbias_x $b2 0.8] {
+            set y [expr {$bias_edge + $rise}]
+            vwire m1 $terminal $bias_edge $y
+            rect m1 [expr {$x - 0.115}] [expr {$y - 0.115}] [expr {$terminal + 0.115}] [expr {$y + 0.115}]
+            stub $x $y $net
+        }
 
         # Logic columns, pfet above nfet
         # Each gate is contacted under its device's left terminal, a supply or the NOR's stack node,
@@ -403,13 +423,13 @@ namespace eval comparator {
         rect li [expr {$nor_drain - 0.085}] $stack_y [expr {$flag_gate + 0.085}] [expr {$stack_y + 0.17}]
 
         # Channel tracks
-        track ctail 0.16 $p1 $p3
-        track inp 1.35 $inp_left $inp_right
-        track cbias 0.16 $b0
-        track pbias {*}$pbias_columns $b2 $t4
-        track mirror $p0 $m0 $p4
-        track preout $p2 $m2 $d1
-        track gain $d0 $t0 $d2 $t2 $gain_gate
+        track ctail 0.16 $p1 $p3 $p5 $p7
+        track inp 1.35 $inp_left $g4 $inp_right
+        track cbias 0.16 $cbias_x
+        track pbias $pbias_x {*}$pbias_columns $t4
+        track mirror $p0 $p4 $p8 $m0
+        track preout $p2 $p6 $driver_x
+        track gain $d0 $t0 $t2 $gain_gate
         track flag $nor_drain $flag_drain $pad_left
         track sharp $sharp_drain $sharp_gate
         track busy $busy_gate $pad_left
@@ -429,12 +449,13 @@ namespace eval comparator {
         via1 1.35 [track_y inp]
 
         # Tap rings, well and supply straps
+        ring $ring_left $bias_bottom $ring_right $sub_bottom psd psc
         ring $ring_left $sub_bottom $ring_right $sub_top psd psc
         ring $ring_left $well_bottom $ring_right $well_top nsd nsc
         rect nwell [expr {$ring_left - 0.265}] [expr {$well_bottom - 0.265}] [expr {$ring_right + 0.265}] [expr {$well_top + 0.265}]
         rect m2 1.75 0 $width 1.0
         rect m2 0 [expr {$well_top - 0.3}] $width $height
-        strap_ties $sub_bottom 2.5 $ring_right
+        strap_ties $bias_bottom 2.5 $ring_right
         strap_ties $well_top 2.5 $ring_right
 
         # Ports
@@ -451,10 +472,10 @@ namespace eval comparator {
             port_pad $name $pad_left [expr {$y - 0.5}] [expr {$pad_left + 1.0}] [expr {$y + 0.5}]
         }
 
-        # Name PBIAS on its own track between the bias mirror and the load, for the core's label
-        set pbias_x [expr {($b2 + $t4) / 2.0}]
+        # Name PBIAS on its own track between the bias mirror's riser and the load, for the core's label
+        set label_x [expr {($pbias_x + $t4) / 2.0}]
         set y [track_y pbias]
-        port_pad PBIAS [expr {$pbias_x - 0.3}] [expr {$y - 0.15}] [expr {$pbias_x + 0.3}] [expr {$y + 0.15}]
+        port_pad PBIAS [expr {$label_x - 0.3}] [expr {$y - 0.15}] [expr {$label_x + 0.3}] [expr {$y + 0.15}]
         select clear
     }
 }
