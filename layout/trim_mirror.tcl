@@ -454,6 +454,7 @@ namespace eval trim_mirror {
     # The reference cascode comes last, beside the right trunks, so that BIASP's track is short and
     # lies far below VSS's. In the sink row each copy's cascode follows its upper devices, and BIASP's
     # comes last for the same reason, because that stub is BIASP's only wire over bare substrate.
+    # The BIASC and RAIL copies fill the middle of the port band, which the pads leave empty.
     set lower_rows [list \
         lower_well p [concat \
             [cascode [branch_units XF] 0.5 BIASC XF TAIL] \
@@ -467,13 +468,12 @@ namespace eval trim_mirror {
             [cascode $rail_cascode_units 0.5 RAIL YRAIL RAIL] \
             [fingers pfet_01v8 10 10 $rail_cap_units RAIL VDD VDD] \
             [cascode [branch_units XREF] 0.5 BIASC XREF BIASP]] \
-        port_band - {} \
+        port_band n [concat \
+            [fingers nfet_01v8 [dict get $copy_width NDSINK] 4 4 IREF VSS NDSINK] \
+            [fingers nfet_01v8 [dict get $copy_width NCSINK] 4 2 IREF VSS NCSINK]] \
         substrate n [concat {*}[lmap bit {5 4 3 2 1 0} {concat \
             [singles 1 nfet_01v8 0.42 0.15 T$bit RAIL GT$bit] \
             [singles 1 nfet_01v8 0.42 0.15 GT$bit RAIL GV$bit]}]] \
-        substrate n [concat \
-            [fingers nfet_01v8 [dict get $copy_width NDSINK] 4 4 IREF VSS NDSINK] \
-            [fingers nfet_01v8 [dict get $copy_width NCSINK] 4 2 IREF VSS NCSINK]] \
         substrate n [lindex $interleaved 0] \
         substrate n [lindex $interleaved 1] \
         substrate {n shared} [concat \
@@ -495,7 +495,6 @@ namespace eval trim_mirror {
     # Plan every row
     set plans {}
     foreach {group kind entries} $lower_rows {
-        if {$group eq "port_band"} { lappend plans [list port_band {}]; continue }
         lappend plans [list $group [row_plan $kind $entries]]
     }
     foreach entries $array_entries {
@@ -510,7 +509,7 @@ namespace eval trim_mirror {
     set main_width 0.0
     foreach item $plans {
         lassign $item group plan
-        if {$group ne "port_band"} { set main_width [expr {max($main_width, [dict get $plan width])}] }
+        set main_width [expr {max($main_width, [dict get $plan width])}]
     }
     dict set trunks NCAS [expr {$main_left + $main_width + $trunk_pitch}]
     set x [expr {$main_left + $main_width + 1.0}]
@@ -530,6 +529,12 @@ namespace eval trim_mirror {
         if {$group ne $previous && $previous ne ""} { set y [expr {$y + $group_gap}] }
         if {$group eq "port_band"} {
             set band_base $y
+
+            # Set the band's row with its gate track midway between the T2 and T1 pads
+            # Its IREF track then passes between the left pads' stubs, and its drain tracks and tap
+            # fall in the free slots between CBIAS and RAIL on the right.
+            set baseline [expr {$band_base + 0.6 + 1.6 * 4.5 - [dict get $plan gate_y]}]
+            row_draw $plan [expr {$main_left + ($main_width - [dict get $plan width]) / 2.0}] $baseline
             set y [expr {$y + 1.6 * $band_slots}]
             set previous $group
             continue
