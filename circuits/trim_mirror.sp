@@ -3,18 +3,15 @@
 
 * IREF input, self-cascoded NMOS diode
 * Each 0.5 uA unit stacks W/L = 0.5 under W/L = 12, so the lower device sits near 0.12 V and IREF near 0.63 V at tt.
-* The lower devices here and in the copy into the PMOS reference are W = 4, L = 8. At W = 2, L = 4 their
-* mismatch set most of the tail current's share of the calibrated code's spread (about 1.4 codes at ss_cold).
 * Every multiplied device also sets mult, because the kit scales its mismatch draw by mult and not by m.
-XNR0 NREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10
+XNR0 NREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
 XNR1 IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=10 mult=10
 
 * NMOS copy into the PMOS reference, 5 uA
 * BIASP moves with VDD, so the upper devices are L = 2 for a high output resistance. Under the cascode their
 * drains sit near 0.24 V, against 0.63 V on the diode, which copies 0.5 % less current, so the lower devices are
 * 0.5 % wider than the diode's and the LSB stays at 127 to 128 nA.
-* The BIASC and RAIL copies keep W = 2.15, L = 4, because their currents only set bias points.
-XNP0 NPSINK IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4.02 l=8 ad=1.1658 as=1.1658 pd=8.62 ps=8.62 m=10 mult=10
+XNP0 NPSINK IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.01 l=4 ad=0.5829 as=0.5829 pd=4.6 ps=4.6 m=10 mult=10
 XNP1 NPCAS IREF NPSINK VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=10 mult=10
 * A narrow cascode keeps the 240 um of upper drain off BIASP, which then sees about 2 fF of drain and overlap
 * to VSS, against about 7 pF to VDD in the unit gates and the core's capacitor.

@@ -4,7 +4,7 @@
 namespace eval trim_mirror {
     # Declare every namespace variable first, so that none falls through to a global of the same name
     variable name
-    foreach name {saved_units branches centre_net array_columns array_rows bias_source_units rail_source_units rail_cascode_units rail_cap_units bias_cascode_units reference_width reference_length copy_width cascode_unit_width finger_limit bit unit_pitch unit_height track_pitch track_width trunk_pitch trunk_width device_gap row_gap pad_size shield_left geometry map unit half_x half_y array_entries most y entries nets x net first second interleaved lower_rows plans group kind left_nets right_nets gap_nets nf trunks main_left main_width item plan cell_width connections strap group_gap band_slots previous wells band_base baseline width x0 top cell_height well bottom pads slot tail_x ys tx index x1 y1 x2 y2} {
+    foreach name {saved_units branches centre_net array_columns array_rows bias_source_units rail_source_units rail_cascode_units rail_cap_units bias_cascode_units copy_width cascode_unit_width finger_limit bit unit_pitch unit_height track_pitch track_width trunk_pitch trunk_width device_gap row_gap pad_size shield_left geometry map unit half_x half_y array_entries most y entries nets x net interleaved lower_rows plans group kind left_nets right_nets gap_nets nf trunks main_left main_width item plan cell_width connections strap group_gap band_slots previous wells band_base baseline width x0 top cell_height well bottom pads slot tail_x ys tx index x1 y1 x2 y2} {
         variable $name
     }
 
@@ -35,13 +35,8 @@ namespace eval trim_mirror {
     set rail_cap_units 2
     set bias_cascode_units 10
 
-    # Lower devices of the reference diode (um)
-    set reference_width 4
-    set reference_length 8
-
     # Lower widths of the NMOS copies, which differ from the diode's to make up for their drain voltages (um)
-    # The copy into the PMOS reference has the diode's length. The BIASC and RAIL copies are L = 4.
-    set copy_width {NPSINK 4.02 NCSINK 2.15 NDSINK 2.15}
+    set copy_width {NPSINK 2.01 NCSINK 2.15 NDSINK 2.15}
 
     # Cascode width per source unit, and the widest finger (um)
     set cascode_unit_width 0.5
@@ -423,23 +418,17 @@ namespace eval trim_mirror {
     # It is a unit like its neighbours, so the array's edge is unchanged.
     lset array_entries 0 end [list $unit BIASC {VDD NCAS}]
 
-    # Reference diode and its NMOS copy, common-centroid over two rows of ten fingers
-    # Each row runs A BB AA BB AA B, the diode first in the lower row and the copy first in the upper,
-    # so the upper row is the lower one turned about the pair's centre.
+    # Reference diode and its NMOS copy, fingers ABBA about the row's centre
     # The copy is wider than the diode, so each run of fingers is a device of its own, and a run of
     # two shares its drain.
     set interleaved {}
-    foreach {first second} {NREF NPSINK NPSINK NREF} {
-        set entries {}
-        foreach {net nf} [list $first 1 $second 2 $first 2 $second 2 $first 2 $second 1] {
-            set width [expr {$net eq "NREF" ? $reference_width : [dict get $copy_width NPSINK]}]
-            if {$nf == 1 && [llength $entries]} {
-                lappend entries {*}[fingers nfet_01v8 $width $reference_length 1 IREF $net VSS]
-            } else {
-                lappend entries {*}[fingers nfet_01v8 $width $reference_length $nf IREF VSS $net]
-            }
+    foreach {net nf} {NREF 1 NPSINK 2 NREF 2 NPSINK 2 NREF 2 NPSINK 2 NREF 2 NPSINK 2 NREF 2 NPSINK 2 NREF 1} {
+        set width [expr {$net eq "NREF" ? 2 : [dict get $copy_width NPSINK]}]
+        if {$nf == 1 && [llength $interleaved]} {
+            lappend interleaved {*}[fingers nfet_01v8 $width 4 1 IREF $net VSS]
+        } else {
+            lappend interleaved {*}[fingers nfet_01v8 $width 4 $nf IREF VSS $net]
         }
-        lappend interleaved $entries
     }
 
     # Trunks, left and right of the rows
@@ -454,7 +443,6 @@ namespace eval trim_mirror {
     # The reference cascode comes last, beside the right trunks, so that BIASP's track is short and
     # lies far below VSS's. In the sink row each copy's cascode follows its upper devices, and BIASP's
     # comes last for the same reason, because that stub is BIASP's only wire over bare substrate.
-    # The BIASC and RAIL copies fill the middle of the port band, which the pads leave empty.
     set lower_rows [list \
         lower_well p [concat \
             [cascode [branch_units XF] 0.5 BIASC XF TAIL] \
@@ -468,14 +456,14 @@ namespace eval trim_mirror {
             [cascode $rail_cascode_units 0.5 RAIL YRAIL RAIL] \
             [fingers pfet_01v8 10 10 $rail_cap_units RAIL VDD VDD] \
             [cascode [branch_units XREF] 0.5 BIASC XREF BIASP]] \
-        port_band n [concat \
-            [fingers nfet_01v8 [dict get $copy_width NDSINK] 4 4 IREF VSS NDSINK] \
-            [fingers nfet_01v8 [dict get $copy_width NCSINK] 4 2 IREF VSS NCSINK]] \
+        port_band - {} \
         substrate n [concat {*}[lmap bit {5 4 3 2 1 0} {concat \
             [singles 1 nfet_01v8 0.42 0.15 T$bit RAIL GT$bit] \
             [singles 1 nfet_01v8 0.42 0.15 GT$bit RAIL GV$bit]}]] \
-        substrate n [lindex $interleaved 0] \
-        substrate n [lindex $interleaved 1] \
+        substrate n [concat \
+            [fingers nfet_01v8 [dict get $copy_width NDSINK] 4 4 IREF VSS NDSINK] \
+            [fingers nfet_01v8 [dict get $copy_width NCSINK] 4 2 IREF VSS NCSINK]] \
+        substrate n $interleaved \
         substrate {n shared} [concat \
             [fingers nfet_01v8 24 2 10 IREF NREF IREF] \
             [fingers nfet_01v8 24 2 2 IREF NCSINK NCCAS] \
@@ -495,6 +483,7 @@ namespace eval trim_mirror {
     # Plan every row
     set plans {}
     foreach {group kind entries} $lower_rows {
+        if {$group eq "port_band"} { lappend plans [list port_band {}]; continue }
         lappend plans [list $group [row_plan $kind $entries]]
     }
     foreach entries $array_entries {
@@ -509,7 +498,7 @@ namespace eval trim_mirror {
     set main_width 0.0
     foreach item $plans {
         lassign $item group plan
-        set main_width [expr {max($main_width, [dict get $plan width])}]
+        if {$group ne "port_band"} { set main_width [expr {max($main_width, [dict get $plan width])}] }
     }
     dict set trunks NCAS [expr {$main_left + $main_width + $trunk_pitch}]
     set x [expr {$main_left + $main_width + 1.0}]
@@ -529,12 +518,6 @@ namespace eval trim_mirror {
         if {$group ne $previous && $previous ne ""} { set y [expr {$y + $group_gap}] }
         if {$group eq "port_band"} {
             set band_base $y
-
-            # Set the band's row with its gate track midway between the T2 and T1 pads
-            # Its IREF track then passes between the left pads' stubs, and its drain tracks and tap
-            # fall in the free slots between CBIAS and RAIL on the right.
-            set baseline [expr {$band_base + 0.6 + 1.6 * 4.5 - [dict get $plan gate_y]}]
-            row_draw $plan [expr {$main_left + ($main_width - [dict get $plan width]) / 2.0}] $baseline
             set y [expr {$y + 1.6 * $band_slots}]
             set previous $group
             continue
@@ -559,7 +542,7 @@ namespace eval trim_mirror {
         set previous $group
     }
 
-    # Keep the VDD strap 0.18 um over the top well, which takes 0.82 um off the core's height
+    # Keep the VDD strap 0.18 um over the top well, which holds the core's 275 um outline
     set cell_height [expr {$y + 0.18 + $strap}]
 
     # N-wells of the PMOS groups
