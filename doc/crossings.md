@@ -15,7 +15,7 @@ slow transistors, resistors and capacitors, -20 C, 1.62 V.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Capacitor below 5 % of the threshold after the gate falls | at most 20 | 3.678 | ns | ss_cold | 3.678 | 3.678 | met on the schematic |
+| Capacitor below 5 % of the threshold after the gate falls | at most 20 | 3.6432 | ns | ss_cold | 3.6432 | 3.6432 | met on the schematic |
 
 ### trim
 
@@ -29,31 +29,31 @@ slow transistors, resistors and capacitors, -20 C, 1.62 V.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the OTA follower driving the ramp capacitor | at least 60 | 90.498 | deg | ss_cold | 90.498 | 92.413 | met on the schematic |
+| Phase margin of the OTA follower driving the ramp capacitor | at least 60 | 90.586 | deg | ss_cold | 90.586 | 92.211 | met on the schematic |
 
 ### ramp
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Local ramp slope from 20 % to 80 % of the threshold, deviation from its mean | at most 3 | 0.13252 | % | ss_cold | 0.069856 | 0.13252 | met on the schematic |
+| Local ramp slope from 20 % to 80 % of the threshold, deviation from its mean | at most 3 | 0.12049 | % | ss_cold | 0.058748 | 0.12049 | met on the schematic |
 
 ### untrimmed
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Untrimmed timeout, at the reset trim code | at least 170, at most 230 | 223.97 | ns | ss_cold | 223.97 | 223.97 | met on the schematic (stretch) |
+| Untrimmed timeout, at the reset trim code | at least 170, at most 230 | 226.94 | ns | ss_cold | 226.94 | 226.94 | met on the schematic (stretch) |
 
 ### supply
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Timeout change from 1.62 V to 1.98 V at the trim found at 1.8 V | at most 2 | 0.47268 | % | ss_cold | 0.47268 | 0.47268 | met on the schematic |
+| Timeout change from 1.62 V to 1.98 V at the trim found at 1.8 V | at most 2 | 0.47486 | % | ss_cold | 0.47486 | 0.47486 | met on the schematic |
 
 ### startup
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Time from VDD's 1.62 V crossing until VDD - BIASP stays within 0.1 mV of its final value and BIASC, RAIL and pbias within 5 mV | at most 5 | 1.9241 | us | ss_cold | 1.9241 | 1.9241 | met on the schematic |
+| Time from VDD's 1.62 V crossing until VDD - BIASP stays within 0.1 mV of its final value and BIASC, RAIL and pbias within 5 mV | at most 5 | 1.9237 | us | ss_cold | 1.9237 | 1.9237 | met on the schematic |
 
 ## ff_hot_1v62
 
@@ -63,7 +63,7 @@ fast transistors, resistors and capacitors, 85 C, at the low supply 1.62 V.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Capacitor below 5 % of the threshold after the gate falls | at most 20 | 3.1637 | ns | ff_hot vdd=1.62 | 3.1637 | 3.1637 | met on the schematic |
+| Capacitor below 5 % of the threshold after the gate falls | at most 20 | 3.1929 | ns | ff_hot vdd=1.62 | 3.1929 | 3.1929 | met on the schematic |
 
 ### trim
 
@@ -77,25 +77,25 @@ fast transistors, resistors and capacitors, 85 C, at the low supply 1.62 V.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the OTA follower driving the ramp capacitor | at least 60 | 91.421 | deg | ff_hot vdd=1.62 | 91.421 | 92.524 | met on the schematic |
+| Phase margin of the OTA follower driving the ramp capacitor | at least 60 | 91.439 | deg | ff_hot vdd=1.62 | 91.439 | 92.519 | met on the schematic |
 
 ### ramp
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Local ramp slope from 20 % to 80 % of the threshold, deviation from its mean | at most 3 | 0.10542 | % | ff_hot vdd=1.62 | 0.099947 | 0.10542 | met on the schematic |
+| Local ramp slope from 20 % to 80 % of the threshold, deviation from its mean | at most 3 | 0.56875 | % | ff_hot vdd=1.62 | 0.51101 | 0.56875 | met on the schematic |
 
 ### untrimmed
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Untrimmed timeout, at the reset trim code | at least 170, at most 230 | 180.81 | ns | ff_hot vdd=1.62 | 180.81 | 180.81 | met on the schematic (stretch) |
+| Untrimmed timeout, at the reset trim code | at least 170, at most 230 | 182.79 | ns | ff_hot vdd=1.62 | 182.79 | 182.79 | met on the schematic (stretch) |
 
 ### startup
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Time from VDD's 1.62 V crossing until VDD - BIASP stays within 0.1 mV of its final value and BIASC, RAIL and pbias within 5 mV | at most 5 | 1.9517 | us | ff_hot vdd=1.62 | 1.9517 | 1.9517 | met on the schematic |
+| Time from VDD's 1.62 V crossing until VDD - BIASP stays within 0.1 mV of its final value and BIASC, RAIL and pbias within 5 mV | at most 5 | 1.9506 | us | ff_hot vdd=1.62 | 1.9506 | 1.9506 | met on the schematic |
 
 ## ss_cold_low_rc
 
@@ -105,7 +105,7 @@ slow transistors against fast resistors and capacitors, -20 C, 1.62 V.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Capacitor below 5 % of the threshold after the gate falls | at most 20 | 2.9726 | ns | ss_cold_low_rc | 2.9726 | 2.9726 | met on the schematic |
+| Capacitor below 5 % of the threshold after the gate falls | at most 20 | 2.9851 | ns | ss_cold_low_rc | 2.9851 | 2.9851 | met on the schematic |
 
 ### trim
 
@@ -119,31 +119,31 @@ slow transistors against fast resistors and capacitors, -20 C, 1.62 V.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the OTA follower driving the ramp capacitor | at least 60 | 89.746 | deg | ss_cold_low_rc | 89.746 | 91.888 | met on the schematic |
+| Phase margin of the OTA follower driving the ramp capacitor | at least 60 | 89.947 | deg | ss_cold_low_rc | 89.947 | 91.775 | met on the schematic |
 
 ### ramp
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Local ramp slope from 20 % to 80 % of the threshold, deviation from its mean | at most 3 | 0.16167 | % | ss_cold_low_rc | 0.091219 | 0.16167 | met on the schematic |
+| Local ramp slope from 20 % to 80 % of the threshold, deviation from its mean | at most 3 | 0.14153 | % | ss_cold_low_rc | 0.070094 | 0.14153 | met on the schematic |
 
 ### untrimmed
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Untrimmed timeout, at the reset trim code | at least 170, at most 230 | 181.94 | ns | ss_cold_low_rc | 181.94 | 181.94 | met on the schematic (stretch) |
+| Untrimmed timeout, at the reset trim code | at least 170, at most 230 | 183.94 | ns | ss_cold_low_rc | 183.94 | 183.94 | met on the schematic (stretch) |
 
 ### supply
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Timeout change from 1.62 V to 1.98 V at the trim found at 1.8 V | at most 2 | 0.46951 | % | ss_cold_low_rc | 0.46951 | 0.46951 | met on the schematic |
+| Timeout change from 1.62 V to 1.98 V at the trim found at 1.8 V | at most 2 | 0.46986 | % | ss_cold_low_rc | 0.46986 | 0.46986 | met on the schematic |
 
 ### startup
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Time from VDD's 1.62 V crossing until VDD - BIASP stays within 0.1 mV of its final value and BIASC, RAIL and pbias within 5 mV | at most 5 | 1.9241 | us | ss_cold_low_rc | 1.9241 | 1.9241 | met on the schematic |
+| Time from VDD's 1.62 V crossing until VDD - BIASP stays within 0.1 mV of its final value and BIASC, RAIL and pbias within 5 mV | at most 5 | 1.9237 | us | ss_cold_low_rc | 1.9237 | 1.9237 | met on the schematic |
 
 ## ff_hot_high_rc
 
@@ -153,7 +153,7 @@ fast transistors against slow resistors and capacitors, 85 C, 1.98 V.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Capacitor below 5 % of the threshold after the gate falls | at most 20 | 3.0476 | ns | ff_hot_high_rc | 3.0476 | 3.0476 | met on the schematic |
+| Capacitor below 5 % of the threshold after the gate falls | at most 20 | 3.0728 | ns | ff_hot_high_rc | 3.0728 | 3.0728 | met on the schematic |
 
 ### trim
 
@@ -167,31 +167,31 @@ fast transistors against slow resistors and capacitors, 85 C, 1.98 V.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the OTA follower driving the ramp capacitor | at least 60 | 91.764 | deg | ff_hot_high_rc | 91.764 | 92.711 | met on the schematic |
+| Phase margin of the OTA follower driving the ramp capacitor | at least 60 | 91.764 | deg | ff_hot_high_rc | 91.764 | 92.71 | met on the schematic |
 
 ### ramp
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Local ramp slope from 20 % to 80 % of the threshold, deviation from its mean | at most 3 | 0.1301 | % | ff_hot_high_rc | 0.043494 | 0.1301 | met on the schematic |
+| Local ramp slope from 20 % to 80 % of the threshold, deviation from its mean | at most 3 | 0.49593 | % | ff_hot_high_rc | 0.44952 | 0.49593 | met on the schematic |
 
 ### untrimmed
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Untrimmed timeout, at the reset trim code | at least 170, at most 230 | 223.57 | ns | ff_hot_high_rc | 223.57 | 223.57 | met on the schematic (stretch) |
+| Untrimmed timeout, at the reset trim code | at least 170, at most 230 | 225.57 | ns | ff_hot_high_rc | 225.57 | 225.57 | met on the schematic (stretch) |
 
 ### supply
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Timeout change from 1.62 V to 1.98 V at the trim found at 1.8 V | at most 2 | 0.38288 | % | ff_hot_high_rc | 0.38288 | 0.38288 | met on the schematic |
+| Timeout change from 1.62 V to 1.98 V at the trim found at 1.8 V | at most 2 | 0.38477 | % | ff_hot_high_rc | 0.38477 | 0.38477 | met on the schematic |
 
 ### startup
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Time from VDD's 1.62 V crossing until VDD - BIASP stays within 0.1 mV of its final value and BIASC, RAIL and pbias within 5 mV | at most 5 | 1.9542 | us | ff_hot_high_rc | 1.9542 | 1.9542 | met on the schematic |
+| Time from VDD's 1.62 V crossing until VDD - BIASP stays within 0.1 mV of its final value and BIASC, RAIL and pbias within 5 mV | at most 5 | 1.9531 | us | ff_hot_high_rc | 1.9531 | 1.9531 | met on the schematic |
 
 ## ff_hot_high_rc_1v62
 
@@ -201,7 +201,7 @@ fast transistors against slow resistors and capacitors, 85 C, at the low supply 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Capacitor below 5 % of the threshold after the gate falls | at most 20 | 3.9138 | ns | ff_hot_high_rc vdd=1.62 | 3.9138 | 3.9138 | met on the schematic |
+| Capacitor below 5 % of the threshold after the gate falls | at most 20 | 3.9287 | ns | ff_hot_high_rc vdd=1.62 | 3.9287 | 3.9287 | met on the schematic |
 
 ### trim
 
@@ -215,22 +215,22 @@ fast transistors against slow resistors and capacitors, 85 C, at the low supply 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase margin of the OTA follower driving the ramp capacitor | at least 60 | 91.745 | deg | ff_hot_high_rc vdd=1.62 | 91.745 | 92.732 | met on the schematic |
+| Phase margin of the OTA follower driving the ramp capacitor | at least 60 | 91.756 | deg | ff_hot_high_rc vdd=1.62 | 91.756 | 92.722 | met on the schematic |
 
 ### ramp
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Local ramp slope from 20 % to 80 % of the threshold, deviation from its mean | at most 3 | 0.11404 | % | ff_hot_high_rc vdd=1.62 | 0.066366 | 0.11404 | met on the schematic |
+| Local ramp slope from 20 % to 80 % of the threshold, deviation from its mean | at most 3 | 0.44466 | % | ff_hot_high_rc vdd=1.62 | 0.3858 | 0.44466 | met on the schematic |
 
 ### untrimmed
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Untrimmed timeout, at the reset trim code | at least 170, at most 230 | 223.79 | ns | ff_hot_high_rc vdd=1.62 | 223.79 | 223.79 | met on the schematic (stretch) |
+| Untrimmed timeout, at the reset trim code | at least 170, at most 230 | 224.79 | ns | ff_hot_high_rc vdd=1.62 | 224.79 | 224.79 | met on the schematic (stretch) |
 
 ### startup
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Time from VDD's 1.62 V crossing until VDD - BIASP stays within 0.1 mV of its final value and BIASC, RAIL and pbias within 5 mV | at most 5 | 1.9517 | us | ff_hot_high_rc vdd=1.62 | 1.9517 | 1.9517 | met on the schematic |
+| Time from VDD's 1.62 V crossing until VDD - BIASP stays within 0.1 mV of its final value and BIASC, RAIL and pbias within 5 mV | at most 5 | 1.9505 | us | ff_hot_high_rc vdd=1.62 | 1.9505 | 1.9505 | met on the schematic |

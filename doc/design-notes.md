@@ -360,3 +360,36 @@ Doubling the NMOS copy's lower devices (W = 4, L = 8) brought 60 samples to 1.43
 change is in the circuit yet, since both need the comparator and the array redrawn. The scratch bench
 also showed that the trim bench does not share the supply bench's mismatch draws, because its fixture
 instantiates the comparator's loads before the core, and ngspice draws mismatch in instance order.
+
+## Code spread: the comparator alone, not the NMOS copy
+
+Both changes found on the schematic were drawn and tried on the extracted core, with the supply bench at
+20 samples a corner and the ripple step bench at the three corners (`signoff sim`, extracted):
+
+| Change | Code sigma, ss_cold | Code sigma, ff_hot | ripple_step tt, ss_cold, ff_hot (%) |
+|---|---|---|---|
+| none (sign-off run of commit 8fd7e2c) | 2.08 | 1.61 | 0.775, 0.878, 0.636 |
+| pair W = 16, mirror L = 4, and the NMOS copy and diode at W = 4, L = 8 | 1.45 | 1.36 | 1.031, 1.107, 0.847 |
+| the NMOS copy and diode at W = 4, L = 8 alone | 1.55 | not run | 0.976, 1.083, 0.865 |
+| pair W = 16, mirror L = 4 alone | 1.23 | 1.19 | 0.790, 0.841, 0.625 |
+
+The larger NMOS devices cost the ripple row about 0.2 % on the extracted core, against 0.05 % on the
+schematic, and the cause was not found: the extraction's wiring capacitance on BIASP, BIASC and RAIL
+is the same within 1 fF, and IREF gains 25 fF to VSS. The core keeps the NMOS copy and diode at W = 2,
+L = 4 and takes the comparator change alone. Each sample's mismatch draw follows the extracted device
+order, so the sigmas of different layouts come from different draws.
+
+On the schematic, more MOS capacitance on BIASC (two units) took the ripple row at ss_cold from 0.74 %
+to 0.61 % with the larger comparator, and a tenfold BIASP capacitor from 0.74 % to 0.58 %. Every
+variant left a step at the start of the ramp as the worst case: the ramp current stays about 0.7 %
+high for the rest of the ramp, several times what the supply row's DC change gives.
+
+## CI past 30 minutes
+
+The fresh-clone CI run of commit da76ecc took 2142 s. The watchdog's rows took 1879 s of it, 60 % of
+that in the 23 whole-circuit runs. The calibrated code's four rows, with 40 supply-bench samples, now
+sit in signoff/code_spread.toml, which `make mismatch` runs and records. The trim bench stepped its 64
+codes with an `op` each, about 0.7 s an operating point on the extracted core. It now sweeps a single
+code source in DC, with the six bits split from it by behavioural sources in the fixture, and each
+code starts from the last one's solution. The currents match the old bench's within 20 pA, and a run
+takes 9 s of simulation instead of 54 s on one thread.
