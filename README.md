@@ -124,12 +124,12 @@ curves.
 
 ![timer_core layout](doc/plots/timer_core.png)
 
-timer_core measures 172 x 274.6 um (47,241 um2). The trim array (left) holds 219 identical source
+timer_core measures 177.2 x 274.6 um (48,652 um2). The trim array (left) holds 219 identical source
 units placed common-centroid about the array's centre with a ring of dummies, and the branch cascodes
 below them. The ring's lower right unit feeds the bias of BIASP's sink cascode. Under the array, the
 fingers of the NMOS reference diode and of its copy into BIASP alternate in pairs about the row's
 centre. The OTA pair sits common-centroid with dummies in its own n-well on TAIL, the comparator's pair
-and mirror are interleaved with dummies, and the four MIM units form a 2 x 2 block with their top
+(eight fingers) and mirror (four) are interleaved ABBA with dummies, and the four MIM units form a 2 x 2 block with their top
 plates on RAMP. The supply-ripple capacitors sit in the strip right of the array: 4 MOS units of
 10 x 10 um on BIASP and one each on BIASC and RAIL, in n-well tied to VDD, and two MIM units on VTH
 above the comparator. BIASP's wiring outside the device wells runs over n-well tied to VDD, apart from
