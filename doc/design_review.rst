@@ -240,8 +240,9 @@ after that fix and from the review of the start-up plan that followed.
        from 1.71 to 3.23 at ss_cold and from 1.50 to 2.60 at ff_hot.
      - costs trim-range margin
      - The 39-unit reference on 5 uA is back (row 24).
-     - rows code_sigma_ss_cold and code_sigma_ff_hot, at most 2.0 codes
-     - run. 1.61 at ff_hot; 2.08 at ss_cold, missed and pending (sign-off run of commit 8fd7e2c)
+     - rows code_sigma_ss_cold and code_sigma_ff_hot, at most 2.0 codes, in signoff/code_spread.toml
+     - run. 2.08 at ss_cold on commit 8fd7e2c. With the comparator's W = 16 pair and L = 4 mirror,
+       1.23 at ss_cold and 1.19 at ff_hot (``make mismatch`` of commit c3c71e9, SIGNOFF PASS)
    * - 26
      - A search whose ramps never fire ends at code 63, and one whose ramps all fire at code 0, and
        CAL_DONE rose as if it had locked, so nothing told the user that the timer was miscalibrated.
@@ -284,6 +285,8 @@ after that fix and from the review of the start-up plan that followed.
        30 minutes.
      - blocks the power-up rows on time-out; risks the CI aim
      - The power-up bench has no second run. It starts its clock 190 ns before the release, holds its
-       stuck pulse within 195 to 205 ns, and has 12 minutes of its own.
+       stuck pulse within 195 to 205 ns, and has 12 minutes of its own. The calibrated code's four
+       rows and their 40 supply-bench samples moved to signoff/code_spread.toml, which ``make
+       mismatch`` runs, and the trim bench sweeps its codes in DC.
      - the CI time that ``.ci/run`` prints
      - run

@@ -45,79 +45,81 @@ range.
 
 ## Results
 
-Figures from `signoff run signoff/timer_core.toml` and `signoff run signoff/watchdog.toml -j 6` of
-commit 8fd7e2c in the working tree on 2026-12-24, with timer_core extracted from its layout by Magic
-and the synthesised logic and the benches' buffers as kit-cell transistors. timer_core ended in SIGNOFF
-PASS. The watchdog configuration ended in SIGNOFF FAIL on one project row, the code sigma at ss_cold
-(2.08 against 2.0), which is now on the pending list, so the same tree ends in SIGNOFF OPEN. The worst
-value over tt, ss_cold and ff_hot is shown, with its corner. Mismatch rows use 20 fixed-seed samples at
-the corners named.
+Figures from the fresh-clone run of `.ci/run` on commit c3c71e9 on 2026-12-24 (`make test`, which runs
+`signoff run` of signoff/timer_core.toml and signoff/watchdog.toml with eight jobs), with timer_core
+extracted from its layout by Magic and the synthesised logic and the benches' buffers as kit-cell
+transistors. timer_core ended in SIGNOFF PASS. The watchdog configuration ended in SIGNOFF OPEN: every
+row that is built is met, and what failed is the minimum off-time check, which is not built yet and is
+on the pending list. The code rows come from `make mismatch` of the same commit. The worst value over
+tt, ss_cold and ff_hot is shown, with its corner. Mismatch rows use 20 fixed-seed samples at the corners
+named.
 
 | Row | Specification | Result | Corner | Netlist |
 |---|---|---|---|---|
-| Timeout after calibration, whole circuit at tt | 192 to 208 ns | 200.3 ns | tt | extracted core |
-| Timeout after calibration | 192 to 208 ns | 198.8 to 201.3 ns | ff_hot | extracted core |
-| Timeout change, 1.62 to 1.98 V at the 1.8 V code | 2 % max | 0.47 % | ss_cold | extracted core |
-| Ramp slope deviation, 80 to 320 mV | 3 % max | 0.13 % (0.13 % in the core's own sign-off) | ss_cold | extracted core |
+| Timeout after calibration, whole circuit at tt | 192 to 208 ns | 200.6 ns | tt | extracted core |
+| Timeout after calibration | 192 to 208 ns | 198.0 to 201.3 ns | ss_cold | extracted core |
+| Timeout change, 1.62 to 1.98 V at the 1.8 V code | 2 % max | 0.57 % | ff_hot | extracted core |
+| Ramp slope deviation, 80 to 320 mV | 3 % max | 0.62 % | ff_hot | extracted core |
 | 150 ns pulse flagged | 0 | 0 | all, and 20 samples at tt | extracted core |
 | Stuck pulse flagged by | 210 ns max | 201.3 ns | ff_hot | extracted core |
-| Stuck pulse flagged by, mismatch | 210 ns max | 199.5 to 202.4 ns | tt, 20 samples | extracted core |
+| Stuck pulse flagged by, mismatch | 210 ns max | 199.6 to 202.1 ns | tt, 20 samples | extracted core |
 | Lock time | 70 cycles max | 50.3 cycles | ss_cold | extracted core |
-| Capacitor reset to 5 % of VTH | 20 ns max | 3.7 ns | ss_cold | extracted core |
+| Capacitor reset to 5 % of VTH | 20 ns max | 3.6 ns | ss_cold | extracted core |
 | Supply current, locked | 60 uA max | 32.7 uA | tt | extracted core |
-| Phase margin of the follower | 60 deg min | 90.5 deg | ss_cold | extracted core |
+| Phase margin of the follower | 60 deg min | 90.6 deg | ss_cold | extracted core |
 | Tail current at code 0 | 7.5 uA max | 7.37 uA | ff_hot | extracted core |
 | Tail current at code 63 | 12.5 uA min | 15.39 uA | ss_cold | extracted core |
 | Smallest trim step | above 0 nA | 120.4 nA | ss_cold | extracted core |
-| Smallest trim step, mismatch | above 0 nA | 14.9 nA (next lowest sample 74.4 nA) | tt, 20 samples | extracted core |
-| Timeout change under a 100 mV VDD step in 5 ns (project row) | 1 % max | 0.88 % (0.77 % at tt, 0.64 % at ff_hot) | ss_cold | extracted core |
-| Start-up: bias lines settled after VDD's 1.62 V crossing (project row) | 5 us max | 1.95 us (1.92 at ss_cold, 1.95 at tt) | ff_hot | extracted core |
+| Smallest trim step, mismatch | above 0 nA | 62.4 nA | tt, 20 samples | extracted core |
+| Timeout change under a 100 mV VDD step in 5 ns (project row) | 1 % max | 0.84 % (0.79 % at tt, 0.63 % at ff_hot) | ss_cold | extracted core |
+| Start-up: bias lines settled after VDD's 1.62 V crossing (project row) | 5 us max | 1.95 us (1.92 at ss_cold, 1.94 at tt) | ff_hot | extracted core |
 | Power-up: lock after a release 5 us after the crossing (project row) | 70 cycles max | 50.3 cycles | ss_cold | extracted core |
-| Power-up: stuck pulse flagged after that lock (project row) | 195 to 205 ns | 200.5 to 201.3 ns | ff_hot | extracted core |
-| Calibrated code, mean (project rows) | 16 to 47 | 42.7 at ss_cold, 22.95 at ff_hot | 20 samples each | extracted core |
-| Calibrated code, sigma (project rows) | 2.0 max | **2.08 at ss_cold, missed**; 1.61 at ff_hot | 20 samples each | extracted core |
+| Power-up: stuck pulse flagged after that lock (project row) | 195 to 205 ns | 199.6 to 201.3 ns | ff_hot | extracted core |
+| Calibrated code, mean (project rows, `make mismatch`) | 16 to 47 | 43.45 at ss_cold, 23.5 at ff_hot | 20 samples each | extracted core |
+| Calibrated code, sigma (project rows, `make mismatch`) | 2.0 max | 1.23 at ss_cold, 1.19 at ff_hot | 20 samples each | extracted core |
 | Core DRC (KLayout and Magic), LVS, LEF | clean, match, true | clean, match, true | | layout |
-| Planted faults: weak switch, short MSB, early sample, no repeat, bias to VSS, no sink cascode, swapped pair | caught | caught by recovery, trim_monotonic, logic_bench (118 and 24 failures), ripple_step (15.3 % and 2.5 %) and LVS | | |
-| Model against transistors, codes 0, 32, 63 and calibrated | 2 % max | 0.17 % | tt | model against extracted core |
+| Planted faults: weak switch, short MSB, early sample, no repeat, bias to VSS, no sink cascode, swapped pair | caught | caught by recovery, trim_monotonic, logic_bench (118 and 24 failures), ripple_step (15.3 % and 2.6 %) and LVS | | |
+| Model against transistors, codes 0, 32, 63 and calibrated | 2 % max | 0.33 % | tt | model against extracted core |
 | Logic bench failures | 0 | 0 | 14 cases | model and RTL in Icarus |
 | Outputs unknown after reset | 0 | 0 | | synthesised netlist in Icarus |
 | Setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns min | 1.22 ns and 0.11 ns | slow, fast | routed logic |
 | Routing violations | 0 | 0 | | routed logic |
-| Untrimmed timeout (stretch) | 170 to 230 ns | 181.6 to 224.0 ns | ss_cold | extracted core |
-| Drift after a 27 C calibration (stretch) | 1 % max | 0.32 % | tt | extracted core |
+| Untrimmed timeout (stretch) | 170 to 230 ns | 183.6 to 226.9 ns | ss_cold | extracted core |
+| Drift after a 27 C calibration (stretch) | 1 % max | 0.37 % | ss_cold | extracted core |
 
-The calibrated codes are 33 at tt, 43 at ss_cold and 23 at ff_hot, and the power-up bench's calibration
-finds the same three codes. At the same supply the ripple step bench's own search finds 33, 43 and 23.
-Every bias line settles within 0.88 to 1.95 us of VDD's 1.62 V crossing after a 0.2 us ramp from 0 V,
-so the datasheet's t_START of 5 us leaves about 3 us of margin. During calibration BIASC moves by at most
-1.9 mV (watchdog.biasc_step_mv). Under a 100 mV step the comparator's delay moves by 0.25 to 0.38 ns
+The calibrated codes are 34 at tt, 45 at ss_cold and 24 at ff_hot, and the power-up bench's calibration
+finds the same three codes. Every bias line settles within 0.88 to 1.95 us of VDD's 1.62 V crossing
+after a 0.2 us ramp from 0 V, and each is within 0.6 uV of its final value 5 us after the crossing, so
+the datasheet's t_START of 5 us leaves about 3 us of margin. During calibration BIASC moves by at most
+1.8 mV (watchdog.biasc_step_mv). Under a 100 mV step the comparator's delay moves by 0.81 to 0.89 ns
 (ripple_step.delay_change_ns).
 
-The code sigma at ss_cold is 2.08 codes against the project row's 2.0, the first recorded attempt, and
-stays on the pending list. Over 60 samples on the schematic the comparator's offset (about 9 mV at ss_cold)
-accounts for most of it, and a larger comparator pair and a longer mirror, which need the comparator
-redrawn, are the next attempt (`doc/design-notes.md`). The smallest trim step under mismatch fell from
-42.8 nA to 14.9 nA in one of the 20 samples: the source units sit 0.18 to 0.21 V from triode at tt, so a
-branch cascode's threshold mismatch moves its branch's current by a few percent. The row is met, but it
-has lost more than a quarter of its margin, which is a finding for the next change to the array.
+The comparator's input pair is W = 16, L = 1 and its mirror L = 4, which took the code sigma at ss_cold
+from 2.08 to 1.23. The same change slowed the comparator and moved three locked rows: the timeout at
+ss_cold fell to 198.0 ns (6.0 ns from the limit, against 6.7 ns before), the slope error rose to
+0.62 % at ff_hot (from 0.13 %), and the untrimmed stretch row rose to 226.9 ns at ss_cold, which has
+lost about half of its margin to 230 ns. The first two keep more than three quarters of their margin.
+Enlarging the NMOS copy into BIASP's reference as well would have cut the spread a little more, but it
+took the ripple step row past 1 % on the extracted core (`doc/design-notes.md`).
 
-A fresh-clone run of `.ci/run` on commit da76ecc, with nothing else on the machine, passed in 2142 s,
-over the 30-minute aim: 313 tests passed, timer_core ended in SIGNOFF PASS and the watchdog in SIGNOFF
-OPEN with the pending list above, and the watchdog configuration's rows took 1879 s and its faults 218
-s. Its longest whole-circuit run took 442 s (a watchdog sample at tt, eight runs at once) and the
-power-up bench 281 to 329 s, against 10 and 12 minutes allowed. The new benches added three
-whole-circuit runs, so a project row must still move to a recorded make target (the code rows' 40
-supply-bench samples are the largest) to bring CI back under 30 minutes. The block benches were also run once at the crossings of the specification's
-ranges (`make crossings` of commit bc6c673, recorded in `doc/crossings.md`, every row met at every
-crossing, the start-up bench included). The watchdog under 20 samples at ss_cold and ff_hot (`make
-mismatch`, recorded in `doc/mismatch.md`) is still on the core of commit ce5531a: a rerun on this core
-was started and stopped before it finished, so that the fresh-clone CI run could have the machine. Under a 100 mV square ripple at 2.2 MHz, every stuck pulse of the 15
-whole-circuit runs at three corners and four phases was flagged between 196.3 and 202.1 ns, and no
-150 ns pulse was flagged (`make ripple` of commit d8feb56, recorded in `doc/ripple.md`, on the core
-before the start-up fix; not rerun). `make model-sweep` (`doc/model-sweep.md`) is also on that older
-core and on the logic before the repeated search. `signoff/pending`, which CI prints, lists every open
-item: the code sigma at ss_cold and the rows, cells and fault of the minimum off-time check, which is
-not built yet. The datasheet, `doc/datasheet.md`, adds the jitter estimate from `.noise` and the main
+The same CI run passed, with 321 tests, in 2238 s, over the 30-minute aim. The watchdog's rows took
+1906 s and its faults 280 s. Moving the code rows' 40 supply samples out of CI and sweeping the trim
+bench in DC saved CPU time but not wall time: signoff starts runs in the order of the rows, locked
+rows first, so the three power-up runs (about 330 s with eight runs at once) start only after the 24
+whole-circuit runs (380 to 510 s each) and the short benches, and end last. Its longest whole-circuit
+run took 506 s, against 10 minutes allowed, and the power-up bench 299 to 342 s, against 12.
+
+The block benches were also run at the crossings of the specification's ranges (`make crossings`
+on the core of commit c3c71e9, recorded in `doc/crossings.md`, every row met at every crossing, the start-up
+bench included). The watchdog under 20 samples at ss_cold and ff_hot and the code rows (`make
+mismatch` of commit c3c71e9, recorded in `doc/mismatch.md`) gave stuck pulses flagged between 197.6
+and 202.4 ns, no 150 ns pulse flagged, and the code rows' SIGNOFF PASS. Under a 100 mV square ripple
+at 2.2 MHz, every stuck pulse of the 15 whole-circuit runs at three corners and four phases was
+flagged between 196.3 and 202.1 ns, and no 150 ns pulse was flagged (`make ripple` of commit d8feb56,
+recorded in `doc/ripple.md`, on the core before the start-up fix; not rerun). `make model-sweep`
+(`doc/model-sweep.md`) and the noise estimate are also on older cores. `signoff/pending`, which CI
+prints, lists every open item: the rows, cells and fault of the minimum off-time check, which is not
+built yet. The datasheet, `doc/datasheet.md`, adds the jitter estimate from `.noise` and the main
 curves.
 
 ## Layout
@@ -129,8 +131,8 @@ units placed common-centroid about the array's centre with a ring of dummies, an
 below them. The ring's lower right unit feeds the bias of BIASP's sink cascode. Under the array, the
 fingers of the NMOS reference diode and of its copy into BIASP alternate in pairs about the row's
 centre. The OTA pair sits common-centroid with dummies in its own n-well on TAIL, the comparator's pair
-(eight fingers) and mirror (four) are interleaved ABBA with dummies, and the four MIM units form a 2 x 2 block with their top
-plates on RAMP. The supply-ripple capacitors sit in the strip right of the array: 4 MOS units of
+(eight fingers) and mirror (four) are interleaved ABBA with dummies, and the four MIM units form a
+2 x 2 block with their top plates on RAMP. The supply-ripple capacitors sit in the strip right of the array: 4 MOS units of
 10 x 10 um on BIASP and one each on BIASC and RAIL, in n-well tied to VDD, and two MIM units on VTH
 above the comparator. BIASP's wiring outside the device wells runs over n-well tied to VDD, apart from
 a short stub at its sink cascode's drain, so that its capacitance counts to VDD. In the extraction
@@ -151,8 +153,8 @@ make test   # the project's own tests, then the whole sign-off of both configura
 
 `make CORNER=ss_cold` runs the watchdog at another corner, and `make bench BENCH=ramp` runs one bench.
 CI runs `.ci/run`, which installs pytest and calls `make test`. Longer records are make targets
-outside CI: `make crossings`, `make mismatch`, `make model-sweep` and `make ripple`, each recorded in
-`doc/`. `python3 scripts/datasheet_plots.py [SIGNOFF_FOLDER]` redraws the datasheet's curves from a
+outside CI: `make crossings`, `make mismatch` (which also runs the calibrated code's rows in
+signoff/code_spread.toml), `make model-sweep` and `make ripple`, each recorded in `doc/`. `python3 scripts/datasheet_plots.py [SIGNOFF_FOLDER]` redraws the datasheet's curves from a
 sign-off run's folders, and installs matplotlib if it is missing.
 
 The user guide and electrical characteristics are in `doc/datasheet.md`.
@@ -213,7 +215,7 @@ treat the block as not calibrated.
 | `scripts/crossings.py`, `scripts/mismatch.py`, `scripts/ripple.py` | the crossing runs, the mismatch record and the supply ripple runs (`flows/crossings.toml` and `flows/ripple.toml` add their corners), tested by `tests/test_mismatch.py` and `tests/test_ripple.py` |
 | `scripts/datasheet_plots.py` | the datasheet's curves, from a sign-off run |
 | `scripts/layout_picture.py` | the layout picture, with KLayout's Python module |
-| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the core, the watchdog, and the code rows run by `make mismatch`), the locked limits and the pending list |
 | `tests/faults/` | planted faults, each a patch that the sign-off applies to a copy |
 | `doc/design_review.rst` | review findings and what covers each |
 | `doc/design-notes.md` | design failures met on the way, with cause and fix |
@@ -225,12 +227,13 @@ treat the block as not calibrated.
 |---|---|
 | Schematics of every block | done |
 | Layout of timer_core, DRC (KLayout and Magic) and LVS | done, clean |
-| Extracted simulation at tt, ss_cold and ff_hot and 20 mismatch samples | done, every locked row met; the code sigma at ss_cold (project row) missed at 2.08 |
-| Start-up bench and power-up bench at every corner | done, rows met (sign-off run of commit 8fd7e2c) |
+| Extracted simulation at tt, ss_cold and ff_hot and 20 mismatch samples | done, every locked row met (CI run of commit c3c71e9) |
+| Start-up bench and power-up bench at every corner | done, rows met (CI run of commit c3c71e9) |
 | Repeated search after a search that ends at code 0 or 63 | done, logic bench cases and the no-repeat fault |
 | Supply ripple: step bench at every corner and whole-circuit ripple record at three corners and four phases | step bench done, row met; ripple record on the core before the start-up fix, `doc/ripple.md` |
-| Crossing runs at the specification's crossings | done on commit bc6c673, `doc/crossings.md` |
-| Mismatch record of the watchdog at ss_cold and ff_hot | on the core of commit ce5531a, `doc/mismatch.md`; not rerun on the start-up fix |
+| Crossing runs at the specification's crossings | done on the core of commit c3c71e9, `doc/crossings.md` |
+| Mismatch record of the watchdog at ss_cold and ff_hot, and the code rows | done on commit c3c71e9, `doc/mismatch.md`; code rows met |
+| CI time | 2238 s on commit c3c71e9, over the 30-minute aim |
 | Minimum off-time check (off_mirror, off_cap, off_timer, OFF_SHORT) | not built; its rows and cells are on the pending list |
 | Synthesised logic in the transistor benches | done |
 | Planted faults | weak switch, swapped pair, short MSB, early sample, no repeat, bias to VSS and no sink cascode |

@@ -67,8 +67,8 @@ cascode bias of BIASP's sink, BIASP itself, and the comparator's tail and pbias.
 (timer_core alone, code 32, BUSY high) finds every line inside its band 1.92 to 1.95 us after the 1.62 V
 crossing: VDD - BIASP within 0.1 mV of its final value, and BIASC, RAIL and pbias within 5 mV. The
 power-up bench (the whole watchdog) releases RST_N 5.0 us after the crossing and then locks in 50.3
-cycles on the same codes as a steady supply (33, 43 and 23), and flags a stuck gate after 200.5 to
-201.3 ns (sign-off run of commit 8fd7e2c).
+cycles on the same codes as a steady supply (34, 45 and 24), and flags a stuck gate after 199.6 to
+201.3 ns (sign-off in the CI run of commit c3c71e9).
 
 ![Bias lines after power-up](plots/startup.png)
 
@@ -115,52 +115,52 @@ longest timeout.
 
 Figures come from the runs named in the last column:
 
-- sign-off: `signoff run` of signoff/timer_core.toml and signoff/watchdog.toml on commit 8fd7e2c on
-  2026-12-24, at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, slow resistors and capacitors) and ff_hot
-  (1.98 V, 85 C, fast resistors and capacitors). Mismatch figures use 20 fixed-seed samples at tt.
+- sign-off: `signoff run` of signoff/timer_core.toml and signoff/watchdog.toml in the fresh-clone CI run
+  of commit c3c71e9 on 2026-12-24, at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, slow resistors and
+  capacitors) and ff_hot (1.98 V, 85 C, fast resistors and capacitors). Mismatch figures use 20 fixed-seed samples at tt.
 - ripple: `make ripple` on commit d8feb56, recorded in `doc/ripple.md`, on the core before the start-up
   fix (1 uA BIASP sink, 25 capacitor units) and not rerun.
 - noise: `signoff sim signoff/watchdog.toml noise --corner CORNER --samples 0` at the three corners,
   on commit ce5531a, before the supply-ripple capacitors and the start-up fix. The sign-off
   leaves this bench out, because no row uses it, and it was not rerun.
-- mismatch: `make mismatch` on commit ce5531a, 20 fixed-seed samples at ss_cold and at ff_hot,
-  recorded in `doc/mismatch.md`, also before those changes and not rerun.
+- mismatch: `make mismatch` on commit c3c71e9, 20 fixed-seed samples at ss_cold and at ff_hot,
+  recorded in `doc/mismatch.md`, with the calibrated code's rows of signoff/code_spread.toml.
 
 Extracted means timer_core as extracted from its layout by Magic, with the synthesised logic and the
 testbench's drivers as kit-cell transistors. Model means the real-number SystemVerilog model.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source, run |
 |---|---|---|---|---|---|---|
-| Timeout after calibration | stuck GATE, corners | 198.8 | 200.3 | 201.3 | ns | extracted, sign-off |
-| Timeout after calibration | 20 samples at tt | 199.5 | | 202.4 | ns | extracted, sign-off |
-| Timeout after calibration | 20 samples each at ss_cold and ff_hot | 198.5 | | 203.9 | ns | extracted, mismatch |
-| Timeout change over supply | 1.62 V to 1.98 V at the 1.8 V code | 0.20 | | 0.47 | % | extracted, sign-off |
-| Timeout change under a supply step | 100 mV in 5 ns, anywhere in the ramp | 0.64 | 0.77 | 0.88 | % | extracted, sign-off |
-| Comparator delay change under a supply step | same steps | 0.25 | 0.25 | 0.38 | ns | extracted, sign-off |
+| Timeout after calibration | stuck GATE, corners | 198.0 | 200.6 | 201.3 | ns | extracted, sign-off |
+| Timeout after calibration | 20 samples at tt | 199.6 | | 202.1 | ns | extracted, sign-off |
+| Timeout after calibration | 20 samples each at ss_cold and ff_hot | 197.6 | | 202.4 | ns | extracted, mismatch |
+| Timeout change over supply | 1.62 V to 1.98 V at the 1.8 V code | 0.44 | 0.47 | 0.57 | % | extracted, sign-off |
+| Timeout change under a supply step | 100 mV in 5 ns, anywhere in the ramp | 0.63 | 0.79 | 0.84 | % | extracted, sign-off |
+| Comparator delay change under a supply step | same steps | 0.81 | 0.84 | 0.89 | ns | extracted, sign-off |
 | Timeout under supply ripple | 100 mV square at 2.2 MHz, 5 ns edges, four phases, corners | 196.3 | | 202.1 | ns | extracted, ripple |
-| Timeout drift | -20 C to 85 C at the 27 C code | 0.14 | 0.32 | 0.32 | % | extracted, sign-off |
-| Untrimmed timeout | reset code 32 | 181.6 | | 224.0 | ns | extracted, sign-off |
+| Timeout drift | -20 C to 85 C at the 27 C code | 0.14 | 0.32 | 0.37 | % | extracted, sign-off |
+| Untrimmed timeout | reset code 32 | 183.6 | 204.8 | 226.9 | ns | extracted, sign-off |
 | Flags on a 150 ns GATE pulse | corners and 20 samples at tt | | 0 | 0 | flags | extracted, sign-off |
-| Ramp slope deviation | 80 mV to 320 mV, codes 0 and 63 | 0.04 | | 0.13 | % | extracted, sign-off |
-| RAMP reset time | to 5 % of VTH after GATE falls | 2.5 | | 3.7 | ns | extracted, sign-off |
+| Ramp slope deviation | 80 mV to 320 mV, codes 0 and 63 | 0.06 | | 0.62 | % | extracted, sign-off |
+| RAMP reset time | to 5 % of VTH after GATE falls | 2.5 | | 3.6 | ns | extracted, sign-off |
 | Lock time | RST_N release to CAL_DONE | 50.3 | 50.3 | 50.3 | cycles | extracted, sign-off |
-| Calibrated code | corners | 23 | 33 | 43 | | extracted, sign-off |
-| Calibrated code, mean and sigma | 20 samples at ss_cold | | 42.7, 2.08 | | | extracted, sign-off |
-| Calibrated code, mean and sigma | 20 samples at ff_hot | | 22.95, 1.61 | | | extracted, sign-off |
+| Calibrated code | corners | 24 | 34 | 45 | | extracted, sign-off |
+| Calibrated code, mean and sigma | 20 samples at ss_cold | | 43.45, 1.23 | | | extracted, mismatch |
+| Calibrated code, mean and sigma | 20 samples at ff_hot | | 23.5, 1.19 | | | extracted, mismatch |
 | Tail current | code 0 | 7.33 | 7.35 | 7.37 | uA | extracted, sign-off |
 | Tail current | code 63 | 15.39 | 15.40 | 15.41 | uA | extracted, sign-off |
 | Trim step | smallest over the codes, corners | 120.4 | | 123.7 | nA | extracted, sign-off |
-| Trim step | smallest over the codes, 20 samples at tt | 14.9 | | | nA | extracted, sign-off |
+| Trim step | smallest over the codes, 20 samples at tt | 62.4 | | | nA | extracted, sign-off |
 | LSB current | code 1 less code 0 (model bench) | 128.3 | 128.5 | 129.0 | nA | extracted, sign-off |
-| Effective ramp capacitance | codes 16 and 48 (model bench) | 4.86 | 5.45 | 6.07 | pF | extracted, sign-off |
-| Comparator delay on the ramp | from the VTH crossing, at the corner's own code (ripple step bench) | 11.4 | 11.4 | 11.6 | ns | extracted, sign-off |
-| Phase margin of the follower | codes 0 and 63 | 90.5 | | 92.5 | deg | extracted, sign-off |
+| Effective ramp capacitance | codes 16 and 48 (model bench) | 4.91 | 5.48 | 6.09 | pF | extracted, sign-off |
+| Comparator delay on the ramp | from the VTH crossing, at the corner's own code (ripple step bench) | 12.1 | 12.8 | 13.0 | ns | extracted, sign-off |
+| Phase margin of the follower | codes 0 and 63 | 90.6 | | 92.5 | deg | extracted, sign-off |
 | Supply current | tt, locked, GATE low | | 32.7 | | uA | extracted, sign-off |
-| Bias settling after power-up | 0.2 us ramp from 0 V, from VDD's 1.62 V crossing | 1.92 | 1.95 | 1.95 | us | extracted, sign-off (start-up bench) |
+| Bias settling after power-up | 0.2 us ramp from 0 V, from VDD's 1.62 V crossing | 1.92 | 1.94 | 1.95 | us | extracted, sign-off (start-up bench) |
 | Lock after power-up | RST_N released 5 us after the crossing | 50.3 | 50.3 | 50.3 | cycles | extracted, sign-off (power-up bench) |
-| Timeout after power-up | stuck GATE after that lock, corners | 200.5 | 200.5 | 201.3 | ns | extracted, sign-off (power-up bench) |
+| Timeout after power-up | stuck GATE after that lock, corners | 199.6 | 200.6 | 201.3 | ns | extracted, sign-off (power-up bench) |
 | Timeout jitter, estimate | rms, 1 kHz to 10 GHz, reset code | 137 | 137 | 177 | ps | extracted, noise |
-| Model against transistors | codes 0, 32, 63 and the calibrated code | | 0.17 | 0.17 | % | model and extracted, sign-off |
+| Model against transistors | codes 0, 32, 63 and the calibrated code | 0.14 | 0.33 | 0.33 | % | model and extracted, sign-off |
 | Lock time of the logic | around the model, 10 cases that lock in one search | 51 | 51 | 51 | cycles | model, sign-off (logic bench) |
 | Lock time of the logic after one repeat | around the model, late bias case | 99 | 99 | 99 | cycles | model, sign-off (logic bench) |
 | Setup slack of the routed logic | slow and fast Liberty, 5 % derate | 1.22 | | | ns | routed logic, sign-off |

@@ -379,6 +379,14 @@ is the same within 1 fF, and IREF gains 25 fF to VSS. The core keeps the NMOS co
 L = 4 and takes the comparator change alone. Each sample's mismatch draw follows the extracted device
 order, so the sigmas of different layouts come from different draws.
 
+The whole circuit under mismatch (`make mismatch` of commit c3c71e9) shows what the longer mirror
+costs besides. At ss_cold the stuck pulse is flagged 2.6 ns sooner on average (mean 198.9 ns, least
+197.6 ns, against 201.5 ns and 198.5 ns on the core of commit ce5531a), and the second stuck pulse,
+20 ns after the first ends, is flagged 1.7 ns before the first, against 1.3 ns. The watchdog bench's
+own codes, on other draws than the supply bench's, spread with a sigma of 2.02 at ss_cold and 1.45 at
+ff_hot, against 2.78 and 2.11. The lower timeouts were not analysed further. They keep 5.6 ns from the
+192 ns limit.
+
 On the schematic, more MOS capacitance on BIASC (two units) took the ripple row at ss_cold from 0.74 %
 to 0.61 % with the larger comparator, and a tenfold BIASP capacitor from 0.74 % to 0.58 %. Every
 variant left a step at the start of the ramp as the worst case: the ramp current stays about 0.7 %
@@ -393,3 +401,11 @@ codes with an `op` each, about 0.7 s an operating point on the extracted core. I
 code source in DC, with the six bits split from it by behavioural sources in the fixture, and each
 code starts from the last one's solution. The currents match the old bench's within 20 pA, and a run
 takes 9 s of simulation instead of 54 s on one thread.
+
+The fresh-clone CI run of commit c3c71e9 still took 2238 s, with 1906 s in the watchdog's rows. The
+run folders' times show why. signoff starts runs in the order of the rows, the locked rows first, so
+the 24 whole-circuit runs (380 to 510 s each with eight at once) fill the first three waves, the short
+benches follow, and the three power-up runs (about 330 s) start 1546 s in and end last. The CPU that
+the code rows and the trim bench gave back was taken in the middle, not at the end. Moving the
+power-up rows to a make target would end the rows at about 1700 s, which with the faults' 280 s is
+still over 30 minutes, so the whole-circuit runs themselves must get cheaper.
