@@ -117,7 +117,7 @@ and 202.4 ns, no 150 ns pulse flagged, and the code rows' SIGNOFF PASS. Under a 
 at 2.2 MHz, every stuck pulse of the 15 whole-circuit runs at three corners and four phases was
 flagged between 196.3 and 202.1 ns, and no 150 ns pulse was flagged (`make ripple` of commit d8feb56,
 recorded in `doc/ripple.md`, on the core before the start-up fix; not rerun). `make model-sweep`
-(`doc/model-sweep.md`) and the noise estimate are also on older cores. `signoff/pending`, which CI
+(`doc/model-sweep.md`) is also on an older core. The noise estimate was rerun on this core. `signoff/pending`, which CI
 prints, lists every open item: the rows, cells and fault of the minimum off-time check, which is not
 built yet. The datasheet, `doc/datasheet.md`, adds the jitter estimate from `.noise` and the main
 curves.

@@ -120,9 +120,8 @@ Figures come from the runs named in the last column:
   capacitors) and ff_hot (1.98 V, 85 C, fast resistors and capacitors). Mismatch figures use 20 fixed-seed samples at tt.
 - ripple: `make ripple` on commit d8feb56, recorded in `doc/ripple.md`, on the core before the start-up
   fix (1 uA BIASP sink, 25 capacitor units) and not rerun.
-- noise: `signoff sim signoff/watchdog.toml noise --corner CORNER --samples 0` at the three corners,
-  on commit ce5531a, before the supply-ripple capacitors and the start-up fix. The sign-off
-  leaves this bench out, because no row uses it, and it was not rerun.
+- noise: `signoff sim signoff/watchdog.toml noise --corner tt,ss_cold,ff_hot --samples 0` on the core
+  of commit c3c71e9. The sign-off leaves this bench out, because no row uses it.
 - mismatch: `make mismatch` on commit c3c71e9, 20 fixed-seed samples at ss_cold and at ff_hot,
   recorded in `doc/mismatch.md`, with the calibrated code's rows of signoff/code_spread.toml.
 
@@ -159,7 +158,7 @@ testbench's drivers as kit-cell transistors. Model means the real-number SystemV
 | Bias settling after power-up | 0.2 us ramp from 0 V, from VDD's 1.62 V crossing | 1.92 | 1.94 | 1.95 | us | extracted, sign-off (start-up bench) |
 | Lock after power-up | RST_N released 5 us after the crossing | 50.3 | 50.3 | 50.3 | cycles | extracted, sign-off (power-up bench) |
 | Timeout after power-up | stuck GATE after that lock, corners | 199.6 | 200.6 | 201.3 | ns | extracted, sign-off (power-up bench) |
-| Timeout jitter, estimate | rms, 1 kHz to 10 GHz, reset code | 137 | 137 | 177 | ps | extracted, noise |
+| Timeout jitter, estimate | rms, 1 kHz to 10 GHz, reset code | 122 | 127 | 133 | ps | extracted, noise |
 | Model against transistors | codes 0, 32, 63 and the calibrated code | 0.14 | 0.33 | 0.33 | % | model and extracted, sign-off |
 | Lock time of the logic | around the model, 10 cases that lock in one search | 51 | 51 | 51 | cycles | model, sign-off (logic bench) |
 | Lock time of the logic after one repeat | around the model, late bias case | 99 | 99 | 99 | cycles | model, sign-off (logic bench) |
@@ -197,9 +196,9 @@ of the timeout rather than jitter from one pulse to the next.
 
 | Corner | Ramp current noise (ps rms) | Comparator input noise (uV rms) | Comparator (ps rms) | Jitter estimate (ps rms) |
 |---|---|---|---|---|
-| tt | 129 | 92 | 46 | 137 |
-| ss_cold | 127 | 249 | 124 | 177 |
-| ff_hot | 132 | 101 | 51 | 141 |
+| tt | 122 | 68 | 34 | 127 |
+| ss_cold | 119 | 54 | 27 | 122 |
+| ff_hot | 126 | 84 | 42 | 133 |
 
 These figures come from the noise run. The estimate is below 0.1 % of the 200 ns timeout at every
 corner.
