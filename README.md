@@ -115,8 +115,8 @@ bench included). The watchdog under 20 samples at ss_cold and ff_hot and the cod
 mismatch` of commit c3c71e9, recorded in `doc/mismatch.md`) gave stuck pulses flagged between 197.6
 and 202.4 ns, no 150 ns pulse flagged, and the code rows' SIGNOFF PASS. Under a 100 mV square ripple
 at 2.2 MHz, every stuck pulse of the 15 whole-circuit runs at three corners and four phases was
-flagged between 196.3 and 202.1 ns, and no 150 ns pulse was flagged (`make ripple` of commit d8feb56,
-recorded in `doc/ripple.md`, on the core before the start-up fix; not rerun). `make model-sweep`
+flagged between 196.8 and 203.4 ns, and no 150 ns pulse was flagged (`make ripple` on the core of
+commit c3c71e9, recorded in `doc/ripple.md`). `make model-sweep`
 (`doc/model-sweep.md`) is also on an older core. The noise estimate was rerun on this core. `signoff/pending`, which CI
 prints, lists every open item: the rows, cells and fault of the minimum off-time check, which is not
 built yet. The datasheet, `doc/datasheet.md`, adds the jitter estimate from `.noise` and the main
@@ -230,7 +230,7 @@ treat the block as not calibrated.
 | Extracted simulation at tt, ss_cold and ff_hot and 20 mismatch samples | done, every locked row met (CI run of commit c3c71e9) |
 | Start-up bench and power-up bench at every corner | done, rows met (CI run of commit c3c71e9) |
 | Repeated search after a search that ends at code 0 or 63 | done, logic bench cases and the no-repeat fault |
-| Supply ripple: step bench at every corner and whole-circuit ripple record at three corners and four phases | step bench done, row met; ripple record on the core before the start-up fix, `doc/ripple.md` |
+| Supply ripple: step bench at every corner and whole-circuit ripple record at three corners and four phases | done, row met and no miss in the record (core of commit c3c71e9), `doc/ripple.md` |
 | Crossing runs at the specification's crossings | done on the core of commit c3c71e9, `doc/crossings.md` |
 | Mismatch record of the watchdog at ss_cold and ff_hot, and the code rows | done on commit c3c71e9, `doc/mismatch.md`; code rows met |
 | CI time | 2238 s on commit c3c71e9, over the 30-minute aim |

@@ -118,8 +118,7 @@ Figures come from the runs named in the last column:
 - sign-off: `signoff run` of signoff/timer_core.toml and signoff/watchdog.toml in the fresh-clone CI run
   of commit c3c71e9 on 2026-12-24, at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, slow resistors and
   capacitors) and ff_hot (1.98 V, 85 C, fast resistors and capacitors). Mismatch figures use 20 fixed-seed samples at tt.
-- ripple: `make ripple` on commit d8feb56, recorded in `doc/ripple.md`, on the core before the start-up
-  fix (1 uA BIASP sink, 25 capacitor units) and not rerun.
+- ripple: `make ripple` on the core of commit c3c71e9, recorded in `doc/ripple.md`.
 - noise: `signoff sim signoff/watchdog.toml noise --corner tt,ss_cold,ff_hot --samples 0` on the core
   of commit c3c71e9. The sign-off leaves this bench out, because no row uses it.
 - mismatch: `make mismatch` on commit c3c71e9, 20 fixed-seed samples at ss_cold and at ff_hot,
@@ -136,7 +135,7 @@ testbench's drivers as kit-cell transistors. Model means the real-number SystemV
 | Timeout change over supply | 1.62 V to 1.98 V at the 1.8 V code | 0.44 | 0.47 | 0.57 | % | extracted, sign-off |
 | Timeout change under a supply step | 100 mV in 5 ns, anywhere in the ramp | 0.63 | 0.79 | 0.84 | % | extracted, sign-off |
 | Comparator delay change under a supply step | same steps | 0.81 | 0.84 | 0.89 | ns | extracted, sign-off |
-| Timeout under supply ripple | 100 mV square at 2.2 MHz, 5 ns edges, four phases, corners | 196.3 | | 202.1 | ns | extracted, ripple |
+| Timeout under supply ripple | 100 mV square at 2.2 MHz, 5 ns edges, four phases, corners | 196.8 | | 203.4 | ns | extracted, ripple |
 | Timeout drift | -20 C to 85 C at the 27 C code | 0.14 | 0.32 | 0.37 | % | extracted, sign-off |
 | Untrimmed timeout | reset code 32 | 183.6 | 204.8 | 226.9 | ns | extracted, sign-off |
 | Flags on a 150 ns GATE pulse | corners and 20 samples at tt | | 0 | 0 | flags | extracted, sign-off |

@@ -15,13 +15,13 @@ specification's 192 to 208 ns, a 150 ns pulse flagged, a lock over 70 cycles or 
 
 | Run | VDD (V) | trim_code | lock_cycles | flag_first_ns | flag_second_ns | short_flags | short_peak_mv |
 |---|---|---|---|---|---|---|---|
-| tt_clean | 1.8 | 33 | 50.269 | 200.26 | 200.56 | 0 | 318.06 |
-| tt_ripple_0 | 1.75 to 1.85 | 33 | 50.27 | 200.21 | 201.09 | 0 | 317.89 |
-| tt_ripple_57 | 1.75 to 1.85 | 33 | 50.269 | 199.72 | 200.77 | 0 | 318.96 |
-| tt_ripple_114 | 1.75 to 1.85 | 33 | 50.269 | 199.73 | 200.44 | 0 | 318.94 |
-| tt_ripple_170 | 1.75 to 1.85 | 33 | 50.269 | 199.88 | 199.98 | 0 | 319.12 |
+| tt_clean | 1.8 | 34 | 50.27 | 200.6 | 200.47 | 0 | 319.69 |
+| tt_ripple_0 | 1.75 to 1.85 | 34 | 50.271 | 200.69 | 201.72 | 0 | 318.76 |
+| tt_ripple_57 | 1.75 to 1.85 | 33 | 50.269 | 201.95 | 203.38 | 0 | 317.51 |
+| tt_ripple_114 | 1.75 to 1.85 | 33 | 50.27 | 201.75 | 202.63 | 0 | 317.96 |
+| tt_ripple_170 | 1.75 to 1.85 | 33 | 50.27 | 202.19 | 201.65 | 0 | 318.18 |
 
-The largest change of a stuck pulse's timeout under the ripple is -0.29 %, at the second pulse of tt_ripple_170.
+The largest change of a stuck pulse's timeout under the ripple is +1.45 %, at the second pulse of tt_ripple_57.
 
 No misses.
 
@@ -29,13 +29,13 @@ No misses.
 
 | Run | VDD (V) | trim_code | lock_cycles | flag_first_ns | flag_second_ns | short_flags | short_peak_mv |
 |---|---|---|---|---|---|---|---|
-| ss_cold_clean | 1.67 | 44 | 50.279 | 199.18 | 199.07 | 0 | 319.87 |
-| ss_cold_ripple_0 | 1.62 to 1.72 | 44 | 50.283 | 198.8 | 199.56 | 0 | 319.78 |
-| ss_cold_ripple_57 | 1.62 to 1.72 | 44 | 50.278 | 198.34 | 198.27 | 0 | 320.96 |
-| ss_cold_ripple_114 | 1.62 to 1.72 | 44 | 50.277 | 197.85 | 198.95 | 0 | 320.95 |
-| ss_cold_ripple_170 | 1.62 to 1.72 | 45 | 50.277 | 196.99 | 196.31 | 0 | 324.21 |
+| ss_cold_clean | 1.67 | 45 | 50.281 | 199.46 | 198.05 | 0 | 322.62 |
+| ss_cold_ripple_0 | 1.62 to 1.72 | 44 | 50.284 | 201.38 | 201.96 | 0 | 318.47 |
+| ss_cold_ripple_57 | 1.62 to 1.72 | 44 | 50.278 | 199.87 | 201.15 | 0 | 320.77 |
+| ss_cold_ripple_114 | 1.62 to 1.72 | 45 | 50.278 | 197.57 | 198.15 | 0 | 324.57 |
+| ss_cold_ripple_170 | 1.62 to 1.72 | 45 | 50.278 | 198.51 | 196.77 | 0 | 324.77 |
 
-The largest change of a stuck pulse's timeout under the ripple is -1.39 %, at the second pulse of ss_cold_ripple_170.
+The largest change of a stuck pulse's timeout under the ripple is +1.98 %, at the second pulse of ss_cold_ripple_0.
 
 No misses.
 
@@ -43,12 +43,12 @@ No misses.
 
 | Run | VDD (V) | trim_code | lock_cycles | flag_first_ns | flag_second_ns | short_flags | short_peak_mv |
 |---|---|---|---|---|---|---|---|
-| ff_hot_clean | 1.93 | 23 | 50.266 | 201.25 | 201.69 | 0 | 316.75 |
-| ff_hot_ripple_0 | 1.88 to 1.98 | 23 | 50.268 | 201.06 | 202.09 | 0 | 316.66 |
-| ff_hot_ripple_57 | 1.88 to 1.98 | 23 | 50.267 | 200.78 | 201.84 | 0 | 317.55 |
-| ff_hot_ripple_114 | 1.88 to 1.98 | 23 | 50.266 | 200.7 | 201.54 | 0 | 317.48 |
-| ff_hot_ripple_170 | 1.88 to 1.98 | 24 | 50.266 | 198.29 | 198.66 | 0 | 321.56 |
+| ff_hot_clean | 1.93 | 24 | 50.267 | 201.28 | 201.19 | 0 | 317.04 |
+| ff_hot_ripple_0 | 1.88 to 1.98 | 24 | 50.268 | 201.13 | 202.23 | 0 | 316.09 |
+| ff_hot_ripple_57 | 1.88 to 1.98 | 24 | 50.265 | 200.37 | 201.82 | 0 | 318.26 |
+| ff_hot_ripple_114 | 1.88 to 1.98 | 24 | 50.266 | 200.18 | 201.01 | 0 | 318.82 |
+| ff_hot_ripple_170 | 1.88 to 1.98 | 24 | 50.266 | 200.56 | 200.27 | 0 | 319.07 |
 
-The largest change of a stuck pulse's timeout under the ripple is -1.50 %, at the second pulse of ff_hot_ripple_170.
+The largest change of a stuck pulse's timeout under the ripple is -0.54 %, at the first pulse of ff_hot_ripple_114.
 
 No misses.
