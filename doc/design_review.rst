@@ -209,7 +209,8 @@ after that fix and from the review of the start-up plan that followed.
        units to VSS. A 100 mV step now moves the timeout by at most 0.72 % (ss_cold), and every ripple
        run flags the stuck pulse between 196.3 ns and 202.1 ns (sign-off run and ``make ripple`` of
        commit d8feb56). The start-up fix of row 24 later replaced the 1 uA sink and 21 of the 25
-       capacitors with a cascoded 5 uA sink.
+       capacitors with a cascoded 5 uA sink. On the core of commit c3c71e9 the ripple record flags
+       every stuck pulse between 196.8 ns and 203.4 ns.
      - row ripple_step at every corner; fault bias_to_vss; ``make ripple`` and ``doc/ripple.md``
      - run
    * - 23

@@ -231,12 +231,13 @@ These figures come from the sign-off run. Before the ripple capacitors were adde
 
 ![Timeout under a supply step](plots/supply_steps.png)
 
-The whole watchdog was also run under a 100 mV square ripple at 2.2 MHz with 5 ns edges, on the core
-before the start-up fix (the ripple record), from reset onward, so the calibration runs under the ripple too, at four phases of the ripple at each corner. The
-ripple runs from 1.75 V to 1.85 V at tt, from 1.62 V to 1.72 V at ss_cold and from 1.88 V to 1.98 V at
-ff_hot. Every stuck pulse was flagged between 196.3 ns and 202.1 ns, and no 150 ns pulse was flagged.
-At ss_cold and ff_hot one phase of the ripple moved the calibrated code by one, which accounts for most
-of the 1.4 % and 1.5 % that those runs differ from a steady supply.
+The whole watchdog was also run under a 100 mV square ripple at 2.2 MHz with 5 ns edges (the ripple
+record), from reset onward, so the calibration runs under the ripple too, at four phases of the ripple
+at each corner. The ripple runs from 1.75 V to 1.85 V at tt, from 1.62 V to 1.72 V at ss_cold and from
+1.88 V to 1.98 V at ff_hot. Every stuck pulse was flagged between 196.8 ns and 203.4 ns, and no 150 ns
+pulse was flagged. At tt three phases and at ss_cold two phases of the ripple moved the calibrated code
+by one, which accounts for most of the 1.5 % and 2.0 % that those runs differ from a steady supply. At
+ff_hot the code held and the runs differ by at most 0.5 %.
 
 ## Layout
 
