@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 SAMPLES ?= 0
 PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all logic layout watchdog bench test crossings mismatch ripple model-sweep picture clean
+.PHONY: all logic layout watchdog bench test crossings mismatch powerup ripple model-sweep picture clean
 
 all: watchdog
 
@@ -65,6 +65,11 @@ crossings: logic layout
 # Watchdog at ss_cold and ff_hot under mismatch, and the calibrated code's rows, outside CI
 mismatch: logic layout
 	python3 scripts/mismatch.py
+
+# Whole watchdog from power-up at the three corners, outside CI
+powerup: logic layout
+	python3 scripts/record.py signoff/powerup.toml doc/powerup.md "Watchdog from power-up" \
+	  "The supply ramps from 0 in 0.2 us, RST_N is released 5 us after VDD crosses 1.62 V, and a stuck gate follows the lock."
 
 # Calibration of the model over capacitance, comparator, supply and temperature, outside CI
 model-sweep: layout

@@ -5,6 +5,8 @@ vdd vdd 0 {vdd}
 
 * Trim code from one source, split into bits for the kit buffers
 * The trim bench sweeps vcode in DC, so that each code starts from the last one's solution.
+* Each bit adds half a code before floor(), so a sweep value a rounding error below an integer
+* still gives that integer's bits.
 vcode code 0 dc 0
 bb5 in5 0 v = {vdd}*(floor(v(code)/32+0.015625) - 2*floor(v(code)/64+0.0078125))
 bb4 in4 0 v = {vdd}*(floor(v(code)/16+0.03125) - 2*floor(v(code)/32+0.015625))

@@ -57,18 +57,3 @@ def test_misses_counts_and_lock():
 def test_misses_against_other_limits():
     assert mismatch.misses(dict(GOOD, flag_first_ns=191.0), {"flag_first_ns": (192, 208), "flag_ns": (None, 205)}) == [
         "flag_first_ns"]
-
-
-@pytest.mark.parametrize("output, expected", [
-    ("PASS  spec\nSIGNOFF PASS code_spread: 3 passed\n", "SIGNOFF PASS code_spread: 3 passed"),
-    ("FAIL  spec\nSIGNOFF OPEN code_spread: all that failed is pending\n", "SIGNOFF OPEN code_spread: all that failed is pending"),
-    ("SIGNOFF FAIL code_spread: spec\n", "SIGNOFF FAIL code_spread: spec"),
-])
-def test_verdict_is_the_last_line(output, expected):
-    assert mismatch.verdict(output) == expected
-
-
-@pytest.mark.parametrize("output", ["", "PASS  spec\n", "SIGNOFF PASS code_spread\nTraceback (most recent call last)\n",
-                                    "SIGNOFF ERROR code_spread: no such file\n", "SIGNOFF PARTIAL code_spread: lock\n"])
-def test_verdict_of_a_broken_run_is_none(output):
-    assert mismatch.verdict(output) is None

@@ -409,3 +409,44 @@ benches follow, and the three power-up runs (about 330 s) start 1546 s in and en
 the code rows and the trim bench gave back was taken in the middle, not at the end. Moving the
 power-up rows to a make target would end the rows at about 1700 s, which with the faults' 280 s is
 still over 30 minutes, so the whole-circuit runs themselves must get cheaper.
+
+## Cheaper whole-circuit runs: time-step settings
+
+A whole-circuit watchdog run of commit 32a4497 at tt, run alone with ngspice's `rusage`, took 42,650
+Newton iterations over 6,653 accepted and 1,946 rejected time points, and 75 % of its time was spent
+loading the matrix of about 8,400 equations. The clock's edges set the step: each period takes about
+60 time points, 40 of them after the lock, when only the bench's clock buffer and the logic's clock
+gate still switch. The following changes to the deck were tried at tt on the extracted core, four
+runs at once, against 406 s for the deck as it stands:
+
+| Change | Run time | Result |
+|---|---|---|
+| `method=gear` (and with `maxord=2`) | 586 to 624 s | more time points, slower |
+| `abstol=1e-10` | 387 s | the same time points |
+| `itl4=30` and `itl4=100` | 413 to 423 s | the same: the rejected points fail on truncation error, not on convergence |
+| `bypass=1` | about 290 s alone | BIASC's step 1.94 mV against 1.70, so the results move |
+| clock from a behavioural source, with no break points | 161 s | lock after 22 cycles and code 63: the flops miscount |
+| `trtol=7` (the default) | 183 s | lock after 38 cycles, code 42 |
+| `trtol=3` | 163 s | lock after 2 cycles, code 63 |
+| `trtol=2` | 241 s | correct at tt |
+
+`trtol=2` was then run on every whole-circuit run of CI: 20 samples and three corners of the watchdog
+bench, the idle bench and the power-up bench, with eight runs at once. The watchdog runs took 220 to
+322 s, against 380 to 510 s at `trtol=1`. 22 of the 23 runs found the same code as at `trtol=1`.
+Sample 20 found 34 in place of 35, because its last trial fired within 0.1 ns of the sample. The
+flag times moved by up to 0.9 ns, on the second stuck pulse at ss_cold. The power-up run at ff_hot,
+however, locked after 48.27 cycles against 50.27, two cycles early. That is a miscount in the flops,
+so the whole-circuit decks keep `trtol=1`.
+
+For the core's own benches, the ripple step bench at `trtol=7` gave a change of 1.16 % against 0.79 %,
+and saved 5 s of 81. The trim bench's DC sweep under signoff's start-up file takes 220 iterations a
+code, because ngspice's HSPICE-compatible mode, which the kit's models need, starts gmin stepping at
+every point of a DC sweep. A sweep of the load voltage alone does the same. With `gminsteps=0` the
+sweep fell back to source stepping, which failed, and the currents moved by 65 nA. A sample therefore
+takes about 40 s, not the 9 s measured earlier without that start-up file.
+
+The power-up rows, which are the project's own, now run in signoff/powerup.toml, which `make powerup`
+runs and records in doc/powerup.md, as the plan allows when CI passes 30 minutes. The whole-circuit
+runs that the locked rows need (three corners, 20 samples at tt and the idle bench) then take about
+1,350 s with eight at once, and the faults take another 250 s after the rows, because signoff runs
+each fault's three corners on one core.
