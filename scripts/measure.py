@@ -22,6 +22,11 @@ SUPPLY_TOLERANCE_V = 1e-3
 STARTUP_ERROR_AT_S = 5e-6
 STARTUP_STILL_S = 5e-6
 STARTUP_BANDS_V = {"biasp": 0.1e-3, "biasc": 5e-3, "rail": 5e-3, "pbias": 5e-3}
+OFF_SHORT_NS = 36.0
+OFF_LONG_NS = 44.0
+OFF_INTERVAL_TOLERANCE_NS = 1.0
+OFF_SAMPLE_NS = 10.0
+OFF_PULSES_EACH = 3
 
 
 class BadInput(Exception):
@@ -425,9 +430,45 @@ def noise(folder, vth):
     }
 
 
+def off_pulses(folder, vdd):
+    """Counts from OFF_SHORT's level 10 ns after each GATE rise, by the low interval that the rise ends."""
+    table = read_table(Path(folder) / "off_pulses.txt")
+    time, gate, off_short, cal_done = (column(table, name) for name in ("time", "gate", "off_short", "cal_done"))
+    half = vdd / 2
+    rises, falls = edges(time, gate, half), edges(time, gate, half, rising=False)
+    if not rises or rises[-1] + OFF_SAMPLE_NS * 1e-9 > time[-1]:
+        raise BadInput("GATE has no rising edge with 10 ns of waveform after it")
+    if falls and falls[0] < rises[0]:
+        raise BadInput("GATE falls before its first rise; the bench holds it low across CAL_DONE")
+
+    figures = {"off_missed_36": 0, "off_false_44": 0}
+    counts = {OFF_SHORT_NS: 0, OFF_LONG_NS: 0}
+    for rise in rises[1:]:
+        low_ns = (rise - max(fall for fall in falls if fall < rise)) * 1e9
+        length = min(counts, key=lambda nominal: abs(nominal - low_ns))
+        if abs(length - low_ns) > OFF_INTERVAL_TOLERANCE_NS:
+            raise BadInput(f"a low interval of {low_ns:.2f} ns; the bench gives {OFF_SHORT_NS:g} and {OFF_LONG_NS:g} ns")
+        counts[length] += 1
+        flagged = value_at(time, off_short, rise + OFF_SAMPLE_NS * 1e-9) > half
+        if length == OFF_SHORT_NS and not flagged:
+            figures["off_missed_36"] += 1
+        if length == OFF_LONG_NS and flagged:
+            figures["off_false_44"] += 1
+    if min(counts.values()) < OFF_PULSES_EACH:
+        raise BadInput(f"{counts[OFF_SHORT_NS]} short and {counts[OFF_LONG_NS]} long low intervals; the bench gives "
+                       f"at least {OFF_PULSES_EACH} of each")
+
+    # The first rise tests the arming rule only if calibration ended before it
+    first = rises[0]
+    armed_too_early = value_at(time, off_short, first + OFF_SAMPLE_NS * 1e-9) > half
+    figures["off_false_first"] = 1 if armed_too_early or value_at(time, cal_done, first) < half else 0
+    figures["first_rise_after_done_ns"] = (first - (crossing(time, cal_done, half, time[0], time[-1]) or time[-1])) * 1e9
+    return figures
+
+
 def main(argv):
     if len(argv) != 2:
-        raise BadInput("usage: measure.py watchdog|powerup|ramp|recovery|trim|loop|untrimmed|supply|drift|noise|ripple_step|startup FOLDER")
+        raise BadInput("usage: measure.py watchdog|powerup|off_pulses|ramp|recovery|trim|loop|untrimmed|supply|drift|noise|ripple_step|startup FOLDER")
     bench, folder = argv
     if bench == "watchdog":
         figures = list(watchdog(folder, environment("SIGNOFF_VDD"), environment("SIGNOFF_FCLK")).items())
@@ -449,6 +490,8 @@ def main(argv):
         figures = list(step_changes(folder).items())
     elif bench == "startup":
         figures = list(startup(folder).items())
+    elif bench == "off_pulses":
+        figures = list(off_pulses(folder, environment("SIGNOFF_VDD")).items())
     elif bench in ("supply", "drift"):
         figures = list(spread(folder).items())
     else:

@@ -31,6 +31,15 @@ def figures_table(folder):
     return [f"Figures of the rows, from {table.as_posix()}; each run simulated {cells[1][2:]}.", ""] + rows + [""]
 
 
+def source_state():
+    """The commit that a record ran on, and whether the tree held changes beside it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    if head.returncode != 0 or status.returncode != 0:
+        return "a tree that git could not name"
+    return f"commit {head.stdout.strip()}" + (" with uncommitted changes" if status.stdout.strip() else "")
+
+
 def section(config, jobs, heading, about):
     """Run CONFIG through the sign-off and return a document section and whether it gave a verdict other than FAIL."""
     name = Path(config).stem
@@ -41,7 +50,8 @@ def section(config, jobs, heading, about):
     folder.parent.mkdir(parents=True, exist_ok=True)
     (folder.parent / f"{name}.log").write_text(output)
     last = verdict(output)
-    lines = [f"## {heading}", "", f"From `signoff run {config}`, which exited with {result.returncode}. {about}", "",
+    lines = [f"## {heading}", "", f"From `signoff run {config}` on {source_state()}, which exited with {result.returncode}.",
+             about, "",
              "```"] + output.strip().splitlines() + ["```", ""]
     if last is None:
         lines.insert(-1, "The run ended without a verdict.")

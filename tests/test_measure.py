@@ -542,3 +542,84 @@ def test_startup_missing_or_garbled_input_fails(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "error" in result.stderr
+
+
+# Off-time pulse bench
+
+OFF_FIRST = 2.122e-6
+OFF_LOWS = (36, 44, 36, 44, 36, 44)
+
+
+def off_rises(first=OFF_FIRST, lows=OFF_LOWS, high_ns=100):
+    """GATE's rising and falling edges: high 100 ns, then each low interval in turn."""
+    rises, falls, moment = [first], [], first
+    for low in lows:
+        falls.append(moment + high_ns * NS)
+        moment = falls[-1] + low * NS
+        rises.append(moment)
+    falls.append(moment + high_ns * NS)
+    return rises, falls
+
+
+def off_pulses_table(path, lows=OFF_LOWS, done_at=2.1014e-6, flags=None, first=OFF_FIRST):
+    """OFF_SHORT goes high 1 ns after a rise that ends a short interval, and low after a long one,
+    unless flags gives its level after each rise."""
+    rises, falls = off_rises(first, lows)
+    times = [index * 0.25 * NS for index in range(int(3.2e-6 / (0.25 * NS)) + 1)]
+    gate = sample(pulses(sorted(rises + falls), rise=0.01 * NS), times)
+    if flags is None:
+        flags = [False] + [low < 40 for low in lows]
+    level, points = 0.0, [(0.0, 0.0)]
+    for rise, flagged in zip(rises, flags):
+        points += [(rise + NS, level), (rise + 1.1 * NS, VDD if flagged else 0.0)]
+        level = VDD if flagged else 0.0
+    points.append((3.2e-6, level))
+    off_short = sample(points, times)
+    done = sample(step(done_at), times) if done_at is not None else [0.0] * len(times)
+    return write_table(path, ["time", "gate", "off_short", "cal_done"], zip(times, gate, off_short, done))
+
+
+def test_off_pulses_known_answer(tmp_path):
+    off_pulses_table(tmp_path / "off_pulses.txt")
+    figures = measure.off_pulses(tmp_path, VDD)
+    assert (figures["off_missed_36"], figures["off_false_44"], figures["off_false_first"]) == (0, 0, 0)
+    assert figures["first_rise_after_done_ns"] == pytest.approx(20.1, abs=0.6)
+
+
+def test_off_pulses_counts_a_miss_and_a_false_flag_apart(tmp_path):
+    # the first 36 ns interval missed, the second 44 ns interval flagged
+    off_pulses_table(tmp_path / "off_pulses.txt", flags=[False, False, False, True, True, True, False])
+    figures = measure.off_pulses(tmp_path, VDD)
+    assert (figures["off_missed_36"], figures["off_false_44"]) == (1, 1)
+
+
+def test_off_pulses_inverted_output_fails_every_interval(tmp_path):
+    off_pulses_table(tmp_path / "off_pulses.txt", flags=[False] + [low > 40 for low in OFF_LOWS])
+    figures = measure.off_pulses(tmp_path, VDD)
+    assert (figures["off_missed_36"], figures["off_false_44"]) == (3, 3)
+
+
+def test_off_pulses_flag_at_the_first_rise(tmp_path):
+    off_pulses_table(tmp_path / "off_pulses.txt", flags=[True] + [low < 40 for low in OFF_LOWS])
+    assert measure.off_pulses(tmp_path, VDD)["off_false_first"] == 1
+
+
+@pytest.mark.parametrize("done_at", [None, 2.2e-6])
+def test_off_pulses_first_rise_before_calibration_ends_fails(tmp_path, done_at):
+    off_pulses_table(tmp_path / "off_pulses.txt", done_at=done_at)
+    assert measure.off_pulses(tmp_path, VDD)["off_false_first"] == 1
+
+
+@pytest.mark.parametrize("lows", [(36, 44, 40, 44, 36, 44), (36, 44, 36, 44), (36, 36, 36, 36)])
+def test_off_pulses_rejects_a_bench_it_was_not_written_for(tmp_path, lows):
+    off_pulses_table(tmp_path / "off_pulses.txt", lows=lows)
+    with pytest.raises(measure.BadInput):
+        measure.off_pulses(tmp_path, VDD)
+
+
+def test_off_pulses_needs_its_columns(tmp_path):
+    write_table(tmp_path / "off_pulses.txt", ["time", "gate", "cal_done"], [(0, 0, 0), (1e-9, 1, 0), (2e-9, 1, 1)])
+    with pytest.raises(measure.BadInput):
+        measure.off_pulses(tmp_path, VDD)
+    with pytest.raises(measure.BadInput):
+        measure.off_pulses(tmp_path / "missing", VDD)
