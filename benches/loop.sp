@@ -1,7 +1,7 @@
 Follower loop gain of the ramp OTA at trim codes 0 and 63
 .include ../circuits/timer_core.sp
 .include open_core_fixture.sp
-xdut vdd 0 iref vref vth gate 0 0 t5 t4 t3 t2 t1 t0 out inn comp flag timer_core
+xdut vdd 0 iref vref vth gate 0 0 t5 t4 t3 t2 t1 t0 out inn comp flag biasp biasc rail timer_core
 
 * Tian probe between RAMP and FB
 * The 0 V source keeps the loop closed for the operating point.

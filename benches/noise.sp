@@ -3,7 +3,7 @@ Noise of the ramp current and the comparator at the threshold crossing
 .include open_core_fixture.sp
 
 * Core with RAMP and FB held by a source, which senses the ramp current
-xdut vdd 0 iref vref vth gate 0 0 t5 t4 t3 t2 t1 t0 out out comp flag timer_core
+xdut vdd 0 iref vref vth gate 0 0 t5 t4 t3 t2 t1 t0 out out comp flag biasp biasc rail timer_core
 vhold held 0 dc 0.4 ac 1
 vsense held out dc 0
 hsense sense 0 vsense 1

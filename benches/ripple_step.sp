@@ -6,7 +6,7 @@ Timeout under 100 mV supply steps through the ramp
 * supply straight from its source, stepped in 5 ns
 vsupply vdd 0 pwl(0 {vsup} {gate_delay+step_at} {vsup} {gate_delay+step_at+5n} {vsup+step})
 
-.save v(gate) v(comp) v(vdd) v(ramp) v(vth) v(xdut.biasp) v(xdut.biasc) v(xdut.rail) v(xdut.pbias)
+.save v(gate) v(comp) v(vdd) v(ramp) v(vth) v(biasp) v(biasc) v(rail) v(xdut.pbias)
 + v(xdut.ctail) v(xdut.tail)
 .options trtol=1
 .tran 1n 330n
@@ -85,9 +85,9 @@ foreach direction $directions
       let gate = v(gate)
       let comp = v(comp)
       let vdd = v(vdd)
-      let biasp = v(xdut.biasp)
-      let biasc = v(xdut.biasc)
-      let rail = v(xdut.rail)
+      let biasp = v(biasp)
+      let biasc = v(biasc)
+      let rail = v(rail)
       let ctail = v(xdut.ctail)
       let pbias = v(xdut.pbias)
       let vth = v(vth)

@@ -22,7 +22,7 @@ vgate gate_source 0 pulse(0 {vsup} {gate_delay} 1n 1n {gate_width} 10u)
 xgate gate_source 0 0 vdd vdd gate sky130_fd_sc_hd__buf_2
 
 * calibration idle, so START and BUSY rest low
-xdut vdd 0 iref vref vth gate 0 0 t5 t4 t3 t2 t1 t0 ramp ramp comp flag timer_core
+xdut vdd 0 iref vref vth gate 0 0 t5 t4 t3 t2 t1 t0 ramp ramp comp flag biasp biasc rail timer_core
 
 * next stages
 xcomp_load 0 comp vdd 0 0 vdd vdd comp_sync sky130_fd_sc_hd__dfrtp_1

@@ -4,8 +4,8 @@ vgate gate_source 0 pwl(0 0 2.4u 0 2.401u {vdd} 2.55u {vdd} 2.551u 0
 + 2.8u 0 2.801u {vdd} 3.8u {vdd} 3.801u 0 3.82u 0 3.821u {vdd} 4.22u {vdd} 4.221u 0)
 
 .options klu trtol=1
-* The cascode bias is a net of timer_core, so its probe is the same in the schematic and the extraction.
-.save v(gate) v(flag) v(xdut.ramp) v(xdut.comp) v(xdut.start) v(xdut.xcore.biasc) v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+* The cascode bias is a port of timer_core, so its probe is the same in the schematic and the extraction.
+.save v(gate) v(flag) v(xdut.ramp) v(xdut.comp) v(xdut.start) v(xdut.biasc) v(rst_n) v(cal_done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .tran 4n 4.3u
 .control
 set wr_singlescale
@@ -16,7 +16,7 @@ let flag = v(flag)
 let ramp = v(xdut.ramp)
 let comp = v(xdut.comp)
 let start = v(xdut.start)
-let biasc = v(xdut.xcore.biasc)
+let biasc = v(xdut.biasc)
 let rst_n = v(rst_n)
 let cal_done = v(cal_done)
 let trim5 = v(trim5)

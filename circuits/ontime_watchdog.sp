@@ -3,7 +3,7 @@
 .include ../build/logic/calibration.sp
 
 .subckt ontime_watchdog VDD VSS GATE FLAG VREF VTH IREF CLK RST_N CAL_DONE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-xcore VDD VSS IREF VREF VTH GATE START BUSY T5 T4 T3 T2 T1 T0 RAMP RAMP COMP FLAG_CORE timer_core
+xcore VDD VSS IREF VREF VTH GATE START BUSY T5 T4 T3 T2 T1 T0 RAMP RAMP COMP FLAG_CORE BIASP BIASC RAIL timer_core
 
 * calibration logic, synthesised to kit cells
 xlogic BUSY CLK COMP DONE RST_N START T0 T1 T2 T3 T4 T5 VDD VSS calibration

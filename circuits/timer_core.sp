@@ -5,7 +5,7 @@
 .include ramp_cap.sp
 .include comparator.sp
 
-.subckt timer_core VDD VSS IREF VREF VTH GATE START BUSY T5 T4 T3 T2 T1 T0 RAMP FB COMP FLAG
+.subckt timer_core VDD VSS IREF VREF VTH GATE START BUSY T5 T4 T3 T2 T1 T0 RAMP FB COMP FLAG BIASP BIASC RAIL
 
 * tail currents and biases
 xmirror VDD VSS IREF T5 T4 T3 T2 T1 T0 TAIL CTAIL CBIAS BIASP BIASC RAIL trim_mirror

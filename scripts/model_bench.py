@@ -223,7 +223,7 @@ def currents_deck(header, netlist, vdd):
 .include {ROOT}/benches/open_core_fixture.sp
 
 * Core with RAMP and FB held at mid-ramp
-xdut vdd 0 iref vref vth gate 0 0 t5 t4 t3 t2 t1 t0 out out comp flag timer_core
+xdut vdd 0 iref vref vth gate 0 0 t5 t4 t3 t2 t1 t0 out out comp flag biasp biasc rail timer_core
 vout out 0 dc {HOLD_V}
 
 .control
