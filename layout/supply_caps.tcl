@@ -147,11 +147,11 @@ proc supply_caps::draw {} {
             port make
         }
 
-        # Run each gate trunk from its top row to a pin below the wells
+        # Run each gate trunk from a pin below the wells up to the cell's top edge, where the core takes it on
         foreach net {BIASP BIASC RAIL} {
             if {![dict exists $reach $net]} continue
             set x [expr {$centre + $trunk_x($net)}]
-            segment m2 $x $pin_low $x [tcl::mathfunc::max {*}[dict get $reach $net]] 0.4
+            segment m2 $x $pin_low $x [expr {$top + $well_edge - 0.2}] 0.4
             rect m2 [expr {$x - 0.2}] $pin_low [expr {$x + 0.2}] [expr {$pin_low + 0.6}]
             label $net c metal2
             port make

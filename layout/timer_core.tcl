@@ -12,7 +12,7 @@ namespace eval timer_core {
     variable gap 8.0
     variable wire 0.5
     variable strap 1.0
-    variable ports {VDD VSS IREF VREF VTH GATE START BUSY T5 T4 T3 T2 T1 T0 RAMP FB COMP FLAG}
+    variable ports {VDD VSS IREF VREF VTH GATE START BUSY T5 T4 T3 T2 T1 T0 RAMP FB COMP FLAG BIASP BIASC RAIL}
 }
 
 # Convert internal units to microns
@@ -255,12 +255,11 @@ proc timer_core::draw {} {
 
     # Take the bias lines from the array's pads to the capacitors' trunks on metal2, in the channel over the comparator
     # BIASP has the highest pad and lane and the riser nearest the array, so that no two lines cross
-    # and BIASP spends the least length off the capacitors' wells. Each line is named at its pad for the benches' probes.
+    # and BIASP spends the least length off the capacitors' wells.
     set index 0
     foreach net {BIASP BIASC RAIL} {
         lassign [pin xmirror/$net] pad_x pad_y
         via2 $pad_x $pad_y
-        tag $net $pad_x $pad_y 0
         set riser [expr {$mirror_right + 0.6 + 0.8 * $index}]
         set lane [expr {$comp_top + 2.15 - 0.8 * $index}]
         incr index
@@ -332,6 +331,32 @@ proc timer_core::draw {} {
         lassign [pin xcaps_right/VDD] right_x spine_y
         run $strap $left_x $spine_y $right_x $spine_y
     }
+
+    # Take the bias lines from the capacitors' trunks over their top to pads on the core's right edge
+    # BIASP's trunk is the leftmost, so it turns highest and no two lines cross.
+    lassign [bounds xcaps] - - - caps_top
+    set floor $caps_top
+    if {$::supply_caps::units(BIASP) > $::supply_caps::left_limit} {
+        lassign [bounds xcaps_right] - - - right_top
+        set floor [expr {max($floor, $right_top)}]
+    }
+    set edge_x [expr {$right_edge - 0.3}]
+    set index 0
+    foreach net {RAIL BIASC BIASP} {
+        lassign [pin xcaps/$net] trunk_x
+        set y [expr {$floor + 1.0 + 1.6 * $index}]
+        segment m2 $trunk_x [expr {$caps_top - 0.5}] $trunk_x $y 0.4
+        segment m2 $trunk_x $y $edge_x $y 0.4
+        via2 $edge_x $y
+        tag $net $edge_x $y
+        incr index
+    }
+
+    # Shield the three runs with n-well, joined to the array's well and the capacitors' upper well
+    # Over bare substrate BIASP's run would count to VSS, like the rest of its wiring. The well reaches
+    # 8.5 um above it, past the extraction's 8 um fringe halo, since a 1 um margin left most of the run's
+    # upper fringe to VSS. Below it the other two runs and the capacitors' well take the fringe.
+    rect nwell [expr {$mirror_right - 0.5}] [expr {$caps_top - 0.5}] $right_edge [expr {$y + 8.5}]
 
     # VTH up into the lower unit's top plate
     lassign [pin xcomp/INN] vth_x vth_y
