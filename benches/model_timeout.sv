@@ -18,19 +18,23 @@ module model_timeout #(
     logic       gate = 1'b0;
     logic       forcing = 1'b0;
     logic [5:0] forced = '0;
-    logic       start, busy, done, comp, flag;
-    logic [5:0] trim, code;
+    logic       start, busy, done, comp, flag, offcomp, off_short;
+    logic [5:0] trim, code, off_trim;
     int         cycles = 0;
     realtime    rise;
 
     calibration logic_block (
-        .clk  (clk),
-        .rst_n(rst_n),
-        .comp (comp),
-        .start(start),
-        .busy (busy),
-        .done (done),
-        .trim (trim)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .comp     (comp),
+        .gate     (gate),
+        .offcomp  (offcomp),
+        .start    (start),
+        .busy     (busy),
+        .done     (done),
+        .trim     (trim),
+        .off_trim (off_trim),
+        .off_short(off_short)
     );
 
     timer_core_model `CASE_PARAMS core (
@@ -40,6 +44,15 @@ module model_timeout #(
         .trim (code),
         .comp (comp),
         .flag (flag)
+    );
+
+    // Give the off search a boundary inside its range, so that it does not hold off the lock
+    off_comparator_stand_in off_core (
+        .gate    (gate),
+        .start   (start),
+        .busy    (busy),
+        .off_trim(off_trim),
+        .offcomp (offcomp)
     );
 
     assign code = forcing ? forced : trim;

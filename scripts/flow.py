@@ -14,6 +14,7 @@ CONFIG = ROOT / "flows" / "calibration" / "config.mk"
 STEPS = ("synth", "floorplan", "place", "cts", "route", "finish")
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
+CLOCKS = ("clk", "gate")
 TOOLS = ("make", "yosys", "openroad")
 AGREEMENT_NS = 0.02
 UNCONSTRAINED_NS = 1e6
@@ -46,6 +47,11 @@ foreach line [split $annotation "\n"] {
   if {[llength $loads] + [llength $ports]} {
     error "net [get_full_name $net] has loads but no parasitics"
   }
+}
+
+# Print the clocks that the constraints define
+foreach clock [all_clocks] {
+  puts [format "clock %s period %.4f" [get_name $clock] [get_property $clock period]]
 }
 
 # Print the worst slacks of each corner
@@ -83,6 +89,31 @@ def corner_slacks(text):
     if missing:
         raise FlowError("no slack for " + ", ".join(missing))
     return slacks
+
+
+def defined_clocks(text):
+    """Period in ns of each clock that one timing session printed; CLK and GATE must both be there."""
+    clocks = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "clock":
+            continue
+        if len(words) != 4 or words[2] != "period":
+            raise FlowError(f"unreadable clock line: {line.strip()}")
+        name, value = words[1], words[3]
+        if name in clocks:
+            raise FlowError(f"clock {name} printed twice")
+        try:
+            period = float(value)
+        except ValueError:
+            raise FlowError(f"unreadable period of clock {name}: {value}") from None
+        if not math.isfinite(period) or period <= 0:
+            raise FlowError(f"impossible period of clock {name}: {value}")
+        clocks[name] = period
+    missing = [name for name in CLOCKS if name not in clocks]
+    if missing:
+        raise FlowError("the constraints define no clock " + ", ".join(missing))
+    return clocks
 
 
 def worst_slack(slacks, check):
@@ -170,6 +201,9 @@ def run_flow():
         command = make + ["run", f"RUN_SCRIPT={script}", f"RUN_LOG_NAME_STEM=timing_{corner}", f"CORNERS={corner}"]
         run_step(f"timing at the {corner} corner", command, log, env, work)
         reports.append(log.read_text(errors="replace"))
+        clocks = defined_clocks(reports[-1])
+        print(f"flow: {corner} corner, clocks " + ", ".join(f"{name} {period:g} ns" for name, period in clocks.items()),
+              flush=True)
     slacks = corner_slacks("\n".join(reports))
     for corner in CORNERS:
         print(f"flow: {corner} corner, setup slack {slacks[corner, 'setup']:.4f} ns, "

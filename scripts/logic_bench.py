@@ -16,6 +16,7 @@ KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 KIT_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
 ICARUS_FLAGS = ("-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1")
 MODEL = ROOT / "model" / "timer_core.sv"
+OFF_COMPARATOR = ROOT / "benches" / "off_comparator.sv"
 RTL = ROOT / "rtl" / "calibration.sv"
 NETLIST = ROOT / "build" / "logic" / "calibration.v"
 LOGIC_BENCH = ROOT / "benches" / "calibration_tb.sv"
@@ -35,13 +36,16 @@ class BenchError(Exception):
 class Case:
     name: str
     expected_code: int
+    expected_off_code: int
     parameters: dict
+    off_parameters: dict = field(default_factory=dict)
     lock_search: int | None = 1
 
 
 @dataclass
 class LogicResult:
     reference_code: int
+    off_reference_code: int
     failures: list = field(default_factory=list)
     locks: list = field(default_factory=list)
     searches: list = field(default_factory=list)
@@ -55,28 +59,52 @@ class ResetResult:
 
 # Cases
 
+def read_code(path, data, key):
+    code = data.get(key)
+    if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= LAST_CODE:
+        raise BenchError(f"{path}: {key} must be a code from 0 to {LAST_CODE}")
+    return code
+
+
+def read_parameters(path, data, key, required):
+    parameters = data.get(key, None if required else {})
+    if not isinstance(parameters, dict) or (required and not parameters):
+        raise BenchError(f"{path}: no [{key}] table")
+    for name, value in parameters.items():
+        if not PARAMETER_NAME.fullmatch(name):
+            raise BenchError(f"{path}: {name} is not a model parameter name")
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise BenchError(f"{path}: {name} must be a finite number")
+    return parameters
+
+
 def read_case(path):
-    """A case; lock_search is the search of the bench's first lock, or None for a case that never locks."""
+    """A case; lock_search is the search of the bench's first lock, or None for a case that never locks.
+
+    [parameters] go to the model, and the optional [off_parameters] to the off comparator's stand-in.
+    """
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise BenchError(f"{path}: {error}") from None
-    extra = set(data) - {"expected_code", "locks", "lock_search", "parameters"}
+    extra = set(data) - {"expected_code", "expected_off_code", "locks", "lock_search", "parameters", "off_parameters"}
     if extra:
         raise BenchError(f"{path}: unknown keys {', '.join(sorted(extra))}")
-    expected = data.get("expected_code")
-    if not isinstance(expected, int) or isinstance(expected, bool) or not 0 <= expected <= LAST_CODE:
-        raise BenchError(f"{path}: expected_code must be a code from 0 to {LAST_CODE}")
+    expected = read_code(path, data, "expected_code")
+    expected_off = read_code(path, data, "expected_off_code")
 
     # Check whether the case locks, and in which search
+    # Either code at 0 or 63 repeats both searches, so such a case never locks.
     locks = data.get("locks", True)
     if not isinstance(locks, bool):
         raise BenchError(f"{path}: locks must be true or false")
-    if locks and expected in END_CODES:
-        raise BenchError(f"{path}: a case made for code {expected} never locks, so it needs locks = false")
-    if not locks and expected not in END_CODES:
-        raise BenchError(f"{path}: locks = false needs expected_code 0 or {LAST_CODE}")
+    at_end = expected in END_CODES or expected_off in END_CODES
+    if locks and at_end:
+        raise BenchError(f"{path}: a case made for code {expected} and off code {expected_off} never locks, "
+                         "so it needs locks = false")
+    if not locks and not at_end:
+        raise BenchError(f"{path}: locks = false needs expected_code or expected_off_code 0 or {LAST_CODE}")
     lock_search = None
     if locks:
         lock_search = data.get("lock_search", 1)
@@ -84,21 +112,22 @@ def read_case(path):
             raise BenchError(f"{path}: lock_search must be a search number from 1")
     elif "lock_search" in data:
         raise BenchError(f"{path}: a case that never locks has no lock_search")
-    parameters = data.get("parameters")
-    if not isinstance(parameters, dict) or not parameters:
-        raise BenchError(f"{path}: no [parameters] table")
-    for name, value in parameters.items():
-        if not PARAMETER_NAME.fullmatch(name):
-            raise BenchError(f"{path}: {name} is not a model parameter name")
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
-            raise BenchError(f"{path}: {name} must be a finite number")
-    return Case(path.stem, expected, parameters, lock_search)
+    parameters = read_parameters(path, data, "parameters", required=True)
+    off_parameters = read_parameters(path, data, "off_parameters", required=False)
+    return Case(path.stem, expected, expected_off, parameters, off_parameters, lock_search)
 
 
-def parameter_define(parameters):
-    """The Icarus define that overrides the model's parameters in the bench."""
+def parameter_define(parameters, macro="CASE_PARAMS"):
+    """The Icarus define that overrides a model's parameters in the bench."""
     overrides = ", ".join(f".{name}({float(value)!r})" for name, value in parameters.items())
-    return f"-DCASE_PARAMS=#({overrides})"
+    return f"-D{macro}=#({overrides})"
+
+
+def case_defines(case):
+    defines = [parameter_define(case.parameters)]
+    if case.off_parameters:
+        defines.append(parameter_define(case.off_parameters, "OFF_CASE_PARAMS"))
+    return defines
 
 
 def coverage_miss(reference_code, expected_code):
@@ -117,7 +146,7 @@ def coverage_miss(reference_code, expected_code):
 
 def search_miss(locks, lock_search):
     """A message when the bench's first lock did not come in the search that the case was made for, else None."""
-    first = locks[0][3] if locks else None
+    first = locks[0][4] if locks else None
     if first == lock_search:
         return None
     if lock_search is None:
@@ -131,18 +160,19 @@ def search_miss(locks, lock_search):
 
 LOGIC_LINES = {
     "reference": re.compile(r"reference code (\d+), timeout (never|\d+\.\d+ ns)"),
+    "off_reference": re.compile(r"off reference code (\d+), off time (never|\d+\.\d+ ns)"),
     "fail": re.compile(r"FAIL (.+?): (\w+): (.+)"),
-    "search": re.compile(r"(.+): search (\d+) ended at code (\d+)"),
-    "lock": re.compile(r"(.+): locked at edge (\d+) on code (\d+) in search (\d+)"),
+    "search": re.compile(r"(.+): search (\d+) ended at code (\d+) and off code (\d+)"),
+    "lock": re.compile(r"(.+): locked at edge (\d+) on code (\d+) and off code (\d+) in search (\d+)"),
     "no_lock": re.compile(r"(.+): no lock"),
     "count": re.compile(r"checks failed (\d+)"),
     "end": re.compile(r"end of bench"),
 }
 
 RESET_LINES = {
-    "unknown": re.compile(r"unknown (start|busy|done|trim\[[0-5]\]) (.+): ([xz])"),
-    "comp": re.compile(r"unknown comp (.+): (.)"),
-    "lock": re.compile(r"locked at edge (\d+) on code (\d+)"),
+    "unknown": re.compile(r"unknown (start|busy|done|off_short|(?:off_)?trim\[[0-5]\]) (.+): ([xz])"),
+    "comp": re.compile(r"unknown (comp|offcomp) (.+): (.)"),
+    "lock": re.compile(r"locked at edge (\d+) on code (\d+) and off code (\d+)"),
     "no_lock": re.compile(r"no lock by edge (\d+)"),
     "count": re.compile(r"outputs unknown (\d+)"),
     "end": re.compile(r"end of bench"),
@@ -171,42 +201,45 @@ def classify(text, patterns):
 
 
 def parse_logic(text):
-    """Reference code, failures, locks (phase, edge, code, search) and ended searches (phase, search, code)."""
-    reference, count, failures, locks, searches = None, None, [], [], []
+    """Reference codes, failures, locks (phase, edge, code, off code, search) and ended searches
+    (phase, search, code, off code)."""
+    references, count, failures, locks, searches = {}, None, [], [], []
     ended = {}
     for kind, match in classify(text, LOGIC_LINES):
-        if kind == "reference":
-            if reference is not None:
-                raise BenchError("two reference codes")
-            reference = int(match[1])
+        if kind in ("reference", "off_reference"):
+            if kind in references:
+                raise BenchError(f"two {kind.replace('_', ' ')} codes")
+            references[kind] = int(match[1])
         elif kind == "fail":
             failures.append(f"{match[1]}: {match[2]}: {match[3]}")
         elif kind == "search":
-            phase, search, code = match[1], int(match[2]), int(match[3])
+            phase, search, code, off_code = match[1], int(match[2]), int(match[3]), int(match[4])
             if search != ended.get(phase, 0) + 1:
                 raise BenchError(f"{phase}: search {search} ended out of order")
-            if code > LAST_CODE:
-                raise BenchError(f"{phase}: search {search} ended at code {code}, which is no trim code")
+            if code > LAST_CODE or off_code > LAST_CODE:
+                raise BenchError(f"{phase}: search {search} ended at codes {code} and {off_code}, not both trim codes")
             ended[phase] = search
-            searches.append((phase, search, code))
+            searches.append((phase, search, code, off_code))
         elif kind == "lock":
-            phase, search = match[1], int(match[4])
+            phase, search = match[1], int(match[5])
             if search != ended.get(phase, 0):
                 raise BenchError(f"{phase}: locked in search {search} after {ended.get(phase, 0)} searches ended")
-            locks.append((phase, int(match[2]), int(match[3]), search))
+            locks.append((phase, int(match[2]), int(match[3]), int(match[4]), search))
         elif kind == "count":
             count = int(match[1])
-    if reference is None or not 0 <= reference <= LAST_CODE:
-        raise BenchError("no reference code from 0 to 63")
+    for kind in ("reference", "off_reference"):
+        if not 0 <= references.get(kind, -1) <= LAST_CODE:
+            raise BenchError(f"no {kind.replace('_', ' ')} code from 0 to 63")
     if count is None:
         raise BenchError("no count of failed checks")
     if count != len(failures) or len(set(failures)) != len(failures):
         raise BenchError(f"the bench counted {count} failed checks but listed {len(failures)}")
-    return LogicResult(reference, failures, locks, searches)
+    return LogicResult(references["reference"], references["off_reference"], failures, locks, searches)
 
 
 def parse_reset(text):
-    """Unknown outputs and the lock (edge, code), or None for no lock, which is an error unless an output was unknown."""
+    """Unknown outputs and the lock (edge, code, off code), or None for no lock, which is an error unless an
+    output was unknown."""
     unknown, count, lock, no_lock = [], None, None, None
     for kind, match in classify(text, RESET_LINES):
         if kind == "unknown":
@@ -214,9 +247,9 @@ def parse_reset(text):
                 raise BenchError(f"{match[1]} listed twice")
             unknown.append((match[1], match[2]))
         elif kind == "comp":
-            raise BenchError(f"the model's comparator output is unknown {match[1]}, so the logic's outputs can't be judged")
+            raise BenchError(f"the model's {match[1]} is unknown {match[2]}, so the logic's outputs can't be judged")
         elif kind == "lock":
-            lock = (int(match[1]), int(match[2]))
+            lock = (int(match[1]), int(match[2]), int(match[3]))
         elif kind == "no_lock":
             no_lock = int(match[1])
         elif kind == "count":
@@ -289,19 +322,26 @@ def run_logic(rtl, cases_folder):
     total = 0
     for case in cases:
         print(f"running case {case.name}", flush=True)
-        text = simulate([*models, MODEL, rtl, LOGIC_BENCH], work, case.name, [parameter_define(case.parameters)])
+        text = simulate([*models, MODEL, OFF_COMPARATOR, rtl, LOGIC_BENCH], work, case.name, case_defines(case))
         result = parse_logic(text)
         failures = list(result.failures)
         if miss := coverage_miss(result.reference_code, case.expected_code):
             failures.append(f"case: coverage: {miss}")
+        if miss := coverage_miss(result.off_reference_code, case.expected_off_code):
+            failures.append(f"case: off_coverage: off {miss}")
         if miss := search_miss(result.locks, case.lock_search):
             failures.append(f"case: coverage: {miss}")
         for failure in failures:
             print(f"  FAIL {case.name}, {failure}")
-        locks = ", ".join(f"{phase} {code} in search {search}" for phase, _, code, search in result.locks) or "none"
-        expected = f"near {case.expected_code}" if case.lock_search else f"{case.expected_code} and no lock"
-        print(f"case {case.name}: reference code {result.reference_code}, expected {expected}, "
-              f"locked codes: {locks}, {len(failures)} failed checks", flush=True)
+        locks = ", ".join(f"{phase} {code} and off {off_code} in search {search}"
+                          for phase, _, code, off_code, search in result.locks) or "none"
+        if case.lock_search:
+            expected = f"near {case.expected_code} and off near {case.expected_off_code}"
+        else:
+            expected = f"{case.expected_code} and off {case.expected_off_code}, no lock"
+        print(f"case {case.name}: reference code {result.reference_code}, off reference code "
+              f"{result.off_reference_code}, expected {expected}, locked codes: {locks}, "
+              f"{len(failures)} failed checks", flush=True)
         total += len(failures)
 
     print(f"{len(cases)} cases run")
@@ -318,11 +358,11 @@ def run_reset(netlist, make):
             raise BenchError(f"make logic failed (exit {made.returncode}): {made.stdout.strip()[-400:]}")
 
     print(f"running the reset test on {netlist}", flush=True)
-    result = parse_reset(simulate([*kit_models(), MODEL, netlist, RESET_BENCH], work, "reset"))
+    result = parse_reset(simulate([*kit_models(), MODEL, OFF_COMPARATOR, netlist, RESET_BENCH], work, "reset"))
     for name, moment in result.unknown:
         print(f"  unknown output {name} {moment}")
     if result.lock:
-        print(f"locked at edge {result.lock[0]} on code {result.lock[1]}")
+        print(f"locked at edge {result.lock[0]} on code {result.lock[1]} and off code {result.lock[2]}")
     else:
         print("no lock, so the outputs after lock were not checked")
     print(f"unknown_outputs = {len(result.unknown)}")

@@ -15,7 +15,8 @@ from measure import BadInput, column, crossing, environment, printed, read_table
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELLS_SPICE = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-MODEL_SOURCES = [ROOT / "benches/model_timeout.sv", ROOT / "rtl/calibration.sv", ROOT / "model/timer_core.sv"]
+MODEL_SOURCES = [ROOT / "benches/model_timeout.sv", ROOT / "rtl/calibration.sv", ROOT / "model/timer_core.sv",
+                 ROOT / "benches/off_comparator.sv"]
 TOP = "model_timeout"
 
 FIT_CODES = (16, 48)

@@ -70,6 +70,34 @@ def test_missing_or_garbled_slack_fails(text):
         flow.corner_slacks(text)
 
 
+# Clocks
+
+CLOCK_LINES = "clock clk period 40.0000\nclock gate period 120.0000\n"
+
+
+def test_known_clocks():
+    assert flow.defined_clocks("read_liberty -corner slow\n" + CLOCK_LINES + "slack slow setup 0.1938\n") == \
+        {"clk": 40.0, "gate": 120.0}
+    assert flow.defined_clocks("clock gate period 120.0000\nclock clk period 40.0000\n") == {"clk": 40.0, "gate": 120.0}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "clock clk period 40.0000\n",
+    "clock gate period 120.0000\n",
+    CLOCK_LINES + "clock gate period 120.0000\n",
+    CLOCK_LINES.replace("40.0000", "forty"),
+    CLOCK_LINES.replace("40.0000", "0.0000"),
+    CLOCK_LINES.replace("120.0000", "-120.0000"),
+    CLOCK_LINES.replace("120.0000", "nan"),
+    CLOCK_LINES.replace("period 40.0000", "40.0000"),
+    CLOCK_LINES.replace("gate period", "gate_n period"),
+])
+def test_missing_or_garbled_clocks_fail(text):
+    with pytest.raises(flow.FlowError):
+        flow.defined_clocks(text)
+
+
 # Routing violations
 
 def test_known_violations_after_the_last_pass():

@@ -14,36 +14,40 @@ RUNNER = ROOT / "scripts" / "logic_bench.py"
 
 LOGIC_OUTPUT = """\
 reference code 27, timeout 201.369 ns
+off reference code 36, off time 40.120 ns
 FAIL power-up: start_window: search 1 trial 0 edge 4: start 0
-reset mid-search: search 1 ended at code 49
+reset mid-search: search 1 ended at code 49 and off code 36
 FAIL reset mid-search: final_code: trim 49 (110001), reference code 27
-reset mid-search: locked at edge 51 on code 49 in search 1
-reset once locked: search 1 ended at code 27
-reset once locked: locked at edge 51 on code 27 in search 1
-checks failed 2
+reset mid-search: locked at edge 51 on code 49 and off code 36 in search 1
+reset once locked: search 1 ended at code 27 and off code 35
+FAIL reset once locked: off_final_code: off_trim 35 (100011), off reference code 36
+reset once locked: locked at edge 51 on code 27 and off code 35 in search 1
+checks failed 3
 end of bench
 """
 
 REPEAT_OUTPUT = """\
 reference code 27, timeout 201.369 ns
-reset mid-search: search 1 ended at code 63
-reset mid-search: search 2 ended at code 27
-reset mid-search: locked at edge 99 on code 27 in search 2
-reset once locked: search 1 ended at code 27
-reset once locked: locked at edge 51 on code 27 in search 1
+off reference code 36, off time 40.120 ns
+reset mid-search: search 1 ended at code 27 and off code 63
+reset mid-search: search 2 ended at code 27 and off code 36
+reset mid-search: locked at edge 99 on code 27 and off code 36 in search 2
+reset once locked: search 1 ended at code 27 and off code 36
+reset once locked: locked at edge 51 on code 27 and off code 36 in search 1
 checks failed 0
 end of bench
 """
 
 NO_LOCK_OUTPUT = """\
 reference code 63, timeout never
-reset mid-search: search 1 ended at code 63
-reset mid-search: search 2 ended at code 63
-reset mid-search: search 3 ended at code 63
+off reference code 36, off time 40.120 ns
+reset mid-search: search 1 ended at code 63 and off code 36
+reset mid-search: search 2 ended at code 63 and off code 36
+reset mid-search: search 3 ended at code 63 and off code 36
 reset mid-search: no lock
-reset once locked: search 1 ended at code 63
-reset once locked: search 2 ended at code 63
-reset once locked: search 3 ended at code 63
+reset once locked: search 1 ended at code 63 and off code 36
+reset once locked: search 2 ended at code 63 and off code 36
+reset once locked: search 3 ended at code 63 and off code 36
 reset once locked: no lock
 checks failed 0
 end of bench
@@ -52,18 +56,27 @@ end of bench
 RESET_OUTPUT = """\
 unknown trim[1] after edge 2: x
 unknown done after edge 8: z
-locked at edge 51 on code 28
-outputs unknown 2
+unknown off_trim[4] after edge 9: x
+unknown off_short 3 cycles after lock: x
+locked at edge 51 on code 28 and off code 40
+outputs unknown 4
 end of bench
 """
 
 CASE = """\
 # Typical ramp
 expected_code = 27
+expected_off_code = 36
 
 [parameters]
 C_EFF = 5.3e-12
 DELAY = 5.0e-9
+"""
+
+OFF_PARAMETERS = """
+[off_parameters]
+C_OFF = 0.412e-12
+T_BIAS = 5.0e-6
 """
 
 
@@ -71,52 +84,63 @@ DELAY = 5.0e-9
 
 def test_logic_output_known_answer():
     result = logic_bench.parse_logic(LOGIC_OUTPUT)
-    assert result.reference_code == 27
+    assert (result.reference_code, result.off_reference_code) == (27, 36)
     assert result.failures == ["power-up: start_window: search 1 trial 0 edge 4: start 0",
-                               "reset mid-search: final_code: trim 49 (110001), reference code 27"]
-    assert result.locks == [("reset mid-search", 51, 49, 1), ("reset once locked", 51, 27, 1)]
-    assert result.searches == [("reset mid-search", 1, 49), ("reset once locked", 1, 27)]
+                               "reset mid-search: final_code: trim 49 (110001), reference code 27",
+                               "reset once locked: off_final_code: off_trim 35 (100011), off reference code 36"]
+    assert result.locks == [("reset mid-search", 51, 49, 36, 1), ("reset once locked", 51, 27, 35, 1)]
+    assert result.searches == [("reset mid-search", 1, 49, 36), ("reset once locked", 1, 27, 35)]
 
 
-def test_logic_output_with_a_repeated_search():
+def test_logic_output_with_a_search_repeated_for_the_off_code():
     result = logic_bench.parse_logic(REPEAT_OUTPUT)
-    assert result.locks == [("reset mid-search", 99, 27, 2), ("reset once locked", 51, 27, 1)]
-    assert result.searches == [("reset mid-search", 1, 63), ("reset mid-search", 2, 27), ("reset once locked", 1, 27)]
+    assert result.locks == [("reset mid-search", 99, 27, 36, 2), ("reset once locked", 51, 27, 36, 1)]
+    assert result.searches == [("reset mid-search", 1, 27, 63), ("reset mid-search", 2, 27, 36),
+                               ("reset once locked", 1, 27, 36)]
 
 
 def test_logic_output_without_a_lock():
     result = logic_bench.parse_logic(NO_LOCK_OUTPUT)
-    assert (result.reference_code, result.failures, result.locks) == (63, [], [])
-    assert [search for _, search, _ in result.searches] == [1, 2, 3, 1, 2, 3]
-    assert {code for _, _, code in result.searches} == {63}
+    assert (result.reference_code, result.off_reference_code, result.failures, result.locks) == (63, 36, [], [])
+    assert [search for _, search, _, _ in result.searches] == [1, 2, 3, 1, 2, 3]
+    assert {(code, off_code) for _, _, code, off_code in result.searches} == {(63, 36)}
 
 
 def test_logic_output_without_failures():
-    text = "reference code 63, timeout never\nchecks failed 0\nend of bench\n"
+    text = "off reference code 0, off time 33.102 ns\nreference code 63, timeout never\nchecks failed 0\nend of bench\n"
     result = logic_bench.parse_logic(text)
-    assert (result.reference_code, result.failures) == (63, [])
+    assert (result.reference_code, result.off_reference_code, result.failures) == (63, 0, [])
 
 
 @pytest.mark.parametrize("text", [
     "",
     LOGIC_OUTPUT.replace("end of bench\n", ""),
-    LOGIC_OUTPUT.replace("checks failed 2", "checks failed 1"),
-    LOGIC_OUTPUT.replace("checks failed 2", "checks failed 3"),
-    LOGIC_OUTPUT.replace("checks failed 2\n", ""),
+    LOGIC_OUTPUT.replace("checks failed 3", "checks failed 2"),
+    LOGIC_OUTPUT.replace("checks failed 3", "checks failed 4"),
+    LOGIC_OUTPUT.replace("checks failed 3\n", ""),
     LOGIC_OUTPUT.replace("reference code 27, timeout 201.369 ns\n", ""),
     LOGIC_OUTPUT.replace("reference code 27", "reference code 64"),
     LOGIC_OUTPUT.replace("timeout 201.369 ns", "timeout nan ns"),
     LOGIC_OUTPUT + "reference code 27, timeout 201.369 ns\n",
-    LOGIC_OUTPUT.replace("checks failed 2", "checks failed 2\nVCD warning: stray line"),
+    LOGIC_OUTPUT.replace("off reference code 36, off time 40.120 ns\n", ""),
+    LOGIC_OUTPUT.replace("off reference code 36", "off reference code 64"),
+    LOGIC_OUTPUT.replace("off time 40.120 ns", "off time 40.120"),
+    LOGIC_OUTPUT.replace("off reference code 36, off time 40.120 ns\n",
+                         "off reference code 36, off time 40.120 ns\noff reference code 35, off time 40.370 ns\n"),
+    LOGIC_OUTPUT.replace("checks failed 3", "checks failed 3\nVCD warning: stray line"),
     LOGIC_OUTPUT.replace("FAIL power-up", "FAIL power-up: start_window: search 1 trial 0 edge 4: start 0\nFAIL power-up"),
-    LOGIC_OUTPUT.replace(" in search 1\nreset once", "\nreset once"),
-    LOGIC_OUTPUT.replace("code 27 in search 1", "code 27 in search 2"),
-    LOGIC_OUTPUT.replace("reset once locked: search 1 ended at code 27\n", ""),
+    LOGIC_OUTPUT.replace("off code 36 in search 1\nreset once", "off code 36\nreset once"),
+    LOGIC_OUTPUT.replace("on code 49 and off code 36 in", "on code 49 in"),
+    LOGIC_OUTPUT.replace("off code 35 in search 1", "off code 35 in search 2"),
+    LOGIC_OUTPUT.replace("reset once locked: search 1 ended at code 27 and off code 35\n", ""),
     LOGIC_OUTPUT.replace("search 1 ended at code 49", "search 1 ended at code 64"),
+    LOGIC_OUTPUT.replace("ended at code 49 and off code 36", "ended at code 49 and off code 64"),
+    LOGIC_OUTPUT.replace("ended at code 49 and off code 36", "ended at code 49"),
     LOGIC_OUTPUT.replace("search 1 ended at code 49", "search one ended at code 49"),
     REPEAT_OUTPUT.replace("search 2 ended at code 27", "search 3 ended at code 27"),
-    REPEAT_OUTPUT.replace("search 1 ended at code 63\n", ""),
-    REPEAT_OUTPUT.replace("search 1 ended at code 63\n", "search 1 ended at code 63\nreset mid-search: search 1 ended at code 63\n"),
+    REPEAT_OUTPUT.replace("search 1 ended at code 27 and off code 63\n", ""),
+    REPEAT_OUTPUT.replace("search 1 ended at code 27 and off code 63\n",
+                          "search 1 ended at code 27 and off code 63\nreset mid-search: search 1 ended at code 27 and off code 63\n"),
     NO_LOCK_OUTPUT.replace("reset mid-search: no lock", "reset mid-search: no lock by then"),
 ])
 def test_logic_output_garbled_or_cut_fails(text):
@@ -128,26 +152,33 @@ def test_logic_output_garbled_or_cut_fails(text):
 
 def test_reset_output_known_answer():
     result = logic_bench.parse_reset(RESET_OUTPUT)
-    assert result.unknown == [("trim[1]", "after edge 2"), ("done", "after edge 8")]
-    assert result.lock == (51, 28)
+    assert result.unknown == [("trim[1]", "after edge 2"), ("done", "after edge 8"),
+                              ("off_trim[4]", "after edge 9"), ("off_short", "3 cycles after lock")]
+    assert result.lock == (51, 28, 40)
 
 
 def test_reset_output_without_lock_still_counts_unknown_outputs():
-    text = RESET_OUTPUT.replace("locked at edge 51 on code 28", "no lock by edge 100")
+    text = RESET_OUTPUT.replace("locked at edge 51 on code 28 and off code 40", "no lock by edge 100")
     result = logic_bench.parse_reset(text)
-    assert (result.lock, len(result.unknown)) == (None, 2)
+    assert (result.lock, len(result.unknown)) == (None, 4)
 
 
 @pytest.mark.parametrize("text", [
     "",
     RESET_OUTPUT.replace("end of bench\n", ""),
-    RESET_OUTPUT.replace("outputs unknown 2", "outputs unknown 0"),
-    RESET_OUTPUT.replace("outputs unknown 2\n", ""),
-    RESET_OUTPUT.replace("locked at edge 51 on code 28\n", ""),
-    RESET_OUTPUT.replace("locked at edge 51 on code 28", "locked at edge 51 on code 28\nno lock by edge 100"),
+    RESET_OUTPUT.replace("outputs unknown 4", "outputs unknown 0"),
+    RESET_OUTPUT.replace("outputs unknown 4", "outputs unknown 2"),
+    RESET_OUTPUT.replace("outputs unknown 4\n", ""),
+    RESET_OUTPUT.replace("locked at edge 51 on code 28 and off code 40\n", ""),
+    RESET_OUTPUT.replace("locked at edge 51 on code 28 and off code 40", "locked at edge 51 on code 28"),
+    RESET_OUTPUT.replace("and off code 40", "and off code 40\nno lock by edge 100"),
     RESET_OUTPUT.replace("unknown done", "unknown trim[1]"),
+    RESET_OUTPUT.replace("unknown off_short", "unknown off_trim[4]"),
     RESET_OUTPUT.replace("unknown done after edge 8: z", "unknown comp after edge 8: x"),
+    RESET_OUTPUT.replace("unknown done after edge 8: z", "unknown offcomp after edge 8: z"),
     RESET_OUTPUT.replace("trim[1]", "trim[6]"),
+    RESET_OUTPUT.replace("off_trim[4]", "off_trim[6]"),
+    RESET_OUTPUT.replace("off_short", "off_shorts"),
     "no lock by edge 100\noutputs unknown 0\nend of bench\n",
 ])
 def test_reset_output_garbled_cut_or_unjudged_fails(text):
@@ -161,8 +192,18 @@ def test_case_known_answer(tmp_path):
     path = tmp_path / "typical.toml"
     path.write_text(CASE)
     case = logic_bench.read_case(path)
-    assert (case.name, case.expected_code) == ("typical", 27)
+    assert (case.name, case.expected_code, case.expected_off_code, case.off_parameters) == ("typical", 27, 36, {})
     assert logic_bench.parameter_define(case.parameters) == "-DCASE_PARAMS=#(.C_EFF(5.3e-12), .DELAY(5e-09))"
+    assert logic_bench.case_defines(case) == ["-DCASE_PARAMS=#(.C_EFF(5.3e-12), .DELAY(5e-09))"]
+
+
+def test_case_with_off_parameters(tmp_path):
+    path = tmp_path / "off_late.toml"
+    path.write_text(CASE + OFF_PARAMETERS)
+    case = logic_bench.read_case(path)
+    assert case.off_parameters == {"C_OFF": 0.412e-12, "T_BIAS": 5.0e-6}
+    assert logic_bench.case_defines(case) == ["-DCASE_PARAMS=#(.C_EFF(5.3e-12), .DELAY(5e-09))",
+                                              "-DOFF_CASE_PARAMS=#(.C_OFF(4.12e-13), .T_BIAS(5e-06))"]
 
 
 def test_case_that_never_locks(tmp_path):
@@ -170,6 +211,14 @@ def test_case_that_never_locks(tmp_path):
     path.write_text(CASE.replace("expected_code = 27", "expected_code = 63\nlocks = false"))
     case = logic_bench.read_case(path)
     assert (case.expected_code, case.lock_search) == (63, None)
+
+
+@pytest.mark.parametrize("off_code", [0, 63])
+def test_case_whose_off_code_never_locks(tmp_path, off_code):
+    path = tmp_path / "off_pinned.toml"
+    path.write_text(CASE.replace("expected_off_code = 36", f"expected_off_code = {off_code}\nlocks = false"))
+    case = logic_bench.read_case(path)
+    assert (case.expected_code, case.expected_off_code, case.lock_search) == (27, off_code, None)
 
 
 def test_case_that_locks_in_its_second_search(tmp_path):
@@ -200,6 +249,16 @@ def test_case_that_locks_in_its_second_search(tmp_path):
     CASE.replace("expected_code = 27", "expected_code = 27\nlock_search = true"),
     CASE.replace("expected_code = 27", "expected_code = 27\nlock_search = '2'"),
     CASE.replace("expected_code = 27", "expected_code = 27\nlock_search = 1.5"),
+    CASE.replace("expected_off_code = 36\n", ""),
+    CASE.replace("expected_off_code = 36", "expected_off_code = 64"),
+    CASE.replace("expected_off_code = 36", "expected_off_code = 36.0"),
+    CASE.replace("expected_off_code = 36", "expected_off_code = 63"),
+    CASE.replace("expected_off_code = 36", "expected_off_code = 0\nlocks = true"),
+    CASE.replace("expected_off_code = 36", "expected_off_code = 36\nlocks = false"),
+    CASE + OFF_PARAMETERS.replace("C_OFF = 0.412e-12", "C_OFF = inf"),
+    CASE + OFF_PARAMETERS.replace("C_OFF", "c_off"),
+    CASE + OFF_PARAMETERS.replace("C_OFF = 0.412e-12", "C_OFF = true"),
+    CASE + "\noff_parameters = 1\n",
 ])
 def test_bad_case_fails(tmp_path, text):
     path = tmp_path / "bad.toml"
@@ -225,8 +284,8 @@ def test_coverage_miss_at_either_end_needs_the_exact_code():
 
 
 def test_search_miss_judges_the_first_lock():
-    repeat_first = [("reset mid-search", 99, 27, 2), ("reset once locked", 51, 27, 1)]
-    repeat_last = [("reset mid-search", 51, 27, 1), ("reset once locked", 99, 27, 2)]
+    repeat_first = [("reset mid-search", 99, 27, 36, 2), ("reset once locked", 51, 27, 36, 1)]
+    repeat_last = [("reset mid-search", 51, 27, 36, 1), ("reset once locked", 99, 27, 36, 2)]
     assert logic_bench.search_miss(repeat_first, 2) is None
     assert logic_bench.search_miss(repeat_last, 1) is None
     assert logic_bench.search_miss(repeat_first, 1) == "first lock in search 2, expected in search 1"
@@ -275,27 +334,42 @@ def figure_lines(stdout, name):
 def test_runner_prints_known_failures(stand_in):
     done = stand_in("logic", LOGIC_OUTPUT)
     assert done.returncode == 0, done.stderr
-    assert figure_lines(done.stdout, "failures") == ["failures = 2"]
+    assert figure_lines(done.stdout, "failures") == ["failures = 3"]
 
 
 def test_runner_counts_a_coverage_miss(stand_in):
     done = stand_in("logic", LOGIC_OUTPUT, expected_code=40)
     assert done.returncode == 0, done.stderr
-    assert figure_lines(done.stdout, "failures") == ["failures = 3"]
+    assert figure_lines(done.stdout, "failures") == ["failures = 4"]
+
+
+@pytest.mark.parametrize("off_code, failures", [(36, 3), (38, 3), (34, 3), (39, 4), (33, 4)])
+def test_runner_counts_an_off_coverage_miss(stand_in, off_code, failures):
+    done = stand_in("logic", LOGIC_OUTPUT, case=CASE.replace("expected_off_code = 36", f"expected_off_code = {off_code}"))
+    assert done.returncode == 0, done.stderr
+    assert figure_lines(done.stdout, "failures") == [f"failures = {failures}"]
+    assert ("off_coverage: off reference code 36" in done.stdout) == (failures == 4)
 
 
 NO_LOCK_CASE = CASE.replace("expected_code = 27", "expected_code = 63\nlocks = false")
+OFF_NO_LOCK_CASE = CASE.replace("expected_off_code = 36", "expected_off_code = 63\nlocks = false")
 LATE_CASE = CASE.replace("expected_code = 27", "expected_code = 27\nlock_search = 2")
+OFF_NO_LOCK_OUTPUT = NO_LOCK_OUTPUT.replace("reference code 63, timeout never", "reference code 27, timeout 201.369 ns") \
+    .replace("off reference code 36, off time 40.120 ns", "off reference code 63, off time 46.692 ns") \
+    .replace("ended at code 63 and off code 36", "ended at code 27 and off code 63")
 
 
 @pytest.mark.parametrize("output, case, failures", [
     (REPEAT_OUTPUT, LATE_CASE, 0),
     (REPEAT_OUTPUT, CASE, 1),
-    (LOGIC_OUTPUT, LATE_CASE, 3),
+    (LOGIC_OUTPUT, LATE_CASE, 4),
     (NO_LOCK_OUTPUT, NO_LOCK_CASE, 0),
     (NO_LOCK_OUTPUT, CASE, 2),
     (REPEAT_OUTPUT.replace("reference code 27", "reference code 63"), NO_LOCK_CASE, 1),
     (REPEAT_OUTPUT, NO_LOCK_CASE, 2),
+    (OFF_NO_LOCK_OUTPUT, OFF_NO_LOCK_CASE, 0),
+    (OFF_NO_LOCK_OUTPUT, CASE, 2),
+    (REPEAT_OUTPUT, OFF_NO_LOCK_CASE, 2),
 ])
 def test_runner_counts_the_lock_search(stand_in, output, case, failures):
     done = stand_in("logic", output, case=case)
@@ -306,7 +380,7 @@ def test_runner_counts_the_lock_search(stand_in, output, case, failures):
 @pytest.mark.parametrize("output, iverilog_exit, vvp_exit", [
     (LOGIC_OUTPUT, 1, 0),
     (LOGIC_OUTPUT, 0, 1),
-    (LOGIC_OUTPUT.replace("checks failed 2\nend of bench\n", ""), 0, 0),
+    (LOGIC_OUTPUT.replace("checks failed 3\nend of bench\n", ""), 0, 0),
     (LOGIC_OUTPUT.replace("FAIL", "FAILED"), 0, 0),
     ("", 0, 0),
 ])
@@ -319,7 +393,7 @@ def test_runner_fails_on_a_broken_run(stand_in, output, iverilog_exit, vvp_exit)
 def test_reset_runner_known_answer(stand_in):
     done = stand_in("reset", RESET_OUTPUT)
     assert done.returncode == 0, done.stderr
-    assert figure_lines(done.stdout, "unknown_outputs") == ["unknown_outputs = 2"]
+    assert figure_lines(done.stdout, "unknown_outputs") == ["unknown_outputs = 4"]
 
 
 @pytest.mark.parametrize("output, iverilog_exit, vvp_exit", [
@@ -348,8 +422,11 @@ def run_case(tmp_path, rtl, text=None):
 def test_bench_passes_the_logic_on_one_case(tmp_path):
     done = run_case(tmp_path, logic_bench.RTL)
     assert done.returncode == 0, done.stderr
-    assert "case typical: reference code 27" in done.stdout
+    assert "case typical: reference code 27, off reference code 36" in done.stdout
     assert figure_lines(done.stdout, "failures") == ["failures = 0"]
+    log = (tmp_path / "typical.log").read_text()
+    assert "off reference code 36, off time 40.120 ns" in log
+    assert "reset mid-search: locked at edge 51 on code 27 and off code 36 in search 1" in log
 
 
 def run_slipped(tmp_path, line, slip, text=None):
@@ -372,17 +449,35 @@ def test_bench_catches_an_early_sample(tmp_path):
 def test_bench_follows_a_repeat_after_a_late_bias(tmp_path):
     done = run_case(tmp_path, logic_bench.RTL, (logic_bench.CASES / "late_bias.toml").read_text())
     assert done.returncode == 0, done.stderr
-    assert "reset mid-search 27 in search 2, reset once locked 27 in search 1" in done.stdout
+    assert "reset mid-search 27 and off 36 in search 2, reset once locked 27 and off 36 in search 1" in done.stdout
     assert figure_lines(done.stdout, "failures") == ["failures = 0"]
     log = (tmp_path / "typical.log").read_text()
-    assert "reset mid-search: search 1 ended at code 63" in log
-    assert "reset mid-search: locked at edge 99 on code 27 in search 2" in log
+    assert "reset mid-search: search 1 ended at code 63 and off code 36" in log
+    assert "reset mid-search: locked at edge 99 on code 27 and off code 36 in search 2" in log
+
+
+def test_bench_repeats_both_searches_after_a_late_off_bias(tmp_path):
+    done = run_case(tmp_path, logic_bench.RTL, (logic_bench.CASES / "off_late_bias.toml").read_text())
+    assert done.returncode == 0, done.stderr
+    assert "reset mid-search 27 and off 36 in search 2, reset once locked 27 and off 36 in search 1" in done.stdout
+    assert figure_lines(done.stdout, "failures") == ["failures = 0"]
+    log = (tmp_path / "typical.log").read_text()
+    assert "reset mid-search: search 1 ended at code 27 and off code 63" in log
+    assert "reset mid-search: locked at edge 99 on code 27 and off code 36 in search 2" in log
 
 
 def test_bench_passes_a_search_that_never_locks(tmp_path):
     done = run_case(tmp_path, logic_bench.RTL, (logic_bench.CASES / "pinned_high.toml").read_text())
     assert done.returncode == 0, done.stderr
-    assert "expected 63 and no lock, locked codes: none" in done.stdout
+    assert "expected 63 and off 36, no lock, locked codes: none" in done.stdout
+    assert figure_lines(done.stdout, "failures") == ["failures = 0"]
+
+
+@pytest.mark.parametrize("name, off_code", [("off_pinned_high", 63), ("off_pinned_low", 0)])
+def test_bench_passes_an_off_search_that_never_locks(tmp_path, name, off_code):
+    done = run_case(tmp_path, logic_bench.RTL, (logic_bench.CASES / f"{name}.toml").read_text())
+    assert done.returncode == 0, done.stderr
+    assert f"off reference code {off_code}, expected 27 and off {off_code}, no lock, locked codes: none" in done.stdout
     assert figure_lines(done.stdout, "failures") == ["failures = 0"]
 
 
@@ -393,7 +488,92 @@ def test_bench_catches_a_lock_at_code_63(tmp_path):
     assert "reset mid-search: trim_write" in done.stdout
     assert "reset mid-search: lock" in done.stdout
     assert "case: coverage: locked in search 1, expected no lock" in done.stdout
-    assert figure_lines(done.stdout, "failures") == ["failures = 9"]
+    assert figure_lines(done.stdout, "failures") == ["failures = 15"]
+
+
+def test_bench_catches_a_lock_at_off_code_63(tmp_path):
+    done = run_slipped(tmp_path, "                                       || off_trim[5:1] == 5'b11111 && !off_sample);", ");",
+                       (logic_bench.CASES / "off_pinned_high.toml").read_text())
+    assert done.returncode == 0, done.stderr
+    assert "reset mid-search: off_trim_write" in done.stdout
+    assert "reset mid-search: lock" in done.stdout
+    assert "case: coverage: locked in search 1, expected no lock" in done.stdout
+    assert figure_lines(done.stdout, "failures") != ["failures = 0"]
+
+
+def test_bench_catches_a_late_off_sample(tmp_path):
+    done = run_slipped(tmp_path, "localparam int OFF_SAMPLE_EDGE = 1;", "localparam int OFF_SAMPLE_EDGE = 2;")
+    assert done.returncode == 0, done.stderr
+    assert "reset mid-search: off_trim_write" in done.stdout
+    assert "reset mid-search: lock" in done.stdout
+    assert figure_lines(done.stdout, "failures") != ["failures = 0"]
+
+
+def test_bench_catches_an_off_code_left_out_of_the_repeat(tmp_path):
+    done = run_slipped(tmp_path, "                    off_trim <= RESET_CODE;\n", "",
+                       (logic_bench.CASES / "late_bias.toml").read_text())
+    assert done.returncode == 0, done.stderr
+    assert "reset mid-search: off_trim_write: search 1 trial 5 edge 6" in done.stdout
+    assert figure_lines(done.stdout, "failures") != ["failures = 0"]
+
+
+# OFF_SHORT
+
+OFF_SHORT_FLOP = """    always_ff @(posedge gate or posedge busy)
+        if (busy) off_short <= 1'b0;
+        else      off_short <= armed & ~offcomp;"""
+
+
+def test_bench_catches_off_short_armed_across_cal_done(tmp_path):
+    done = run_slipped(tmp_path, "off_short <= armed & ~offcomp;", "off_short <= ~offcomp;")
+    assert done.returncode == 0, done.stderr
+    assert "reset mid-search: off_short_first: off_short 1 at the first GATE rise after the lock, 20.0 ns" in done.stdout
+    assert figure_lines(done.stdout, "failures") == ["failures = 2"]
+
+
+def test_bench_catches_an_arming_kept_through_reset(tmp_path):
+    done = run_slipped(tmp_path, """    always_ff @(negedge gate or posedge busy)
+        if (busy) armed <= 1'b0;
+        else      armed <= 1'b1;""", """    always_ff @(negedge gate)
+        if (!busy) armed <= 1'b1;""")
+    assert done.returncode == 0, done.stderr
+    assert "reset once locked: off_short_first: off_short 1" in done.stdout
+    assert figure_lines(done.stdout, "failures") != ["failures = 0"]
+
+
+def test_bench_catches_an_inverted_off_short(tmp_path):
+    done = run_slipped(tmp_path, "off_short <= armed & ~offcomp;", "off_short <= armed & offcomp;")
+    assert done.returncode == 0, done.stderr
+    assert "reset mid-search: off_short_set: off_short 0 after a low interval of 39.120 ns" in done.stdout
+    assert "reset mid-search: off_short_clear: off_short 1 after a low interval of 41.120 ns" in done.stdout
+    assert figure_lines(done.stdout, "failures") == ["failures = 4"]
+
+
+def test_bench_catches_off_short_clocked_by_the_fall(tmp_path):
+    done = run_slipped(tmp_path, "always_ff @(posedge gate or posedge busy)", "always_ff @(negedge gate or posedge busy)")
+    assert done.returncode == 0, done.stderr
+    assert "reset mid-search: off_short_set" in done.stdout
+    assert "reset mid-search: off_short_hold: off_short 1 before GATE rose" in done.stdout
+
+
+@pytest.mark.parametrize("slip, check", [
+    ("    always_ff @(posedge gate)\n        off_short <= armed & ~offcomp;", "reset once locked: off_short_busy: cycle 1 of reset"),
+    ("    always_ff @(posedge gate)\n        off_short <= ~offcomp;", "reset mid-search: off_short_busy: edge 1: off_short 1 with busy 1"),
+])
+def test_bench_catches_off_short_while_busy(tmp_path, slip, check):
+    done = run_slipped(tmp_path, OFF_SHORT_FLOP, slip)
+    assert done.returncode == 0, done.stderr
+    assert check in done.stdout
+    assert figure_lines(done.stdout, "failures") != ["failures = 0"]
+
+
+def test_bench_fails_an_off_time_too_close_to_40_ns(tmp_path):
+    text = (logic_bench.CASES / "off_alternate_21.toml").read_text()
+    assert "C_OFF = 0.3648e-12" in text
+    done = run_case(tmp_path, logic_bench.RTL, text.replace("C_OFF = 0.3648e-12", "C_OFF = 0.36349e-12"))
+    assert done.returncode == 0, done.stderr
+    assert "off reference: margin" in done.stdout
+    assert figure_lines(done.stdout, "failures") == ["failures = 1"]
 
 
 def test_bench_fails_a_reference_too_close_to_200_ns(tmp_path):

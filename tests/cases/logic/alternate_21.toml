@@ -1,5 +1,6 @@
 # Alternating bits, 010101
 expected_code = 21
+expected_off_code = 36
 
 [parameters]
 I_FIXED = 7.37e-6

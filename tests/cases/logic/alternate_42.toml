@@ -1,5 +1,6 @@
 # Alternating bits, 101010
 expected_code = 42
+expected_off_code = 36
 
 [parameters]
 I_FIXED = 7.37e-6

@@ -1,5 +1,6 @@
 # Ramp that clears the MSB and keeps every lower bit
 expected_code = 31
+expected_off_code = 36
 
 [parameters]
 I_FIXED = 7.37e-6

@@ -1,5 +1,6 @@
 # Fast comparator with a negative offset and a start step
 expected_code = 11
+expected_off_code = 36
 
 [parameters]
 I_FIXED = 7.37e-6

@@ -1,5 +1,6 @@
 # Bias that settles after the first whole search, so that search ends at code 63 and the repeat locks
 expected_code = 27
+expected_off_code = 36
 lock_search = 2
 
 [parameters]

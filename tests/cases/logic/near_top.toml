@@ -1,5 +1,6 @@
 # Large capacitance, code near the top
 expected_code = 62
+expected_off_code = 36
 
 [parameters]
 I_FIXED = 7.37e-6

@@ -1,5 +1,6 @@
 # Small capacitance, code near the bottom
 expected_code = 1
+expected_off_code = 36
 
 [parameters]
 I_FIXED = 7.37e-6

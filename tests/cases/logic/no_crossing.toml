@@ -1,5 +1,6 @@
 # Threshold above the follower target, so the comparator never fires and no search locks
 expected_code = 63
+expected_off_code = 36
 locks = false
 
 [parameters]

@@ -1,5 +1,6 @@
 # No code fires by 200 ns, so every search ends at 63 and the logic repeats it without locking
 expected_code = 63
+expected_off_code = 36
 locks = false
 
 [parameters]

@@ -1,5 +1,6 @@
 # Every code fires early, so every search ends at 0 and the logic repeats it without locking
 expected_code = 0
+expected_off_code = 36
 locks = false
 
 [parameters]

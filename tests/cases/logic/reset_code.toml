@@ -1,5 +1,6 @@
 # Ramp that keeps the reset code
 expected_code = 32
+expected_off_code = 36
 
 [parameters]
 I_FIXED = 7.37e-6

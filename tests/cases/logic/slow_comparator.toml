@@ -1,5 +1,6 @@
 # Slow comparator with a positive offset and a start step
 expected_code = 45
+expected_off_code = 36
 
 [parameters]
 I_FIXED = 7.37e-6

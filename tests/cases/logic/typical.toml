@@ -1,5 +1,6 @@
 # Typical ramp, the model's default values
 expected_code = 27
+expected_off_code = 36
 
 [parameters]
 I_FIXED = 7.37e-6

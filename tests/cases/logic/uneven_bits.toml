@@ -1,5 +1,6 @@
 # Uneven but monotonic branch currents
 expected_code = 34
+expected_off_code = 36
 
 [parameters]
 I_FIXED = 7.2e-6

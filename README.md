@@ -207,7 +207,7 @@ treat the block as not calibrated.
 | `model/timer_core.sv` | real-number model of timer_core |
 | `scripts/model_bench.py`, `benches/model_timeout.sv` | the model bench: fits the model to the extracted core and compares them, tested by `tests/test_model.py` |
 | `scripts/model_sweep.py` | calibration of the model over capacitance, comparator, supply and temperature |
-| `benches/calibration_tb.sv`, `benches/reset_tb.sv`, `scripts/logic_bench.py` | the logic's self-checking bench and reset test, with cases in `tests/cases/logic/`, tested by `tests/test_logic.py` |
+| `benches/calibration_tb.sv`, `benches/reset_tb.sv`, `benches/off_comparator.sv`, `scripts/logic_bench.py` | the logic's self-checking bench and reset test, with a behavioural stand-in for the off comparator and cases in `tests/cases/logic/`, tested by `tests/test_logic.py` |
 | `flows/calibration/`, `scripts/flow.py` | the logic's stock OpenROAD flow and the command that prints its routed slack and violations, tested by `tests/test_flow.py` |
 | `scripts/synth.tcl`, `scripts/netlist.tcl` | synthesis to kit cells and the SPICE netlist in the kit's port order (written to `build/logic/`) |
 | `benches/` | ngspice decks, one a bench, with three shared fixtures and the references that the timer fixture and the start-up bench share |
