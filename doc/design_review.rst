@@ -234,7 +234,8 @@ after that fix and from the review of the start-up plan that followed.
      - A start-up time t_START of 5 us from VDD's 1.62 V crossing, stated in the datasheet. BIASP's
        capacitance to VSS is cut by a narrow cascode at its sink's drain and an n-well shield under
        its wiring, so the 5 uA sink and the 39-unit reference are back with four MOS units on BIASP.
-     - rows powerup_lock and powerup_flag (power-up bench at every corner); row startup_settle
+     - rows powerup_lock and powerup_flag (power-up bench at every corner, in signoff/powerup.toml,
+       which ``make powerup`` runs outside CI and records in ``doc/powerup.md``); row startup_settle
      - run
    * - 25
      - The cut to 8 reference units on a 1 uA sink raised the calibrated code's sigma over 20 samples
@@ -288,6 +289,10 @@ after that fix and from the review of the start-up plan that followed.
      - The power-up bench has no second run. It starts its clock 190 ns before the release, holds its
        stuck pulse within 195 to 205 ns, and has 12 minutes of its own. The calibrated code's four
        rows and their 40 supply-bench samples moved to signoff/code_spread.toml, which ``make
-       mismatch`` runs, and the trim bench sweeps its codes in DC.
+       mismatch`` runs, and the trim bench sweeps its codes in DC. The power-up rows then moved to
+       signoff/powerup.toml, which ``make powerup`` runs. Looser time steps, which would have made
+       the whole-circuit runs up to 2.5 times faster, miscounted the flops (design notes, "Cheaper
+       whole-circuit runs: time-step settings"), so the 24 whole-circuit runs that the locked rows
+       need still take about 1,350 s of CI.
      - the CI time that ``.ci/run`` prints
-     - run
+     - run; CI is still over 30 minutes

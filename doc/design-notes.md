@@ -450,3 +450,10 @@ runs and records in doc/powerup.md, as the plan allows when CI passes 30 minutes
 runs that the locked rows need (three corners, 20 samples at tt and the idle bench) then take about
 1,350 s with eight at once, and the faults take another 250 s after the rows, because signoff runs
 each fault's three corners on one core.
+
+A second set of tolerances keeps `trtol` at its default of 7 and tightens `chgtol`, the charge below
+which the truncation error is judged against a fixed floor, so that small logic nodes are held
+tighter than the large analog ones. At tt, `chgtol=1e-16` took 332 s (more time points than
+`trtol=1`), and `chgtol=1e-15` took 234 s with the right lock and code and flag times within 0.07 ns.
+The power-up run at ff_hot with `chgtol=1e-15`, however, locked after 27 cycles at code 50 and
+flagged the stuck gate at 154 ns, so that setting miscounts too.
