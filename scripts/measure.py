@@ -14,6 +14,7 @@ SLOPE_LOW_V = 0.08
 SLOPE_HIGH_V = 0.32
 SLOPE_STEP_V = 0.01
 RESET_FRACTION = 0.05
+OFF_RESET_LEVEL_V = 0.02
 TIMEOUT_S = 200e-9
 NOISE_DENSE_TOP_HZ = 100e6
 NOISE_POINTS_PER_DECADE = 2000
@@ -251,6 +252,18 @@ def recovery(folder, vth):
     return {"reset_ns": reset}
 
 
+def off_recovery(folder):
+    """GATE's last rise to OFFRAMP falling through OFF_RESET_LEVEL_V, or the window's end."""
+    table = read_table(Path(folder) / "off_recovery.txt")
+    time, gate, node = column(table, "time"), column(table, "gate"), column(table, "offramp")
+    rises = edges(time, gate, max(gate) / 2)
+    if not rises:
+        raise BadInput("GATE never rises")
+    reset = delay_ns(time, gate, max(gate) / 2, node, OFF_RESET_LEVEL_V, rises[-1] - 1e-12, RESET_WINDOW_NS,
+                     effect_rising=False)
+    return {"off_reset_ns": reset}
+
+
 def untrimmed(folder):
     table = read_table(Path(folder) / "untrimmed.txt")
     time, gate, comp = column(table, "time"), column(table, "gate"), column(table, "comp")
@@ -285,6 +298,18 @@ def loop(folder):
         table = read_table(Path(folder) / f"loop{run}.txt")
         unity, margin = unity_crossing(column(table, "frequency"), column(table, "gain_db"), column(table, "phase"))
         figures += [("phase_margin_deg", margin), ("unity_mhz", unity / 1e6)]
+    return figures
+
+
+def off_loop(folder):
+    """Phase margin of the off follower at codes 0 and 63, and the worse of the two."""
+    figures = {}
+    for run, code in ((0, 0), (1, 63)):
+        table = read_table(Path(folder) / f"off_loop{run}.txt")
+        unity, margin = unity_crossing(column(table, "frequency"), column(table, "gain_db"), column(table, "phase"))
+        figures[f"phase_margin_code{code}_deg"] = margin
+        figures[f"unity_code{code}_mhz"] = unity / 1e6
+    figures["phase_margin_deg"] = min(figures["phase_margin_code0_deg"], figures["phase_margin_code63_deg"])
     return figures
 
 
@@ -427,7 +452,8 @@ def noise(folder, vth):
 
 def main(argv):
     if len(argv) != 2:
-        raise BadInput("usage: measure.py watchdog|powerup|ramp|recovery|trim|loop|untrimmed|supply|drift|noise|ripple_step|startup FOLDER")
+        raise BadInput("usage: measure.py watchdog|powerup|ramp|recovery|trim|loop|untrimmed|supply|drift|noise|ripple_step|startup"
+                       "|off_loop|off_recovery FOLDER")
     bench, folder = argv
     if bench == "watchdog":
         figures = list(watchdog(folder, environment("SIGNOFF_VDD"), environment("SIGNOFF_FCLK")).items())
@@ -449,6 +475,10 @@ def main(argv):
         figures = list(step_changes(folder).items())
     elif bench == "startup":
         figures = list(startup(folder).items())
+    elif bench == "off_loop":
+        figures = list(off_loop(folder).items())
+    elif bench == "off_recovery":
+        figures = list(off_recovery(folder).items())
     elif bench in ("supply", "drift"):
         figures = list(spread(folder).items())
     else:

@@ -248,6 +248,38 @@ def test_recovery_that_never_comes(tmp_path):
     assert measure.recovery(tmp_path, 0.4)["reset_ns"] == 100
 
 
+def off_gate(times):
+    # high from 10 to 110 ns, low until 610 ns, then high again
+    return sample([(0, 0), (10 * NS, 0), (11 * NS, VDD), (110 * NS, VDD), (111 * NS, 0), (610 * NS, 0),
+                   (611 * NS, VDD), (700 * NS, VDD)], times)
+
+
+def test_off_recovery_from_the_last_gate_rise(tmp_path):
+    times = [index * 0.1 * NS for index in range(7001)]
+    offramp = sample([(0, 0), (111 * NS, 0), (170 * NS, 0.7), (611 * NS, 0.7), (615 * NS, 0.0), (700 * NS, 0.0)], times)
+    write_table(tmp_path / "off_recovery.txt", ["time", "gate", "offramp"], zip(times, off_gate(times), offramp))
+    # GATE crosses half way at 610.5 ns; OFFRAMP reaches 20 mV at 611 + 4 * 0.68 / 0.7 ns
+    expected = 0.5 + 4 * 0.68 / 0.7
+    assert measure.off_recovery(tmp_path)["off_reset_ns"] == pytest.approx(expected, abs=0.01)
+
+
+def test_off_recovery_that_never_comes(tmp_path):
+    times = [index * 0.5 * NS for index in range(1401)]
+    offramp = sample([(0, 0), (111 * NS, 0), (170 * NS, 0.7), (611 * NS, 0.7), (640 * NS, 0.03), (700 * NS, 0.03)], times)
+    write_table(tmp_path / "off_recovery.txt", ["time", "gate", "offramp"], zip(times, off_gate(times), offramp))
+    assert measure.off_recovery(tmp_path)["off_reset_ns"] == 100
+
+
+def test_off_recovery_needs_a_gate_rise_and_its_ramp(tmp_path):
+    times = [index * NS for index in range(101)]
+    write_table(tmp_path / "off_recovery.txt", ["time", "gate", "offramp"], zip(times, [VDD] * 101, [0.0] * 101))
+    with pytest.raises(measure.BadInput):
+        measure.off_recovery(tmp_path)
+    write_table(tmp_path / "off_recovery.txt", ["time", "gate", "ramp"], zip(times, off_gate(times), [0.0] * 101))
+    with pytest.raises(measure.BadInput):
+        measure.off_recovery(tmp_path)
+
+
 def test_untrimmed_timeout_and_its_window(tmp_path):
     times = [index * 0.5 * NS for index in range(1201)]
     gate = sample(step(50 * NS), times)
@@ -316,6 +348,30 @@ def test_loop_that_never_reaches_unity_fails(tmp_path):
     loop_table(tmp_path / "loop0.txt", -10, -90)
     loop_table(tmp_path / "loop1.txt", 400, -90)
     assert measure.loop(tmp_path) == [("phase_margin_deg", 0.0), ("unity_mhz", 0.0)] * 2
+
+
+@pytest.mark.parametrize("margins", [(-110, -100), (-100, -110)])
+def test_off_loop_takes_the_worse_code_either_way(tmp_path, margins):
+    loop_table(tmp_path / "off_loop0.txt", 40, margins[0])
+    loop_table(tmp_path / "off_loop1.txt", 20, margins[1])
+    figures = measure.off_loop(tmp_path)
+    assert figures["phase_margin_code0_deg"] == pytest.approx(180 + margins[0])
+    assert figures["phase_margin_code63_deg"] == pytest.approx(180 + margins[1])
+    assert figures["phase_margin_deg"] == pytest.approx(70)
+    assert figures["unity_code0_mhz"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["unity_code63_mhz"] == pytest.approx(0.01, rel=1e-6)
+
+
+def test_off_loop_that_never_reaches_unity_fails(tmp_path):
+    loop_table(tmp_path / "off_loop0.txt", 40, -90)
+    loop_table(tmp_path / "off_loop1.txt", 400, -90)
+    assert measure.off_loop(tmp_path)["phase_margin_deg"] == 0.0
+
+
+def test_off_loop_needs_both_codes(tmp_path):
+    loop_table(tmp_path / "off_loop0.txt", 40, -90)
+    with pytest.raises(measure.BadInput):
+        measure.off_loop(tmp_path)
 
 
 def noise_folder(path, density, current_ua=10.0, gain=1000.0, out_uv=100e3):
