@@ -20,16 +20,28 @@ spread are therefore calibrated out.
           ^    |                               |    |        ^  ^               |
           |    +---- CTAIL, CBIAS -------------|----|--------+  BUSY            |
           |    +---- BIASP, BIASC, RAIL: MOS capacitors to VDD; VREF, VTH: MIM to VSS
-          |                             ramp_cap    ramp_switch <- GATE, START, BUSY
-          |                              (5 pF)                                 |
-     TRIM[5:0] <------------------------ calibration <- CLK, RST_N <------------+ COMP
-                                              +-> START, BUSY, CAL_DONE
+          |    |                        ramp_cap    ramp_switch <- GATE, START, BUSY
+          |    |                         (5 pF)                                 |
+          |    +-- BIASP, BIASC, RAIL --> off_timer: off_mirror -> ramp_ota -> OFFRAMP (off_cap)
+          |                               ramp_switch <- inverted GATE, START, BUSY
+          |                               comparator: OFFRAMP vs VTH --> OFFCOMP --+
+          |                                                                       |
+  TRIM[5:0], OFF_TRIM[5:0] <---------- calibration <- CLK, RST_N, GATE <----------+ COMP, OFFCOMP
+                                            +-> START, BUSY, CAL_DONE, OFF_SHORT
 ```
 
 The first five blocks form timer_core, which is drawn in Magic from the kit's device generators and
 simulated as extracted from its layout. FB, the OTA's inverting input, leaves the core and is joined
 to RAMP one level up, so that the loop bench can break the follower loop at the core's boundary. The
 array also supplies the comparator's tail and bias currents (CTAIL, CBIAS).
+
+The minimum off-time check is built the same way on a shorter scale. off_timer's second ramp runs
+while GATE is low and is held at ground while GATE is high. Its source units (off_mirror) sit on the
+core's BIASP, BIASC and RAIL, which leave timer_core as pins on its right edge, and it reuses the
+core's ramp_ota, ramp_switch and comparator with a 212 fF MIM capacitor (off_cap). OFF_SHORT is set at
+a GATE rising edge while OFFCOMP is still low, that is after a low interval shorter than 40 ns (one
+CLK period), which a buck needs to refresh its bootstrap and blank its current sense. off_timer is a
+schematic with estimated wire loads, simulated beside the extracted timer_core.
 
 The switching regulator beside the watchdog steps VDD by up to 100 mV in a few nanoseconds while a
 ramp runs. Every line that sets a PMOS gate against VDD (the array's BIASP, its cascode bias BIASC, the
@@ -154,7 +166,8 @@ make test   # the project's own tests, then the whole sign-off of both configura
 `make CORNER=ss_cold` runs the watchdog at another corner, and `make bench BENCH=ramp` runs one bench.
 CI runs `.ci/run`, which installs pytest and calls `make test`. Longer records are make targets
 outside CI: `make crossings`, `make mismatch` (which also runs the calibrated code's rows in
-signoff/code_spread.toml), `make model-sweep` and `make ripple`, each recorded in `doc/`. `python3 scripts/datasheet_plots.py [SIGNOFF_FOLDER]` redraws the datasheet's curves from a
+signoff/code_spread.toml), `make powerup` (the power-up rows in signoff/powerup.toml), `make
+model-sweep` and `make ripple`, each recorded in `doc/`. `python3 scripts/datasheet_plots.py [SIGNOFF_FOLDER]` redraws the datasheet's curves from a
 sign-off run's folders, and installs matplotlib if it is missing.
 
 The user guide and electrical characteristics are in `doc/datasheet.md`.
@@ -179,6 +192,8 @@ that everything that failed is on the pending list.
 | RST_N | input | VDD logic | asynchronous reset, released synchronously, then calibration runs; release at least t_START (5 us) after VDD rises through 1.62 V |
 | CAL_DONE | output | VDD logic | high once a search locks a code inside 1 to 62; low while a search that ended at code 0 or 63 is repeated |
 | TRIM5 to TRIM0 | output | VDD logic | trim code in use |
+| OFF_SHORT | output | VDD logic | set at a GATE rising edge that ends a low interval shorter than the minimum off-time, cleared at one that ends a longer interval; low while calibrating, and until the first GATE falling edge after calibration |
+| OFF_TRIM5 to OFF_TRIM0 | output | VDD logic | off-time trim code in use |
 
 ## Calibration
 
@@ -190,9 +205,14 @@ was high (the ramp was too fast), and the next bit is set in the same write, so 
 200 ns, so the timeout ends at most one LSB (128 nA, 1.1 to 1.3 % of the tail current) long. CAL_DONE
 rises about 50 cycles after the release, and the logic's clock then stops.
 
+The off-time code is searched in the same trials. START opens both switches at edge 0, a synchroniser
+flop of its own samples OFFCOMP at edge 1, 40 ns later, and both codes are written at edge 6. OFFRAMP
+is held from the last trial until calibration ends, so OFF_SHORT is armed only by a GATE falling edge
+after CAL_DONE has risen, and the first GATE rising edge after calibration never sets it.
+
 A search that ends at code 0 (every trial fired) or code 63 (no trial fired) has found no threshold,
-for example because the bias had not settled or IREF was missing. The logic then writes the reset code
-at the last trial's edge 6 and searches again, so the code is steady for 80 ns and the ramp discharges
+for example because the bias had not settled or IREF was missing. If either search ends that way, the
+logic writes the reset code to both codes at the last trial's edge 6 and searches again, so the code is steady for 80 ns and the ramp discharges
 for 120 ns before the next START, as between trials. CAL_DONE stays low and BUSY high until a search
 ends inside the range, which puts a lock after one repeat at edge 99. While CAL_DONE is low, you should
 treat the block as not calibrated.
@@ -201,7 +221,7 @@ treat the block as not calibrated.
 
 | Path | Content |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block: trim_mirror, ramp_ota, ramp_switch, ramp_cap, comparator, timer_core, ontime_watchdog |
+| `circuits/` | one SPICE subcircuit a block: trim_mirror, ramp_ota, ramp_switch, ramp_cap, comparator, timer_core, off_mirror, off_cap, off_timer, ontime_watchdog |
 | `layout/` | one Magic Tcl script a leaf (`supply_caps.tcl` and `reference_cap.tcl` draw the ripple capacitors), `timer_core.tcl` to place and wire them, `shapes.tcl` with shared painting steps, and `leaf.tcl` to write a cell's GDS and LEF |
 | `rtl/calibration.sv` | calibration logic |
 | `model/timer_core.sv` | real-number model of timer_core |
@@ -215,7 +235,7 @@ treat the block as not calibrated.
 | `scripts/crossings.py`, `scripts/mismatch.py`, `scripts/ripple.py` | the crossing runs, the mismatch record and the supply ripple runs (`flows/crossings.toml` and `flows/ripple.toml` add their corners), tested by `tests/test_mismatch.py` and `tests/test_ripple.py` |
 | `scripts/datasheet_plots.py` | the datasheet's curves, from a sign-off run |
 | `scripts/layout_picture.py` | the layout picture, with KLayout's Python module |
-| `signoff/` | the sign-off configurations (the core, the watchdog, and the code rows run by `make mismatch`), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the core, the watchdog, the code rows run by `make mismatch` and the power-up rows run by `make powerup`), the locked limits and the pending list |
 | `tests/faults/` | planted faults, each a patch that the sign-off applies to a copy |
 | `doc/design_review.rst` | review findings and what covers each |
 | `doc/design-notes.md` | design failures met on the way, with cause and fix |
