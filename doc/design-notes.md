@@ -457,3 +457,33 @@ tighter than the large analog ones. At tt, `chgtol=1e-16` took 332 s (more time 
 `trtol=1`), and `chgtol=1e-15` took 234 s with the right lock and code and flag times within 0.07 ns.
 The power-up run at ff_hot with `chgtol=1e-15`, however, locked after 27 cycles at code 50 and
 flagged the stuck gate at 154 ns, so that setting miscounts too.
+
+## Layout: BIASP's pin run and the substrate fringe
+
+BIASP, BIASC and RAIL now leave timer_core as metal3 pins on its right edge, each taken from its
+capacitor trunk on metal2. With the n-well shield ending 1 um beside BIASP's new run, the extraction gave
+BIASP 2.17 fF more to VSS, because Magic sends a wire's fringe to the substrate wherever a well ends
+within its 8 um fringe range. The shield now reaches 8.5 um past the run, and BIASP has 4.29 fF to VSS
+against 3.22 fF before the pins (extraction summed by hand). A 100 um metal2 test line over n-well
+still extracted 16.6 aF/um to the substrate, so that remainder is a floor of the extractor's model,
+and metal2 leaks less than metal3 or metal4. The ripple step at tt was 0.785 % after the change.
+
+## Comparison operators in ngspice control code
+
+In the off threshold bench's search, `let passed = a > b` took `> b` as output redirection, so `passed`
+held the value of `a`, and the search stopped early at 19.9 ns. The searches use `gt`, `lt` and `eq`.
+
+## Off threshold code at the time step
+
+At tt the off search found code 33 with a 0.1 ns step and 32 with 0.2 ns, because the code-33 trial
+fires within a few picoseconds of the 40 ns sample. Either code leaves the threshold inside 38 to
+42 ns. The bench uses the 0.2 ns step, which took a corner from 4 minutes to under one.
+
+## OFFCOMP's path through the synchroniser
+
+The off code's synchroniser takes OFFCOMP through a load-enable multiplexer. With OFFCOMP given a
+0.6 ns input delay (about one off trim step) the slow Liberty corner missed setup by 0.66 ns. The input
+buffer, the multiplexer and the flop's setup take 1.26 ns, so the flow's constraint gives OFFCOMP
+1.5 ns, and the setup slack at the slow corner is 0.19 ns. The skew between GATE at the OFF_SHORT
+flop and CLK at the synchroniser was estimated from the flow's timing at about 0.2 ns, against the
+0.5 ns budgeted.
