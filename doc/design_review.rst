@@ -7,7 +7,8 @@ specification. Each row below gives the failing case, its severity, the fix or t
 and the test or run that covers it. Status says whether that test or run exists yet.
 Rows 21 and 22 came later, from the model bench's fits and from the supply ripple runs, and row 23
 from the review of the supply ripple fix. Rows 24 to 30 came from power-up runs of the extracted core
-after that fix and from the review of the start-up plan that followed.
+after that fix and from the review of the start-up plan that followed. Rows 31 to 33 come from the
+review of the minimum off-time plan.
 
 .. list-table::
    :header-rows: 1
@@ -296,3 +297,35 @@ after that fix and from the review of the start-up plan that followed.
        need still take about 1,350 s of CI.
      - the CI time that ``.ci/run`` prints
      - run; CI is still over 30 minutes
+   * - 31
+     - OFFRAMP is held from the last trial's edge 5 until BUSY falls. With GATE low across CAL_DONE and
+       rising 20 ns after it, the off ramp has run for only 20 ns, OFFCOMP is low, and OFF_SHORT would
+       be set after a long low interval. CAL_DONE is asynchronous to GATE, so about a quarter of
+       start-ups would end this way.
+     - blocks the row that a 44 ns low interval is never flagged
+     - OFF_SHORT is armed only by a GATE falling edge that comes after BUSY has fallen, and BUSY
+       clears both the arming flop and OFF_SHORT (``rtl/calibration.sv``).
+     - row off_false_first (off pulses bench at every corner, GATE low across CAL_DONE and rising
+       20 ns after it); the logic bench's check of the first rise after CAL_DONE
+     - run. OFF_SHORT stayed low at the first rise at every corner (CI run of commit 734004d)
+   * - 32
+     - At the planned 8 mV/ns the off ramp reaches 0.4 V at 50 ns, past the 40 ns sample even with
+       no delay. The comparator's delay is about 9 ns on a fast ramp, so the ramp must cross at about
+       31 ns, and 1 ns of delay change over supply is 2.5 % of the off-time. A comparator copy with its
+       own bias would put idle near 57 of 60 uA.
+     - risks idle_current; costs margin on the off-time rows
+     - off_cap is four 5 x 5 um MIM units (212 fF), which with the reused OTA and comparator gives
+       about 397 fF and 12.5 mV/ns at code 32. off_mirror's units sit on the core's BIASP, BIASC and
+       RAIL, which timer_core brings out as pins, so off_timer has no bias of its own.
+     - row idle_current; rows off_threshold, off_min and off_max, with off_threshold.off_delay_ns
+     - run. Idle 51.3 uA at tt; off threshold 40.37 to 40.99 ns, 40.14 to 41.18 ns over supply, and
+       an off comparator delay of 7.0 to 7.1 ns (CI run of commit 734004d)
+   * - 33
+     - About 100 more devices in each whole-circuit run and a longer sequence would take CI far past
+       30 minutes and each run near its time allowance.
+     - risks the CI aim and the watchdog bench's allowance
+     - The 20 samples keep their sequence. The off pulses run in a whole-circuit bench of their own at
+       the three corners only, and the off-time's mismatch rows come from the off threshold bench on
+       the cores. The whole-circuit benches have 15 minutes each.
+     - the CI time that ``.ci/run`` prints
+     - run; CI took 3249 s on commit 734004d, over 30 minutes (design notes, "CI with the off-time check")

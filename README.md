@@ -1,9 +1,10 @@
 # On-time watchdog
 
 A maximum on-time watchdog for the integrated buck regulator of a SKY130 wearable chip. It raises FLAG
-when the high-side gate command (GATE) has stayed high for 200 ns, draws 32.7 uA once calibrated, and
+when the high-side gate command (GATE) has stayed high for 200 ns, draws 51.3 uA once calibrated, and
 runs from 1.62 to 1.98 V over -20 to 85 C. It holds its timeout under the regulator's own supply
-ripple without an external filter.
+ripple without an external filter. It also raises OFF_SHORT when GATE's last low interval was shorter
+than 40 ns, the minimum off-time that the buck needs to refresh its bootstrap.
 
 The timer is a slew-limited follower ramp. While GATE is low an NMOS switch holds a 5 pF MIM capacitor
 at ground. When GATE rises the switch opens, and an OTA wired as a follower to VREF (0.7 V) slews the
@@ -57,69 +58,87 @@ range.
 
 ## Results
 
-Figures from the fresh-clone run of `.ci/run` on commit c3c71e9 on 2026-12-24 (`make test`, which runs
+Figures from the fresh-clone run of `.ci/run` on commit 734004d on 2026-12-25 (`make test`, which runs
 `signoff run` of signoff/timer_core.toml and signoff/watchdog.toml with eight jobs), with timer_core
-extracted from its layout by Magic and the synthesised logic and the benches' buffers as kit-cell
-transistors. timer_core ended in SIGNOFF PASS. The watchdog configuration ended in SIGNOFF OPEN: every
-row that is built is met, and what failed is the minimum off-time check, which is not built yet and is
-on the pending list. The code rows come from `make mismatch` of the same commit. The worst value over
-tt, ss_cold and ff_hot is shown, with its corner. Mismatch rows use 20 fixed-seed samples at the corners
-named.
+extracted from its layout by Magic, off_timer as a schematic with estimated wire loads, and the
+synthesised logic and the benches' buffers as kit-cell transistors. timer_core ended in SIGNOFF PASS.
+The watchdog configuration ended in SIGNOFF OPEN: every row that is built is met, and what failed is
+the off ramp's row in the real-number model, which is not built yet and is on the pending list. The
+power-up rows come from `make powerup` on the same circuit (commit b03e732, recorded in
+`doc/powerup.md`), and the code rows from `make mismatch` of commit c3c71e9, before the off-timer. The
+worst value over tt, ss_cold and ff_hot is shown, with its corner. Mismatch rows use 20 fixed-seed
+samples at the corners named.
 
 | Row | Specification | Result | Corner | Netlist |
 |---|---|---|---|---|
 | Timeout after calibration, whole circuit at tt | 192 to 208 ns | 200.6 ns | tt | extracted core |
-| Timeout after calibration | 192 to 208 ns | 198.0 to 201.3 ns | ss_cold | extracted core |
+| Timeout after calibration | 192 to 208 ns | 198.2 to 201.4 ns | ss_cold | extracted core |
 | Timeout change, 1.62 to 1.98 V at the 1.8 V code | 2 % max | 0.57 % | ff_hot | extracted core |
 | Ramp slope deviation, 80 to 320 mV | 3 % max | 0.62 % | ff_hot | extracted core |
 | 150 ns pulse flagged | 0 | 0 | all, and 20 samples at tt | extracted core |
-| Stuck pulse flagged by | 210 ns max | 201.3 ns | ff_hot | extracted core |
-| Stuck pulse flagged by, mismatch | 210 ns max | 199.6 to 202.1 ns | tt, 20 samples | extracted core |
+| Stuck pulse flagged by | 210 ns max | 201.4 ns | ff_hot | extracted core |
+| Stuck pulse flagged by, mismatch | 210 ns max | 199.4 to 201.7 ns | tt, 20 samples | extracted core |
 | Lock time | 70 cycles max | 50.3 cycles | ss_cold | extracted core |
 | Capacitor reset to 5 % of VTH | 20 ns max | 3.6 ns | ss_cold | extracted core |
-| Supply current, locked | 60 uA max | 32.7 uA | tt | extracted core |
+| Supply current, locked, off-timer running | 60 uA max | 51.3 uA | tt | extracted core |
 | Phase margin of the follower | 60 deg min | 90.6 deg | ss_cold | extracted core |
 | Tail current at code 0 | 7.5 uA max | 7.37 uA | ff_hot | extracted core |
 | Tail current at code 63 | 12.5 uA min | 15.39 uA | ss_cold | extracted core |
 | Smallest trim step | above 0 nA | 120.4 nA | ss_cold | extracted core |
 | Smallest trim step, mismatch | above 0 nA | 62.4 nA | tt, 20 samples | extracted core |
-| Timeout change under a 100 mV VDD step in 5 ns (project row) | 1 % max | 0.84 % (0.79 % at tt, 0.63 % at ff_hot) | ss_cold | extracted core |
-| Start-up: bias lines settled after VDD's 1.62 V crossing (project row) | 5 us max | 1.95 us (1.92 at ss_cold, 1.94 at tt) | ff_hot | extracted core |
-| Power-up: lock after a release 5 us after the crossing (project row) | 70 cycles max | 50.3 cycles | ss_cold | extracted core |
-| Power-up: stuck pulse flagged after that lock (project row) | 195 to 205 ns | 199.6 to 201.3 ns | ff_hot | extracted core |
+| Timeout change under a 100 mV VDD step in 5 ns (project row) | 1 % max | 0.85 % (0.78 % at tt, 0.63 % at ff_hot) | ss_cold | extracted core |
+| Start-up: bias lines settled after VDD's 1.62 V crossing (project row) | 5 us max | 1.96 us (1.93 at ss_cold, 1.95 at tt) | ff_hot | extracted core |
+| Power-up: lock after a release 5 us after the crossing (project row, `make powerup`) | 70 cycles max | 50.3 cycles | ss_cold | extracted core |
+| Power-up: stuck pulse flagged after that lock (project row, `make powerup`) | 195 to 205 ns | 198.6 to 201.0 ns | ss_cold | extracted core |
 | Calibrated code, mean (project rows, `make mismatch`) | 16 to 47 | 43.45 at ss_cold, 23.5 at ff_hot | 20 samples each | extracted core |
 | Calibrated code, sigma (project rows, `make mismatch`) | 2.0 max | 1.23 at ss_cold, 1.19 at ff_hot | 20 samples each | extracted core |
+| Off-time threshold at 1.8 V after the off search (project row) | 38 to 42 ns | 40.37 to 40.99 ns | ff_hot | extracted core, off_timer schematic |
+| Off-time threshold at 1.62 to 1.98 V, lowest (project row) | 36 ns min | 40.14 ns | ss_cold | extracted core, off_timer schematic |
+| Off-time threshold at 1.62 to 1.98 V, highest (project row) | 44 ns max | 41.18 ns | ff_hot | extracted core, off_timer schematic |
+| Off-time threshold over supply, mismatch (project rows) | 36 to 44 ns | 39.96 to 41.28 ns | tt, 20 samples | extracted core, off_timer schematic |
+| 36 ns low intervals not flagged, whole circuit (project row) | 0 | 0 of 3 | all | extracted core, off_timer schematic |
+| 44 ns low intervals flagged, whole circuit (project row) | 0 | 0 of 3 | all | extracted core, off_timer schematic |
+| OFF_SHORT set at the first rise after calibration, GATE low across CAL_DONE (project row) | 0 | 0 | all | extracted core, off_timer schematic |
+| Phase margin of the off follower, codes 0 and 63 (project row) | 60 deg min | 83.9 deg | ff_hot | off_timer schematic |
+| OFFRAMP below 20 mV after GATE rises (project row) | 10 ns max | 0.54 ns | ss_cold | off_timer schematic |
+| Off ramp in the model against the transistors (project row) | 2 % max | not built | | pending |
 | Core DRC (KLayout and Magic), LVS, LEF | clean, match, true | clean, match, true | | layout |
-| Planted faults: weak switch, short MSB, early sample, no repeat, bias to VSS, no sink cascode, swapped pair | caught | caught by recovery, trim_monotonic, logic_bench (118 and 24 failures), ripple_step (15.3 % and 2.6 %) and LVS | | |
+| Planted faults: weak switch, short MSB, early sample, no repeat, bias to VSS, no sink cascode, swapped pair | caught | caught by recovery, trim_monotonic, logic_bench (163 and 63 failures), ripple_step (15.3 % and 2.6 %) and LVS | | |
 | Model against transistors, codes 0, 32, 63 and calibrated | 2 % max | 0.33 % | tt | model against extracted core |
-| Logic bench failures | 0 | 0 | 14 cases | model and RTL in Icarus |
+| Logic bench failures | 0 | 0 | 21 cases | model and RTL in Icarus |
 | Outputs unknown after reset | 0 | 0 | | synthesised netlist in Icarus |
-| Setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns min | 1.22 ns and 0.11 ns | slow, fast | routed logic |
+| Setup and hold slack, slow and fast Liberty, 5 % derate | 0 ns min | 0.19 ns and 0.11 ns | slow, fast | routed logic |
 | Routing violations | 0 | 0 | | routed logic |
 | Untrimmed timeout (stretch) | 170 to 230 ns | 183.6 to 226.9 ns | ss_cold | extracted core |
 | Drift after a 27 C calibration (stretch) | 1 % max | 0.37 % | ss_cold | extracted core |
 
 The calibrated codes are 34 at tt, 45 at ss_cold and 24 at ff_hot, and the power-up bench's calibration
-finds the same three codes. Every bias line settles within 0.88 to 1.95 us of VDD's 1.62 V crossing
-after a 0.2 us ramp from 0 V, and each is within 0.6 uV of its final value 5 us after the crossing, so
-the datasheet's t_START of 5 us leaves about 3 us of margin. During calibration BIASC moves by at most
-1.8 mV (watchdog.biasc_step_mv). Under a 100 mV step the comparator's delay moves by 0.81 to 0.89 ns
+finds the same three codes. The off codes are 32 at tt, 37 at ss_cold and 30 at ff_hot, and the off
+comparator's delay is 7.0 to 7.1 ns. Every bias line settles within 0.89 to 1.96 us of VDD's 1.62 V
+crossing after a 0.2 us ramp from 0 V, and each is within 0.8 uV of its final value 5 us after the
+crossing, so the datasheet's t_START of 5 us leaves about 3 us of margin. The start-up bench drives
+timer_core alone. With off_timer's units also on BIASP, a copy of it settled in 2.20 to 2.24 us on the
+schematic, and the power-up record above runs the whole watchdog. During calibration BIASC moves by at
+most 4.4 mV (watchdog.biasc_step_mv, ss_cold), against 1.8 mV before the off mirror's steering drivers
+joined RAIL. Under a 100 mV step the comparator's delay moves by 0.81 to 0.93 ns
 (ripple_step.delay_change_ns).
 
-The comparator's input pair is W = 16, L = 1 and its mirror L = 4, which took the code sigma at ss_cold
-from 2.08 to 1.23. The same change slowed the comparator and moved three locked rows: the timeout at
-ss_cold fell to 198.0 ns (6.0 ns from the limit, against 6.7 ns before), the slope error rose to
-0.62 % at ff_hot (from 0.13 %), and the untrimmed stretch row rose to 226.9 ns at ss_cold, which has
-lost about half of its margin to 230 ns. The first two keep more than three quarters of their margin.
-Enlarging the NMOS copy into BIASP's reference as well would have cut the spread a little more, but it
-took the ripple step row past 1 % on the extracted core (`doc/design-notes.md`).
+The off-timer draws 15.6 to 15.9 uA with GATE high and 18.5 to 19.1 uA after a long low interval
+(off recovery bench in the same CI run), against the 20 uA budgeted. Its trim range is about 40 % either side of 5 uA
+(2.92 to 6.95 uA at tt, in a DC sweep of the schematic made while sizing it, not kept as a bench),
+wider than the plan's 25 %, because the comparator's delay
+is a fifth of the 40 ns and the ramp's parasitics move with process. The larger comparator of the
+previous change moved three locked rows, as recorded before: the timeout at ss_cold, the slope error
+at ff_hot, and the untrimmed stretch row, which stands at 226.9 ns against 230 ns.
 
-The same CI run passed, with 321 tests, in 2238 s, over the 30-minute aim. The watchdog's rows took
-1906 s and its faults 280 s. Moving the code rows' 40 supply samples out of CI and sweeping the trim
-bench in DC saved CPU time but not wall time: signoff starts runs in the order of the rows, locked
-rows first, so the three power-up runs (about 330 s with eight runs at once) start only after the 24
-whole-circuit runs (380 to 510 s each) and the short benches, and end last. Its longest whole-circuit
-run took 506 s, against 10 minutes allowed, and the power-up bench 299 to 342 s, against 12.
+The same CI run passed, with 406 tests, in 3249 s, far over the 30-minute aim. The watchdog's rows
+took 2915 s and its faults 293 s. Its runs used 21,815 s of CPU: the 23 runs of the watchdog bench
+12,130 s (449 to 578 s each with eight at once), the off threshold bench's 23 runs 4,948 s (153 to
+291 s each), the three off pulses runs 1,672 s (534 to 588 s), the idle bench 470 s and the trim bench
+850 s. The longest whole-circuit run was the off pulses bench at tt, 588 s against 15 minutes allowed. Even packed perfectly on eight cores, the rows
+would take about 2,600 s. Time-step settings that would have made the whole-circuit runs cheaper
+miscounted the flops (`doc/design-notes.md`), so CI stays over 30 minutes until the whole-circuit runs
+or the off threshold bench get cheaper.
 
 The block benches were also run at the crossings of the specification's ranges (`make crossings`
 on the core of commit c3c71e9, recorded in `doc/crossings.md`, every row met at every crossing, the start-up
@@ -128,11 +147,11 @@ mismatch` of commit c3c71e9, recorded in `doc/mismatch.md`) gave stuck pulses fl
 and 202.4 ns, no 150 ns pulse flagged, and the code rows' SIGNOFF PASS. Under a 100 mV square ripple
 at 2.2 MHz, every stuck pulse of the 15 whole-circuit runs at three corners and four phases was
 flagged between 196.8 and 203.4 ns, and no 150 ns pulse was flagged (`make ripple` on the core of
-commit c3c71e9, recorded in `doc/ripple.md`). `make model-sweep`
-(`doc/model-sweep.md`) is also on an older core. The noise estimate was rerun on this core. `signoff/pending`, which CI
-prints, lists every open item: the rows, cells and fault of the minimum off-time check, which is not
-built yet. The datasheet, `doc/datasheet.md`, adds the jitter estimate from `.noise` and the main
-curves.
+commit c3c71e9, recorded in `doc/ripple.md`). These three records, the noise estimate and `make
+model-sweep` (`doc/model-sweep.md`) were made before off_timer joined the watchdog and before the core
+got its bias pins. `signoff/pending`, which CI prints, lists every open item: the off ramp in the
+model, the drawing of off_timer, the off search's planted fault, and the whole watchdog drawn as one
+macro. The datasheet, `doc/datasheet.md`, adds the jitter estimate from `.noise` and the main curves.
 
 ## Layout
 
@@ -149,7 +168,9 @@ centre. The OTA pair sits common-centroid with dummies in its own n-well on TAIL
 above the comparator. BIASP's wiring outside the device wells runs over n-well tied to VDD, apart from
 a short stub at its sink cascode's drain, so that its capacitance counts to VDD. In the extraction
 BIASP has about 6 fF to VSS and the nets tied to it, against 3.3 pF to VDD in its wiring and its four
-units, besides the array's own gates. The VREF MIM unit sits below the follower. `make layout` writes
+units, besides the array's own gates. BIASP, BIASC and RAIL leave the core as metal3 pins on its right
+edge for the off-timer, each run on metal2 over the same VDD shield, which reaches 8.5 um past BIASP's
+run. The VREF MIM unit sits below the follower. `make layout` writes
 `build/layout/timer_core.gds` and its LEF, and `make picture` redraws the picture above from that GDS.
 
 ## Getting started
@@ -247,14 +268,16 @@ treat the block as not calibrated.
 |---|---|
 | Schematics of every block | done |
 | Layout of timer_core, DRC (KLayout and Magic) and LVS | done, clean |
-| Extracted simulation at tt, ss_cold and ff_hot and 20 mismatch samples | done, every locked row met (CI run of commit c3c71e9) |
-| Start-up bench and power-up bench at every corner | done, rows met (CI run of commit c3c71e9) |
+| Extracted simulation at tt, ss_cold and ff_hot and 20 mismatch samples | done, every locked row met (CI run of commit 734004d) |
+| Start-up bench at every corner | done, row met (CI run of commit 734004d) |
+| Power-up bench at every corner | done outside CI, rows met (`make powerup` on commit b03e732, `doc/powerup.md`) |
 | Repeated search after a search that ends at code 0 or 63 | done, logic bench cases and the no-repeat fault |
-| Supply ripple: step bench at every corner and whole-circuit ripple record at three corners and four phases | done, row met and no miss in the record (core of commit c3c71e9), `doc/ripple.md` |
+| Supply ripple: step bench at every corner and whole-circuit ripple record at three corners and four phases | step row met (CI run of commit 734004d); ripple record on the core of commit c3c71e9, before the off-timer, `doc/ripple.md` |
 | Crossing runs at the specification's crossings | done on the core of commit c3c71e9, `doc/crossings.md` |
-| Mismatch record of the watchdog at ss_cold and ff_hot, and the code rows | done on commit c3c71e9, `doc/mismatch.md`; code rows met |
-| CI time | 2238 s on commit c3c71e9, over the 30-minute aim |
-| Minimum off-time check (off_mirror, off_cap, off_timer, OFF_SHORT) | not built; its rows and cells are on the pending list |
+| Mismatch record of the watchdog at ss_cold and ff_hot, and the code rows | done on commit c3c71e9, before the off-timer, `doc/mismatch.md`; code rows met |
+| CI time | 3249 s on commit 734004d, over the 30-minute aim |
+| Minimum off-time check: off_mirror, off_cap, off_timer, the off search and OFF_SHORT | schematics and logic done, every off-time row met on the extracted core with off_timer's schematic (CI run of commit 734004d) |
+| Minimum off-time check: off ramp in the model, its planted fault, drawing of off_timer | not built; on the pending list |
 | Synthesised logic in the transistor benches | done |
 | Planted faults | weak switch, swapped pair, short MSB, early sample, no repeat, bias to VSS and no sink cascode |
 | Real-number model and its bench | done |

@@ -1,8 +1,8 @@
 # On-time watchdog datasheet
 
 The on-time watchdog raises FLAG when the high-side gate command of a buck regulator (GATE) has stayed
-high for 200 ns. It is built for the integrated buck regulator of a SKY130 wearable chip, draws about
-33 uA once calibrated, and runs from 1.62 V to 1.98 V over -20 C to 85 C. It can share VDD with the
+high for 200 ns, and OFF_SHORT when GATE's last low interval was shorter than 40 ns. It is built for
+the integrated buck regulator of a SKY130 wearable chip, draws about 51 uA once calibrated, and runs from 1.62 V to 1.98 V over -20 C to 85 C. It can share VDD with the
 regulator it guards, ripple included, without a filter. Hold RST_N low for t_START (5 us) after VDD
 rises through 1.62 V.
 
@@ -28,6 +28,8 @@ corner, once the search has run.
 | RST_N | input | VDD logic | asynchronous reset, released synchronously. Calibration runs after its release, which must come at least t_START after VDD rises through 1.62 V |
 | CAL_DONE | output | VDD logic | high once a search has locked a code inside 1 to 62. Low while a search that ended at code 0 or 63 is repeated |
 | TRIM5 to TRIM0 | output | VDD logic | trim code in use, for readback |
+| OFF_SHORT | output | VDD logic | set at a GATE rising edge that ends a low interval shorter than the minimum off-time, cleared at one that ends a longer interval. Low while calibrating, and until the first GATE falling edge after CAL_DONE |
+| OFF_TRIM5 to OFF_TRIM0 | output | VDD logic | off-time trim code in use, for readback |
 
 ## Operating conditions
 
@@ -64,11 +66,11 @@ ramps, and brown-outs, have not been benched.
 
 The lines settle as a chain. BIASC and RAIL are pulled down first by their IREF copies, then the
 cascode bias of BIASP's sink, BIASP itself, and the comparator's tail and pbias. The start-up bench
-(timer_core alone, code 32, BUSY high) finds every line inside its band 1.92 to 1.95 us after the 1.62 V
+(timer_core alone, code 32, BUSY high) finds every line inside its band 1.93 to 1.96 us after the 1.62 V
 crossing: VDD - BIASP within 0.1 mV of its final value, and BIASC, RAIL and pbias within 5 mV. The
 power-up bench (the whole watchdog) releases RST_N 5.0 us after the crossing and then locks in 50.3
-cycles on the same codes as a steady supply (34, 45 and 24), and flags a stuck gate after 199.6 to
-201.3 ns (sign-off in the CI run of commit c3c71e9).
+cycles on the same codes as a steady supply (34, 45 and 24), and flags a stuck gate after 198.6 to
+201.0 ns (`make powerup` on commit b03e732).
 
 ![Bias lines after power-up](plots/startup.png)
 
@@ -111,13 +113,30 @@ longest timeout.
 
 ![Calibration at tt](plots/calibration.png)
 
+## Minimum off-time check
+
+A second, smaller ramp runs while GATE is low and is held at ground while GATE is high. At each GATE
+rising edge, OFF_SHORT takes the inverse of the off comparator's output, so it is set when the low
+interval that just ended was shorter than the threshold (40 ns, one CLK period) and cleared when it was
+longer. The threshold is calibrated in the same six trials as the timeout: START opens both ramps at
+edge 0, the off comparator is sampled at edge 1, 40 ns later, and both codes are written at edge 6.
+If either search ends at code 0 or 63, both are repeated.
+
+OFF_SHORT is low while CAL_DONE is low. The off ramp is held from the last trial until CAL_DONE rises,
+so OFF_SHORT is armed only by the first GATE falling edge after CAL_DONE, and a GATE that is low across
+CAL_DONE and rises soon after it never sets OFF_SHORT. The off-timer's current sources share the main
+array's bias lines, so it needs no bias of its own. Its figures are in the table below. They come from
+the extracted timer_core with off_timer as a schematic with estimated wire loads, because off_timer is
+not drawn yet.
+
 ## Electrical characteristics
 
 Figures come from the runs named in the last column:
 
 - sign-off: `signoff run` of signoff/timer_core.toml and signoff/watchdog.toml in the fresh-clone CI run
-  of commit c3c71e9 on 2026-12-24, at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, slow resistors and
+  of commit 734004d on 2026-12-25, at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, slow resistors and
   capacitors) and ff_hot (1.98 V, 85 C, fast resistors and capacitors). Mismatch figures use 20 fixed-seed samples at tt.
+- power-up: `make powerup` on commit b03e732, the same circuit, recorded in `doc/powerup.md`.
 - ripple: `make ripple` on the core of commit c3c71e9, recorded in `doc/ripple.md`.
 - noise: `signoff sim signoff/watchdog.toml noise --corner tt,ss_cold,ff_hot --samples 0` on the core
   of commit c3c71e9. The sign-off leaves this bench out, because no row uses it.
@@ -129,13 +148,13 @@ testbench's drivers as kit-cell transistors. Model means the real-number SystemV
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source, run |
 |---|---|---|---|---|---|---|
-| Timeout after calibration | stuck GATE, corners | 198.0 | 200.6 | 201.3 | ns | extracted, sign-off |
-| Timeout after calibration | 20 samples at tt | 199.6 | | 202.1 | ns | extracted, sign-off |
-| Timeout after calibration | 20 samples each at ss_cold and ff_hot | 197.6 | | 202.4 | ns | extracted, mismatch |
-| Timeout change over supply | 1.62 V to 1.98 V at the 1.8 V code | 0.44 | 0.47 | 0.57 | % | extracted, sign-off |
-| Timeout change under a supply step | 100 mV in 5 ns, anywhere in the ramp | 0.63 | 0.79 | 0.84 | % | extracted, sign-off |
-| Comparator delay change under a supply step | same steps | 0.81 | 0.84 | 0.89 | ns | extracted, sign-off |
-| Timeout under supply ripple | 100 mV square at 2.2 MHz, 5 ns edges, four phases, corners | 196.8 | | 203.4 | ns | extracted, ripple |
+| Timeout after calibration | stuck GATE, corners | 198.2 | 200.6 | 201.4 | ns | extracted, sign-off |
+| Timeout after calibration | 20 samples at tt | 199.4 | | 201.7 | ns | extracted, sign-off |
+| Timeout after calibration | 20 samples each at ss_cold and ff_hot, before the off-timer | 197.6 | | 202.4 | ns | extracted, mismatch |
+| Timeout change over supply | 1.62 V to 1.98 V at the 1.8 V code | 0.44 | 0.44 | 0.57 | % | extracted, sign-off |
+| Timeout change under a supply step | 100 mV in 5 ns, anywhere in the ramp | 0.63 | 0.78 | 0.85 | % | extracted, sign-off |
+| Comparator delay change under a supply step | same steps | 0.81 | 0.83 | 0.93 | ns | extracted, sign-off |
+| Timeout under supply ripple | 100 mV square at 2.2 MHz, 5 ns edges, four phases, corners, before the off-timer | 196.8 | | 203.4 | ns | extracted, ripple |
 | Timeout drift | -20 C to 85 C at the 27 C code | 0.14 | 0.32 | 0.37 | % | extracted, sign-off |
 | Untrimmed timeout | reset code 32 | 183.6 | 204.8 | 226.9 | ns | extracted, sign-off |
 | Flags on a 150 ns GATE pulse | corners and 20 samples at tt | | 0 | 0 | flags | extracted, sign-off |
@@ -153,15 +172,27 @@ testbench's drivers as kit-cell transistors. Model means the real-number SystemV
 | Effective ramp capacitance | codes 16 and 48 (model bench) | 4.91 | 5.48 | 6.09 | pF | extracted, sign-off |
 | Comparator delay on the ramp | from the VTH crossing, at the corner's own code (ripple step bench) | 12.1 | 12.8 | 13.0 | ns | extracted, sign-off |
 | Phase margin of the follower | codes 0 and 63 | 90.6 | | 92.5 | deg | extracted, sign-off |
-| Supply current | tt, locked, GATE low | | 32.7 | | uA | extracted, sign-off |
-| Bias settling after power-up | 0.2 us ramp from 0 V, from VDD's 1.62 V crossing | 1.92 | 1.94 | 1.95 | us | extracted, sign-off (start-up bench) |
-| Lock after power-up | RST_N released 5 us after the crossing | 50.3 | 50.3 | 50.3 | cycles | extracted, sign-off (power-up bench) |
-| Timeout after power-up | stuck GATE after that lock, corners | 199.6 | 200.6 | 201.3 | ns | extracted, sign-off (power-up bench) |
+| Supply current | tt, locked, GATE low | | 51.3 | | uA | extracted, sign-off |
+| Off-timer supply current | GATE high, corners | 15.6 | 15.6 | 15.9 | uA | off_timer schematic, sign-off (off recovery bench) |
+| Off-timer supply current | GATE low for long, corners | 18.5 | 18.7 | 19.1 | uA | off_timer schematic, sign-off (off recovery bench) |
+| Bias settling after power-up | 0.2 us ramp from 0 V, from VDD's 1.62 V crossing, timer_core alone | 1.93 | 1.95 | 1.96 | us | extracted, sign-off (start-up bench) |
+| Lock after power-up | RST_N released 5 us after the crossing | 50.3 | 50.3 | 50.3 | cycles | extracted, power-up |
+| Timeout after power-up | stuck GATE after that lock, corners | 198.6 | 200.5 | 201.0 | ns | extracted, power-up |
+| Off-time threshold | after the off search at 1.8 V, corners | 40.37 | 40.70 | 40.99 | ns | extracted, sign-off (off threshold bench) |
+| Off-time threshold | 1.62 V to 1.98 V at the 1.8 V code, corners | 40.14 | | 41.18 | ns | extracted, sign-off (off threshold bench) |
+| Off-time threshold | 1.62 V to 1.98 V, 20 samples at tt | 39.96 | | 41.28 | ns | extracted, sign-off (off threshold bench) |
+| Off comparator delay | from the VTH crossing, at the off code | 7.02 | 7.12 | 7.12 | ns | extracted, sign-off (off threshold bench) |
+| Calibrated off code | corners | 30 | 32 | 37 | | extracted, sign-off (off threshold bench) |
+| 36 ns low intervals not flagged | whole watchdog, three of each, corners | | 0 | 0 | | extracted, sign-off (off pulses bench) |
+| 44 ns low intervals flagged | same runs | | 0 | 0 | | extracted, sign-off (off pulses bench) |
+| OFF_SHORT at the first rise after calibration | GATE low across CAL_DONE, rising 20 ns after it | | low | low | | extracted, sign-off (off pulses bench) |
+| Phase margin of the off follower | codes 0 and 63 | 83.9 | 84.3 | 84.4 | deg | off_timer schematic, sign-off |
+| OFFRAMP reset time | to 20 mV after GATE rises | 0.34 | 0.40 | 0.54 | ns | off_timer schematic, sign-off |
 | Timeout jitter, estimate | rms, 1 kHz to 10 GHz, reset code | 122 | 127 | 133 | ps | extracted, noise |
 | Model against transistors | codes 0, 32, 63 and the calibrated code | 0.14 | 0.33 | 0.33 | % | model and extracted, sign-off |
-| Lock time of the logic | around the model, 10 cases that lock in one search | 51 | 51 | 51 | cycles | model, sign-off (logic bench) |
+| Lock time of the logic | around the model, cases that lock in one search | 51 | 51 | 51 | cycles | model, sign-off (logic bench) |
 | Lock time of the logic after one repeat | around the model, late bias case | 99 | 99 | 99 | cycles | model, sign-off (logic bench) |
-| Setup slack of the routed logic | slow and fast Liberty, 5 % derate | 1.22 | | | ns | routed logic, sign-off |
+| Setup slack of the routed logic | slow and fast Liberty, 5 % derate | 0.19 | | | ns | routed logic, sign-off |
 | Hold slack of the routed logic | slow and fast Liberty, 5 % derate | 0.11 | | | ns | routed logic, sign-off |
 
 Typical is the tt value. Min and max are taken over the three corners, or over the samples named.
@@ -221,18 +252,18 @@ once for each 100 mV step of VDD in 5 ns, at 0, 50, 100 and 150 ns into the ramp
 
 | Corner | Code | Steady timeout (ns) | Largest change | Comparator delay change (ns) |
 |---|---|---|---|---|
-| tt | 33 | 200.1 | 0.77 % | 0.25 |
-| ss_cold | 43 | 200.8 | 0.88 % | 0.26 |
-| ff_hot | 23 | 201.0 | 0.64 % | 0.38 |
+| tt | 34 | 200.5 | 0.78 % | 0.83 |
+| ss_cold | 44 | 201.1 | 0.85 % | 0.81 |
+| ff_hot | 24 | 201.0 | 0.63 % | 0.93 |
 
 These figures come from the sign-off run. Before the ripple capacitors were added, the same bench gave
 2.96 %, 3.32 % and 2.62 %, and with the narrow cascode left out of the present core it gives 1.9 to
-2.5 % (the no_sink_cascode fault in the same run).
+2.6 % (the no_sink_cascode fault in the same run).
 
 ![Timeout under a supply step](plots/supply_steps.png)
 
-The whole watchdog was also run under a 100 mV square ripple at 2.2 MHz with 5 ns edges (the ripple
-record), from reset onward, so the calibration runs under the ripple too, at four phases of the ripple
+The whole watchdog, before the off-timer joined it, was also run under a 100 mV square ripple at
+2.2 MHz with 5 ns edges (the ripple record), from reset onward, so the calibration runs under the ripple too, at four phases of the ripple
 at each corner. The ripple runs from 1.75 V to 1.85 V at tt, from 1.62 V to 1.72 V at ss_cold and from
 1.88 V to 1.98 V at ff_hot. Every stuck pulse was flagged between 196.8 ns and 203.4 ns, and no 150 ns
 pulse was flagged. At tt three phases and at ss_cold two phases of the ripple moved the calibrated code
@@ -243,9 +274,10 @@ ff_hot the code held and the runs differ by at most 0.5 %.
 
 ![timer_core layout](plots/timer_core.png)
 
-timer_core measures 172 um by 274.6 um. The trim array holds 219 identical source units in a
+timer_core measures 177.2 um by 274.6 um. The trim array holds 219 identical source units in a
 common-centroid pattern with dummies, the OTA and comparator pairs are interleaved with dummies, and
 the four MIM units form a 2 x 2 block with their top plates on RAMP. The supply-ripple MOS capacitors
 sit in the strip right of the array (four on BIASP, one each on BIASC and RAIL), with the VTH MIM units
 above the comparator and the VREF unit below the follower. BIASP's wiring outside the device wells runs
-over n-well tied to VDD.
+over n-well tied to VDD. BIASP, BIASC and RAIL leave the core as metal3 pins on its right edge, where
+the off-timer connects.

@@ -487,3 +487,16 @@ buffer, the multiplexer and the flop's setup take 1.26 ns, so the flow's constra
 1.5 ns, and the setup slack at the slow corner is 0.19 ns. The skew between GATE at the OFF_SHORT
 flop and CLK at the synchroniser was estimated from the flow's timing at about 0.2 ns, against the
 0.5 ns budgeted.
+
+## CI with the off-time check
+
+The fresh-clone CI run of commit 734004d, the first with off_timer in the watchdog, passed in 3249 s.
+Its rows took 2915 s and 21,815 s of CPU. The watchdog bench's 23 runs took 449 to 578 s each with
+eight at once, about 13 % more than before, because every whole-circuit run now carries off_timer and
+a logic of 27 flops in place of 17. The off threshold bench's 23 runs took 4,948 s, and the three off
+pulses runs 1,672 s. signoff starts the project's rows after the locked ones and in the order of the
+file, so the off pulses runs started 2,287 s in and ended last. Listing the off pulses rows before the
+other project rows would start them about 600 s sooner, and a threshold search that reads the crossing
+from fewer transients would cut the off threshold bench, but the rows alone need about 2,600 s on
+eight cores even if packed perfectly, so CI stays over 30 minutes until the whole-circuit runs get
+cheaper.
