@@ -245,7 +245,7 @@ review of the minimum off-time plan.
      - The 39-unit reference on 5 uA is back (row 24).
      - rows code_sigma_ss_cold and code_sigma_ff_hot, at most 2.0 codes, in signoff/code_spread.toml
      - run. 2.08 at ss_cold on commit 8fd7e2c. With the comparator's W = 16 pair and L = 4 mirror,
-       1.23 at ss_cold and 1.19 at ff_hot (``make mismatch`` of commit c3c71e9, SIGNOFF PASS)
+       1.23 at ss_cold and 1.19 at ff_hot (``make mismatch`` of commits c3c71e9 and b5efd5f, SIGNOFF PASS)
    * - 26
      - A search whose ramps never fire ends at code 63, and one whose ramps all fire at code 0, and
        CAL_DONE rose as if it had locked, so nothing told the user that the timer was miscalibrated.

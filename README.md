@@ -65,7 +65,7 @@ synthesised logic and the benches' buffers as kit-cell transistors. timer_core e
 The watchdog configuration ended in SIGNOFF OPEN: every row that is built is met, and what failed is
 the off ramp's row in the real-number model, which is not built yet and is on the pending list. The
 power-up rows come from `make powerup` on the same circuit (commit b03e732, recorded in
-`doc/powerup.md`), and the code rows from `make mismatch` of commit c3c71e9, before the off-timer. The
+`doc/powerup.md`), and the code rows from `make mismatch` of commit b5efd5f (`doc/mismatch.md`). The
 worst value over tt, ss_cold and ff_hot is shown, with its corner. Mismatch rows use 20 fixed-seed
 samples at the corners named.
 
@@ -142,14 +142,16 @@ or the off threshold bench get cheaper.
 
 The block benches were also run at the crossings of the specification's ranges (`make crossings`
 on the core of commit c3c71e9, recorded in `doc/crossings.md`, every row met at every crossing, the start-up
-bench included). The watchdog under 20 samples at ss_cold and ff_hot and the code rows (`make
-mismatch` of commit c3c71e9, recorded in `doc/mismatch.md`) gave stuck pulses flagged between 197.6
-and 202.4 ns, no 150 ns pulse flagged, and the code rows' SIGNOFF PASS. Under a 100 mV square ripple
+bench included). The whole watchdog with its off-timer under 20 samples at ss_cold and ff_hot, and the
+code rows (`make mismatch` of commit b5efd5f, recorded in `doc/mismatch.md`), gave stuck pulses flagged
+between 196.8 and 202.2 ns, no 150 ns pulse flagged, and the code rows' SIGNOFF PASS. The watchdog
+bench's own codes there have a sigma of 2.14 at ss_cold and 1.46 at ff_hot, from other draws than
+the supply bench's. Under a 100 mV square ripple
 at 2.2 MHz, every stuck pulse of the 15 whole-circuit runs at three corners and four phases was
 flagged between 196.8 and 203.4 ns, and no 150 ns pulse was flagged (`make ripple` on the core of
-commit c3c71e9, recorded in `doc/ripple.md`). These three records, the noise estimate and `make
-model-sweep` (`doc/model-sweep.md`) were made before off_timer joined the watchdog and before the core
-got its bias pins. `signoff/pending`, which CI prints, lists every open item: the off ramp in the
+commit c3c71e9, recorded in `doc/ripple.md`). The crossing and ripple records, the noise estimate and
+`make model-sweep` (`doc/model-sweep.md`) were made before off_timer joined the watchdog and before the
+core got its bias pins. `signoff/pending`, which CI prints, lists every open item: the off ramp in the
 model, the drawing of off_timer, the off search's planted fault, and the whole watchdog drawn as one
 macro. The datasheet, `doc/datasheet.md`, adds the jitter estimate from `.noise` and the main curves.
 
@@ -274,7 +276,7 @@ treat the block as not calibrated.
 | Repeated search after a search that ends at code 0 or 63 | done, logic bench cases and the no-repeat fault |
 | Supply ripple: step bench at every corner and whole-circuit ripple record at three corners and four phases | step row met (CI run of commit 734004d); ripple record on the core of commit c3c71e9, before the off-timer, `doc/ripple.md` |
 | Crossing runs at the specification's crossings | done on the core of commit c3c71e9, `doc/crossings.md` |
-| Mismatch record of the watchdog at ss_cold and ff_hot, and the code rows | done on commit c3c71e9, before the off-timer, `doc/mismatch.md`; code rows met |
+| Mismatch record of the watchdog at ss_cold and ff_hot, and the code rows | done on commit b5efd5f, with the off-timer, `doc/mismatch.md`; code rows met |
 | CI time | 3249 s on commit 734004d, over the 30-minute aim |
 | Minimum off-time check: off_mirror, off_cap, off_timer, the off search and OFF_SHORT | schematics and logic done, every off-time row met on the extracted core with off_timer's schematic (CI run of commit 734004d) |
 | Minimum off-time check: off ramp in the model, its planted fault, drawing of off_timer | not built; on the pending list |

@@ -140,7 +140,7 @@ Figures come from the runs named in the last column:
 - ripple: `make ripple` on the core of commit c3c71e9, recorded in `doc/ripple.md`.
 - noise: `signoff sim signoff/watchdog.toml noise --corner tt,ss_cold,ff_hot --samples 0` on the core
   of commit c3c71e9. The sign-off leaves this bench out, because no row uses it.
-- mismatch: `make mismatch` on commit c3c71e9, 20 fixed-seed samples at ss_cold and at ff_hot,
+- mismatch: `make mismatch` on commit b5efd5f, 20 fixed-seed samples at ss_cold and at ff_hot,
   recorded in `doc/mismatch.md`, with the calibrated code's rows of signoff/code_spread.toml.
 
 Extracted means timer_core as extracted from its layout by Magic, with the synthesised logic and the
@@ -150,7 +150,7 @@ testbench's drivers as kit-cell transistors. Model means the real-number SystemV
 |---|---|---|---|---|---|---|
 | Timeout after calibration | stuck GATE, corners | 198.2 | 200.6 | 201.4 | ns | extracted, sign-off |
 | Timeout after calibration | 20 samples at tt | 199.4 | | 201.7 | ns | extracted, sign-off |
-| Timeout after calibration | 20 samples each at ss_cold and ff_hot, before the off-timer | 197.6 | | 202.4 | ns | extracted, mismatch |
+| Timeout after calibration | 20 samples each at ss_cold and ff_hot | 196.8 | | 202.2 | ns | extracted, mismatch |
 | Timeout change over supply | 1.62 V to 1.98 V at the 1.8 V code | 0.44 | 0.44 | 0.57 | % | extracted, sign-off |
 | Timeout change under a supply step | 100 mV in 5 ns, anywhere in the ramp | 0.63 | 0.78 | 0.85 | % | extracted, sign-off |
 | Comparator delay change under a supply step | same steps | 0.81 | 0.83 | 0.93 | ns | extracted, sign-off |
