@@ -28,6 +28,7 @@ OFF_LONG_NS = 44.0
 OFF_INTERVAL_TOLERANCE_NS = 1.0
 OFF_SAMPLE_NS = 10.0
 OFF_PULSES_EACH = 3
+OFF_FIRST_AFTER_DONE_NS = (10.0, 30.0)
 
 
 class BadInput(Exception):
@@ -483,11 +484,14 @@ def off_pulses(folder, vdd):
         raise BadInput(f"{counts[OFF_SHORT_NS]} short and {counts[OFF_LONG_NS]} long low intervals; the bench gives "
                        f"at least {OFF_PULSES_EACH} of each")
 
-    # The first rise tests the arming rule only if calibration ended before it
+    # The first rise tests the arming rule only if it comes about 20 ns after CAL_DONE
     first = rises[0]
+    done = crossing(time, cal_done, half, time[0], time[-1])
+    after_done_ns = (first - (time[-1] if done is None else done)) * 1e9
     armed_too_early = value_at(time, off_short, first + OFF_SAMPLE_NS * 1e-9) > half
-    figures["off_false_first"] = 1 if armed_too_early or value_at(time, cal_done, first) < half else 0
-    figures["first_rise_after_done_ns"] = (first - (crossing(time, cal_done, half, time[0], time[-1]) or time[-1])) * 1e9
+    untested = not OFF_FIRST_AFTER_DONE_NS[0] <= after_done_ns <= OFF_FIRST_AFTER_DONE_NS[1]
+    figures["off_false_first"] = 1 if armed_too_early or untested else 0
+    figures["first_rise_after_done_ns"] = after_done_ns
     return figures
 
 

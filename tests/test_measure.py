@@ -660,8 +660,8 @@ def test_off_pulses_flag_at_the_first_rise(tmp_path):
     assert measure.off_pulses(tmp_path, VDD)["off_false_first"] == 1
 
 
-@pytest.mark.parametrize("done_at", [None, 2.2e-6])
-def test_off_pulses_first_rise_before_calibration_ends_fails(tmp_path, done_at):
+@pytest.mark.parametrize("done_at", [None, 2.2e-6, 2.06e-6])
+def test_off_pulses_first_rise_not_20_ns_after_calibration_fails(tmp_path, done_at):
     off_pulses_table(tmp_path / "off_pulses.txt", done_at=done_at)
     assert measure.off_pulses(tmp_path, VDD)["off_false_first"] == 1
 
