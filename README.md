@@ -131,7 +131,7 @@ is a fifth of the 40 ns and the ramp's parasitics move with process. The larger 
 previous change moved three locked rows, as recorded before: the timeout at ss_cold, the slope error
 at ff_hot, and the untrimmed stretch row, which stands at 226.9 ns against 230 ns.
 
-The same CI run passed, with 406 tests, in 3249 s, far over the 30-minute aim. The watchdog's rows
+A second fresh-clone run, on commit 0d5f3ed (which only tightens the off pulses bench's check of its first rise), gave the same figures and passed with 407 tests in 2268 s, using 14,845 s of CPU for the same runs, so this machine's speed varies by about a third between runs. The first run passed, with 406 tests, in 3249 s, far over the 30-minute aim. The watchdog's rows
 took 2915 s and its faults 293 s. Its runs used 21,815 s of CPU: the 23 runs of the watchdog bench
 12,130 s (449 to 578 s each with eight at once), the off threshold bench's 23 runs 4,948 s (153 to
 291 s each), the three off pulses runs 1,672 s (534 to 588 s), the idle bench 470 s and the trim bench
@@ -277,7 +277,7 @@ treat the block as not calibrated.
 | Supply ripple: step bench at every corner and whole-circuit ripple record at three corners and four phases | step row met (CI run of commit 734004d); ripple record on the core of commit c3c71e9, before the off-timer, `doc/ripple.md` |
 | Crossing runs at the specification's crossings | done on the core of commit c3c71e9, `doc/crossings.md` |
 | Mismatch record of the watchdog at ss_cold and ff_hot, and the code rows | done on commit b5efd5f, with the off-timer, `doc/mismatch.md`; code rows met |
-| CI time | 3249 s on commit 734004d, over the 30-minute aim |
+| CI time | 3249 s on commit 734004d and 2268 s on commit 0d5f3ed, over the 30-minute aim |
 | Minimum off-time check: off_mirror, off_cap, off_timer, the off search and OFF_SHORT | schematics and logic done, every off-time row met on the extracted core with off_timer's schematic (CI run of commit 734004d) |
 | Minimum off-time check: off ramp in the model, its planted fault, drawing of off_timer | not built; on the pending list |
 | Synthesised logic in the transistor benches | done |
